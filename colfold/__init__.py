@@ -1,0 +1,1 @@
+"""Colfold: folding delta amplifier tools."""

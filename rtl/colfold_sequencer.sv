@@ -1,0 +1,144 @@
+// Colfold fold sequencer
+
+module colfold_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        az_in,
+    input  logic        rng_in,
+    input  logic        cmp_up,
+    input  logic        cmp_dn,
+    output logic        az_hold,
+    output logic        az,
+    output logic        conp,
+    output logic        conn,
+    output logic        stp,
+    output logic        rst,
+    output logic        rng,
+    output logic        fold_valid,
+    output logic        fold_up,
+    output logic        overload,
+    output logic [15:0] count,
+    output logic [23:0] stamp
+);
+
+    // Phase of a fold, counted in clocks after the decision edge
+    localparam logic [3:0] PHASE_IDLE    = 4'd0;
+    localparam logic [3:0] PHASE_ISOLATE = 4'd5;
+    localparam logic [3:0] PHASE_RESET   = 4'd6;
+    localparam logic [3:0] PHASE_SETTLE  = 4'd8;
+    localparam logic [3:0] PHASE_READY   = 4'd10;
+
+    logic [1:0]  up_sync;
+    logic [1:0]  dn_sync;
+    logic [1:0]  az_sync;
+    logic [3:0]  phase;
+    logic [23:0] timer;
+    logic        repeat_seen;
+    logic        from_fold;
+    logic        decide;
+    logic        up_now;
+    logic        dn_now;
+
+    // Synchronise the comparators and the autozero request
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_sync <= 2'b00;
+            dn_sync <= 2'b00;
+            az_sync <= 2'b00;
+        end else begin
+            up_sync <= {up_sync[0], cmp_up};
+            dn_sync <= {dn_sync[0], cmp_dn};
+            az_sync <= {az_sync[0], az_in};
+        end
+    end
+
+    assign up_now = up_sync[1];
+    assign dn_now = dn_sync[1];
+    assign decide = (phase == PHASE_IDLE) || (phase == PHASE_READY);
+
+    // Count clocks for the fold stamp, modulo 2^24
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) timer <= '0;
+        else        timer <= timer + 24'd1;
+    end
+
+    // Run autozero and the fold phases
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            az_hold     <= 1'b0;
+            az          <= 1'b0;
+            conp        <= 1'b0;
+            conn        <= 1'b0;
+            stp         <= 1'b0;
+            rst         <= 1'b0;
+            rng         <= 1'b0;
+            fold_valid  <= 1'b0;
+            fold_up     <= 1'b0;
+            overload    <= 1'b0;
+            count       <= '0;
+            stamp       <= '0;
+            phase       <= PHASE_IDLE;
+            repeat_seen <= 1'b0;
+            from_fold   <= 1'b0;
+        end else if (az_sync[1] || az_hold || az) begin
+            // Hold the offset loop closed; az opens one clock after az_hold
+            az_hold     <= az_sync[1];
+            az          <= az_sync[1] || az_hold;
+            rst         <= az_sync[1] || az_hold;
+            rng         <= az_sync[1] ? rng_in : rng;
+            conp        <= 1'b0;
+            conn        <= 1'b0;
+            stp         <= 1'b0;
+            fold_valid  <= 1'b0;
+            overload    <= 1'b0;
+            count       <= '0;
+            phase       <= PHASE_SETTLE;
+            repeat_seen <= 1'b0;
+            from_fold   <= 1'b0;
+        end else if (decide) begin
+            fold_valid <= 1'b0;
+            if (up_now && dn_now) begin
+                overload <= 1'b1;
+                phase    <= PHASE_IDLE;
+            end else if (up_now || dn_now) begin
+                // Take the decision: connect and step on this edge
+                conp       <= up_now;
+                conn       <= dn_now;
+                stp        <= 1'b1;
+                fold_valid <= 1'b1;
+                fold_up    <= up_now;
+                count      <= up_now ? count + 16'd1 : count - 16'd1;
+                stamp      <= timer;
+                phase      <= 4'd1;
+                from_fold  <= 1'b1;
+
+                // Flag a chase: the same comparator high again at once, twice running
+                if (phase == PHASE_READY && from_fold && up_now == fold_up) begin
+                    if (repeat_seen) overload <= 1'b1;
+                    repeat_seen <= 1'b1;
+                end else begin
+                    repeat_seen <= 1'b0;
+                end
+            end else begin
+                phase       <= PHASE_IDLE;
+                repeat_seen <= 1'b0;
+            end
+        end else begin
+            fold_valid <= 1'b0;
+            phase      <= phase + 4'd1;
+            case (phase)
+                PHASE_ISOLATE: begin
+                    conp <= 1'b0;
+                    conn <= 1'b0;
+                end
+                PHASE_RESET: begin
+                    stp <= 1'b0;
+                    rst <= 1'b1;
+                end
+                PHASE_SETTLE: rst <= 1'b0;
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
