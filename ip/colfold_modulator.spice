@@ -142,8 +142,10 @@ Xzero_n sumn az vcm vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * Cancel their injection with half-size dummies
 Xzero_dummy_p sump az_b sump vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xzero_dummy_n sumn az_b sumn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Short the outputs, Ron 2 kOhm at 0.5 V
-Xshort outp az outn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Short the outputs
+* The second stage carries a few uA of mismatch while the outputs are shorted, and
+* Cf keeps whatever differential the short leaves, so Ron is 80 Ohm (120 Ohm ss_cold).
+Xshort outp az outn vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Packet crossbar
 * Four alike, so their injection matches. Ron 2.5 kOhm puts 0.13 ns on Cu.
@@ -168,16 +170,39 @@ Xlow_a drva stp vpkl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xhigh_b drvb stp_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlow_b drvb stp_b vpkl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Slow the bottom-plate edges
-* 200 kOhm on Cu gives 10 ns, so the OTA follows the step and the kick stays small.
-Xslow_a drva bota vssa sky130_fd_pr__res_xhigh_po w=0.35 l=27
-Xslow_b drvb botb vssa sky130_fd_pr__res_xhigh_po w=0.35 l=27
+* Shape the bottom-plate edges
+* A sub-ns plate edge kicks the output 40 to 80 mV outward before the OTA answers.
+* Two RC sections (25 kOhm on 6 Cu, then 150 kOhm on the packet unit) start the edge
+* slowly and settle with 12 and 5 ns, so 100 ns of connect leaves under 0.02 % and the
+* kick stays near half that of a single 200 kOhm section with the same settling.
+Xsoft_a drva mida vssa sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+Xsoft_a1 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_a2 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_a3 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_a4 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_a5 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_a6 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xslow_a mida bota vssa sky130_fd_pr__res_xhigh_po w=0.35 l=20.4
+
+Xsoft_b drvb midb vssa sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+Xsoft_b1 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_b2 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_b3 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_b4 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_b5 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsoft_b6 midb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xslow_b midb botb vssa sky130_fd_pr__res_xhigh_po w=0.35 l=20.4
 
 * Bypass the resistors in reset
-* Four time constants in 40 ns would leave 16 mV on the plates, so the plates are
-* driven directly while rst is high.
-Xbypass_a bota rst_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbypass_b botb rst vpkl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both sections must be back at rest when rst falls, because the charge that the
+* next fold delivers is set by the bottom plate at the moment the top plate floats.
+* Four time constants in 40 ns would leave 16 mV, so every node is driven directly.
+* The plate switches stay at minimum size for little injection (Ron 20 kOhm and
+* 2 kOhm on Cu); the middle nodes carry 6 Cu and get Ron 8 kOhm and 2 kOhm.
+Xbypass_a bota rst_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbypass_b botb rst vpkl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbypass_mid_a mida rst_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbypass_mid_b midb rst vpkl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Estimated wire loads
 Cw_vinp vinp vssa 10f
@@ -197,6 +222,8 @@ Cw_bota bota vssa 2f
 Cw_botb botb vssa 2f
 Cw_drva drva vssa 2f
 Cw_drvb drvb vssa 2f
+Cw_mida mida vssa 2f
+Cw_midb midb vssa 2f
 Cw_rng rng vssa 5f
 Cw_rng_b rng_b vssa 5f
 Cw_az az vssa 5f

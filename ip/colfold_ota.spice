@@ -2,61 +2,98 @@
 
 .subckt colfold_ota inp inn outp outn cmc az_hold az_hold_b ibias vdda vssa
 
-* Bias diode
-XMbias ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias diode, two 1 uA units
+* PMOS mirror unit: gm/ID 12, L 4 um, 1 uA. Long for a high output resistance at the
+* first-stage output and for Vds-independent ratios.
+XMbias ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Tail sources
-XMtail tail ibias vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMauxtail auxtail ibias vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Main tail, 6 uA
+XMtail tail ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Main pair
-XM1 o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Main pair, gm/ID 16, L 0.5 um
+* The pair drives low-impedance folding nodes, so its poor lvt intrinsic gain does
+* not limit the first stage, and the short channel keeps the summing node light.
+XM1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Auxiliary pair
-XMa1 o1p azp auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMa2 o1n azn auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Auxiliary tail, 6 uA
+XMauxtail auxtail ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* First-stage loads
-XMl1 o1p cmc vssa vssa sky130_fd_pr__nfet_01v8 l=2 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMl2 o1n cmc vssa vssa sky130_fd_pr__nfet_01v8 l=2 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Auxiliary pair, gm/ID 16 like the main pair, so gm_aux matches gm_main
+* Weak inversion keeps its source 0.3 V below vdda at ss_cold while its gates sit
+* at the first-stage output level.
+XMa1 foldp azp auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMa2 foldn azn auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Autozero switches
+* Folding sinks, 8 uA a side, steered by cmc
+* Four 2 uA units of the CMFB diode, gm/ID 12, L 1 um
+XMs1 foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2 foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cascode gate
+* 1 uA through 180 kOhm puts the folding nodes at 0.20 to 0.27 V over the corners.
+* The CMFB builds the same bias, so its diode units sit at the same drain voltage.
+XMcb_src cascb ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=90
+XMcb cascd cascd vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS cascodes, 2 uA, gm/ID 20, L 1 um
+XMc1 o1p cascb foldp vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc2 o1n cascb foldn vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* First-stage PMOS sources, 2 uA
+* L 4 um sets the first-stage gain (gm/gds near 1000), 57 dB at tt.
+XMo1 o1p ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMo2 o1n ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Autozero switches and half-size dummies
+* 2 um wide, so the switch pole stays above 100 MHz with 1.0 V of gate drive
+* at ss_cold, against the 10 MHz autozero loop crossover.
 XSw1 o1p az_hold azp vssa sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSw2 o1n az_hold azn vssa sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd1 azp az_hold_b azp vssa sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSd2 azn az_hold_b azn vssa sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hold capacitors
+* Hold capacitors, 200 fF
+* kT/C is 0.14 mV a side.
 XCh1 azp vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCh2 azn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Second stage
+* Second stage, 13 uA a side
+* NMOS gm/ID 19, L 1 um: its Vgs sets the first-stage output near 0.6 V.
 XMn2p outp o1p vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMn2n outn o1n vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMp2p outp ibias vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMp2n outn ibias vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMp2p outp ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=13 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMp2n outn ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=13 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Miller compensation
+* Cc 240 fF gives 31 MHz with gm 48 uS. Rz about 9 kOhm, above 1/gm2 (4 kOhm),
+* moves the zero into the left half-plane well past the loop crossover.
 XRz1 o1p zp vssa sky130_fd_pr__res_xhigh_po w=0.69 l=3
 XRz2 o1n zn vssa sky130_fd_pr__res_xhigh_po w=0.69 l=3
-XCc1 zp outp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-XCc2 zn outn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCc1 zp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCc2 zn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * Estimated wire loads
 Cw_tail tail vssa 2f
 Cw_auxtail auxtail vssa 2f
+Cw_foldp foldp vssa 5f
+Cw_foldn foldn vssa 5f
 Cw_o1p o1p vssa 5f
 Cw_o1n o1n vssa 5f
 Cw_azp azp vssa 2f
 Cw_azn azn vssa 2f
 Cw_zp zp vssa 2f
 Cw_zn zn vssa 2f
-Cw_ibias ibias vssa 5f
+Cw_cascb cascb vssa 5f
+Cw_cascd cascd vssa 2f
+Cw_ibias ibias vssa 10f
 Cw_cmc cmc vssa 5f
 Cw_outp outp vssa 5f
 Cw_outn outn vssa 5f
 Cw_inp inp vssa 5f
 Cw_inn inn vssa 5f
+Cw_az_hold az_hold vssa 2f
+Cw_az_hold_b az_hold_b vssa 2f
 
 .ends colfold_ota

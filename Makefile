@@ -1,0 +1,51 @@
+# Colfold build and tests
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/colfold_sequencer.sv
+COSIM := build/cosim/colfold_cosim.so
+GMID := build/gmid/pfet_01v8_lvt_L1.csv
+
+.PHONY: all gmid cosim stimulus sine test signoff pytest lint clean
+
+all: gmid cosim
+
+# gm/ID tables from kit sweeps
+gmid: $(GMID)
+$(GMID): colfold/gmid.py colfold/kit.py
+	$(PYTHON) -m colfold.gmid
+
+# Verilator library for d_cosim
+cosim: $(COSIM)
+$(COSIM): rtl/colfold_cosim.v $(RTL)
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/colfold_cosim.v ../../rtl/colfold_sequencer.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $(COSIM)
+
+# Regenerate the committed sine stimulus
+stimulus:
+	$(PYTHON) -m colfold.stimulus
+
+# Run the sine at tt, print its figures and plot it
+sine: cosim
+	signoff sim signoff/colfold.toml sine --corner tt
+	$(PYTHON) -m colfold.plot build/signoff/colfold.sim.sine/spec/sine/tt/channel.txt build/sine_tt.png --title "Colfold sine, 20 kHz, 7.0 Vpp, gain 2, tt"
+
+lint:
+	verilator --lint-only -Wall -sv $(RTL)
+
+# Sign off every configuration, print what is pending, run the own tests
+test: all lint
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== pytest"; $(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

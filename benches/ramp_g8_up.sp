@@ -1,0 +1,12 @@
+Colfold ramp, gain 8, rising
+
+* A 6 us ramp of 6.5 fold steps must give exactly 6 folds
+.include $ROOT/ip/colfold_ota.spice
+.include $ROOT/ip/colfold_cmfb.spice
+.include $ROOT/ip/colfold_modulator.spice
+.include $ROOT/ip/colfold_comparator.spice
+.include $ROOT/ip/colfold_channel.spice
+
+.param range8=1 ramp=0.24375
+.include $ROOT/benches/ramp_common.spice
+.end

@@ -1,0 +1,28 @@
+Colfold sine, one period at gain 2
+
+* One period of a 20 kHz, 7.0 Vpp differential sine, started 100 ns after
+* az opens; the PWL runs to T + 0.4 us and folds up to T + 0.25 us count
+.include $ROOT/ip/colfold_ota.spice
+.include $ROOT/ip/colfold_cmfb.spice
+.include $ROOT/ip/colfold_modulator.spice
+.include $ROOT/ip/colfold_comparator.spice
+.include $ROOT/ip/colfold_channel.spice
+
+.param range8=0
+.include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/sine_stimulus.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vwin) v(az) v(fold_valid) v(fold_up) v(overload) v(vdda) i(vvdda)
++ v(vinp) v(vinn) v(xchannel.conp_d) v(xchannel.conn_d)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
++ v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
+tran 0.5n 52.8u
+wrdata channel.txt v(outp) v(outn) v(vwin) v(az) v(fold_valid) v(fold_up) v(overload)
++ v(vdda) i(vvdda) v(vinp) v(vinn) v(xchannel.conp_d) v(xchannel.conn_d)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
++ v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
+.endc
+.end

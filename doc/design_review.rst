@@ -1,0 +1,139 @@
+Colfold design review
+=====================
+
+The plan was read by reviewers who had no part in it, with only the
+specification, the limits and the plan. Each finding below came with a
+failing case worked by hand. A second reading of the plan added the cases
+numbered R1 to R5. The table gives the fix and the test or run that covers
+it. Where the covering part is not built yet, the case stands on the list in
+``signoff/pending`` and the covering work is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Cf from sump to outp the stage inverts, so an up fold drove the
+       output further out, it folded again at once and clipped (about 31
+       folds on a 6-fold ramp).
+     - critical
+     - Cf joins sump to outn and sumn to outp, so the channel is
+       non-inverting and the count rises with the input. The up comparator
+       (outp) starts conp.
+     - The packet bench fails when a fold moves the output away from 0 V.
+       The four ramp benches count exactly 6 folds at every corner.
+   * - 2
+     - A sub-ns bottom-plate edge kicks the output 62 to 84 mV outward, and
+       each single-ended comparator doubles its offset in the differential
+       threshold, so the ramp peak reached 396 to 418 mV against 350 mV.
+     - major
+     - The bottom plates step through matched 200 kOhm poly resistors
+       (about 10 ns). Connect and step start on the decision edge. The
+       comparator delay budget is 15 ns.
+     - Window rows of the four ramp benches at every corner. The packet
+       bench prints ``kick_mv`` and the ramp benches print ``latency_ns``.
+   * - 3
+     - The 92nd fold of the sine row falls exactly at the end of the period,
+       and az opens 60 to 80 ns after az_in falls, so a sine started at
+       once counted 91 and shifted its centre.
+     - major
+     - The sine starts 100 ns after az opens, its PWL runs to T + 0.4 us,
+       and folds stamped up to T + 0.25 us are counted.
+     - ``function_folds`` and ``function_span`` at tt on transistors (sine
+       bench). The count on the model is later work.
+   * - 4
+     - With gm_aux = gm_main / 4 and A1 = 100 the autozero residue is
+       0.42 mV at 3 sigma, an up/down mismatch of 0.46 % against 0.3 %.
+     - major
+     - gm_aux close to gm_main and a first-stage gain of 46 dB or more at
+       every corner.
+     - ``step_match_g2`` and ``step_match_g8`` from the packet bench (30
+       samples at three corners). The stability bench prints ``a1_db``.
+   * - 5
+     - The offset-to-mismatch factor was stated as 0.4 % a mV.
+     - minor
+     - Corrected to 0.11 % a mV. The conclusion held.
+     - None needed.
+   * - 6
+     - An input too large or too fast for the folds clips the output, can
+       forward-bias the summing-node junctions and loses charge with no
+       sign to the user.
+     - major
+     - The sequencer raises overload when both comparators are high, or
+       when the same comparator is high at the first decision after a fold
+       on two successive folds. It holds until the next autozero.
+     - Overload logic is in the sequencer. The overload bench (range 8
+       with a range-2 full-scale input, then autozero and a ramp) is later
+       work and is listed as pending.
+   * - 7
+     - A Ca/Cb mismatch and switch injection put common-mode charge on
+       every fold, which could drift 138 mV over 1536 folds.
+     - minor
+     - Checked. The top-plate reset to vcm pulls the summing-node common
+       mode back at every fold, so it settles near 4 mV.
+     - A recorded long run of 2000 folds at ss_cold and ff_hot, outside CI,
+       is later work and is listed as pending.
+   * - 8
+     - A straight-line drift fit in the SNDR figure hid the accumulation of
+       up/down mismatch (69 dB with the fit, 28 dB without at 0.3 %).
+     - minor
+     - The row's figure removes offset only. The fitted figure is printed
+       beside it.
+     - ``model_sndr`` bench, not built yet (pending).
+   * - 9
+     - Unequal threshold and step turn the window into hysteresis, a third
+       harmonic at -57 dBc for 25 mV.
+     - minor
+     - An up fold marks (n - 1) s + T_up and a down fold (n + 1) s - T_dn.
+     - Reconstruction tests with T different from s, with the model (not
+       built yet, pending).
+   * - R1
+     - The offset rows left out the comparators. With the up comparator
+       5 mV high and the down one 5 mV low at gain 2, every fold level is
+       10 mV off at the output, 5 mV at the input, against 3 mV.
+     - major
+     - The packet bench includes both comparators and adds
+       (T_up - T_dn) / (2 G) to the offset of every sample.
+     - ``offset_g2`` and ``offset_g8`` from the packet bench. The figure
+       at gain 2 stays pending until the comparators are autozeroed or
+       sized for it.
+   * - R2
+     - Sixteen full-scale periods hold 768 folds each way. A 0.03 %
+       up/down mismatch drifts the rebuilt signal by 69 mV, which limits
+       SNDR to 48 dB, and the budget's two terms together give 44 to
+       47 dB.
+     - major
+     - The up/down match budget is to be cut until the gated SNDR run,
+       with the packet bench's |mean| + 3 sigma step mismatch, reaches
+       48 dB.
+     - ``model_sndr`` with mismatched steps, not built yet (pending).
+   * - R3
+     - 200 kOhm and 50 fF give 10 ns and rst lasts 40 ns, so 16 mV stays
+       on the bottom plates and every fold after the first is 2 to 5 %
+       short.
+     - major
+     - A switch bypasses each bottom-plate resistor while rst is high,
+       when the packet is isolated from the summing nodes.
+     - The packet bench uses the sequencer's phase lengths after a priming
+       fold. The ramp benches fold with the real sequencer.
+   * - R4
+     - Autozero on a live input stores that input as the new zero, so every
+       later reading is offset by it.
+     - major
+     - Fold levels are relative to the differential input when az opens.
+       The user guide says so, and the reconstruction is to take that
+       input as an argument.
+     - The reconstruction argument and a bench with one autozero at a
+       nonzero input are later work (pending).
+   * - R5
+     - The 24-bit stamp wraps after 0.336 s, and time taken as stamp x
+       20 ns then runs backwards.
+     - minor
+     - The stamp counts modulo 2^24. The reconstruction unwraps it and a
+       rollover event keeps long gaps countable.
+     - Unwrapping and the rollover output are later work (pending).
