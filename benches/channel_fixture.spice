@@ -64,3 +64,7 @@ xchannel vinp vinn outp outn vcm vwin vpkh vpkl
 + ibias_ota ibias_cmfb ibias_up ibias_dn
 + az_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vssa vddd vssd colfold_channel
+
+* Guide the operating point
+* res_xhigh_po admits a false DC solution with the CMFB sense node far off
+.nodeset v(xchannel.xcmfb.sense)=0.5

@@ -47,14 +47,22 @@ Vddd vddd 0 {vdd}
 .param vin_cm = {vsensor/2}
 .param step2 = 0.075
 .param step8 = 0.01875
+* Then each range ramps its output at 0.6 V/us to +0.6 V and on to -0.6 V, so each
+* comparator's trip level can be read.
+.param swing2 = 0.15
+.param swing8 = 0.0375
 Vin2_p input2_p 0 pwl(0 {vin_cm} 2.7u {vin_cm} 2.701u {vin_cm-step2} 3.7u {vin_cm-step2}
-+ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm-step2})
++ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm-step2} 6.4u {vin_cm-step2}
++ 7.4u {vin_cm-step2+swing2} 9.4u {vin_cm-step2-swing2})
 Vin2_n input2_n 0 pwl(0 {vin_cm} 2.7u {vin_cm} 2.701u {vin_cm+step2} 3.7u {vin_cm+step2}
-+ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm+step2})
++ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm+step2} 6.4u {vin_cm+step2}
++ 7.4u {vin_cm+step2-swing2} 9.4u {vin_cm+step2+swing2})
 Vin8_p input8_p 0 pwl(0 {vin_cm} 2.7u {vin_cm} 2.701u {vin_cm-step8} 3.7u {vin_cm-step8}
-+ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm-step8})
++ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm-step8} 6.4u {vin_cm-step8}
++ 7.4u {vin_cm-step8+swing8} 9.4u {vin_cm-step8-swing8})
 Vin8_n input8_n 0 pwl(0 {vin_cm} 2.7u {vin_cm} 2.701u {vin_cm+step8} 3.7u {vin_cm+step8}
-+ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm+step8})
++ 3.701u {vin_cm} 5u {vin_cm} 5.001u {vin_cm+step8} 6.4u {vin_cm+step8}
++ 7.4u {vin_cm+step8-swing8} 9.4u {vin_cm+step8+swing8})
 
 * Ranges
 Vrange2 range2 0 0
@@ -80,22 +88,34 @@ Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn range2 az_hold az conp con
 Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn range8 az_hold az conp conn stp rst
 + vdda vddd packet_core
 
+* Guide the operating point
+* res_xhigh_po admits a false DC solution, and one ss_cold mismatch sample put the
+* CMFB sense node at -1.6e15 V with the first stage at vdda.
+.nodeset v(xg2.xchannel.xcmfb.sense)=0.5 v(xg8.xchannel.xcmfb.sense)=0.5
+
 * Tighten reltol
 * The summing nodes float between autozeros, and at the default tolerance single samples
 * lose up to 0.4 % of a fold step to integration error.
 .options reltol=1e-5
 
 .control
-save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
-tran 0.5n 6.3u
+save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(vddd)
++ v(xg2.cmp_up) v(xg2.cmp_down) v(xg8.cmp_up) v(xg8.cmp_down)
+tran 0.5n 9.4u
+meas tran logic_high find v(vddd) at=1u
+let logic_half = logic_high / 2
 
 * Read each range
 let kick_mv = 0
 foreach g 2 8
   if $g = 2
     let out = v(g2_outp) - v(g2_outn)
+    let up_decision = v(xg2.cmp_up)
+    let down_decision = v(xg2.cmp_down)
   else
     let out = v(g8_outp) - v(g8_outn)
+    let up_decision = v(xg8.cmp_up)
+    let down_decision = v(xg8.cmp_down)
   end
 
   * Offset at rest after az opens, at zero input
@@ -115,7 +135,26 @@ foreach g 2 8
   meas tran start_down find out at=5.6u
   meas tran trough_down min out from=5.6u to=5.8u
 
-  let vos = 1000 * rest / $g
+  * Trip levels of both comparators on the slow ramps
+  meas tran up_trip when up_decision=$&logic_half rise=1 from=6.4u
+  meas tran down_trip when down_decision=$&logic_half rise=1 from=7.4u
+  meas tran threshold_up find out at=$&up_trip
+  meas tran threshold_down find out at=$&down_trip
+  let threshold_up_mv = 1000 * threshold_up
+  let threshold_down_mv = -1000 * threshold_down
+  echo "threshold_up_g{$g}_mv = $&threshold_up_mv"
+  echo "threshold_down_g{$g}_mv = $&threshold_down_mv"
+  let threshold_mean_mv = (threshold_up_mv + threshold_down_mv) / 2
+  echo "threshold_g{$g}_mv = $&threshold_mean_mv"
+
+  * Refer the window centre to the input
+  * The fold levels sit at (T_up - rest)/G and -(T_dn + rest)/G, so their centre
+  * moves by the comparators' difference as well as by the amplifier's rest level.
+  let vos_amplifier = -1000 * rest / $g
+  let vos_comparators = (threshold_up_mv - threshold_down_mv) / (2 * $g)
+  let vos = vos_amplifier + vos_comparators
+  echo "vos_amplifier_g{$g}_mv = $&vos_amplifier"
+  echo "vos_comparators_g{$g}_mv = $&vos_comparators"
   let up = 1000 * (before_up - after_up)
   let down = 1000 * (after_down - before_down)
   let match = 100 * (up - down) / ((up + down) / 2)

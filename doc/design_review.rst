@@ -99,9 +99,11 @@ it. Where the covering part is not built yet, the case stands on the list in
      - major
      - The packet bench includes both comparators and adds
        (T_up - T_dn) / (2 G) to the offset of every sample.
-     - ``offset_g2`` and ``offset_g8`` from the packet bench. The figure
-       at gain 2 stays pending until the comparators are autozeroed or
-       sized for it.
+     - ``offset_g2`` and ``offset_g8`` from the packet bench, which now
+       reads both trip levels on slow output ramps. The case held. Both
+       rows are pending at 17.6 and 3.9 mV, because the comparators need
+       offset cancellation. The project's row ``threshold_g2`` holds the
+       mean trip level under mismatch.
    * - R2
      - Sixteen full-scale periods hold 768 folds each way. A 0.03 %
        up/down mismatch drifts the rebuilt signal by 69 mV, which limits
@@ -117,10 +119,12 @@ it. Where the covering part is not built yet, the case stands on the list in
        on the bottom plates and every fold after the first is 2 to 5 %
        short.
      - major
-     - A switch bypasses each bottom-plate resistor while rst is high,
-       when the packet is isolated from the summing nodes.
+     - Switches bypass the bottom-plate resistors and their middle nodes
+       while rst is high, when the packet is isolated from the summing
+       nodes.
      - The packet bench uses the sequencer's phase lengths after a priming
-       fold. The ramp benches fold with the real sequencer.
+       fold, and gives up/down match of 0.06 % at |mean| + 3 sigma. The
+       ramp benches fold with the real sequencer.
    * - R4
      - Autozero on a live input stores that input as the new zero, so every
        later reading is offset by it.
@@ -128,7 +132,7 @@ it. Where the covering part is not built yet, the case stands on the list in
      - Fold levels are relative to the differential input when az opens.
        The user guide says so, and the reconstruction is to take that
        input as an argument.
-     - The reconstruction argument and a bench with one autozero at a
+     - The README states the rule. The reconstruction argument and a bench with one autozero at a
        nonzero input are later work (pending).
    * - R5
      - The 24-bit stamp wraps after 0.336 s, and time taken as stamp x

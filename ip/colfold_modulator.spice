@@ -128,15 +128,16 @@ Xpacket_b topb botb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Range switches
 * Wide, so that 1.8 pF behind 0.3 kOhm puts its zero near 300 MHz, far above the
-* 30 MHz loop crossover. Ron 0.26 kOhm tt, 0.35 kOhm ss_cold at 0.5 V.
+* 30 MHz loop crossover. Ron 0.15 kOhm tt, 0.24 kOhm ss_cold at 0.5 V.
 Xrange_p bankp rng sump vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrange_n bankn rng sumn vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Park the bank at vcm in range 2, Ron 0.5 kOhm
+* Park the bank at vcm in range 2, Ron 0.3 kOhm
 Xpark_p bankp rng_b vcm vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpark_n bankn rng_b vcm vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Autozero switches
-* Small, for little injection when az opens. Ron 2.5 kOhm sets 7 ns on 2.7 pF.
+* Small, for little injection when az opens. Ron 1.8 kOhm tt, 3.2 kOhm ss_cold
+* settles 2.7 pF in 9 ns.
 Xzero_p sump az vcm vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xzero_n sumn az vcm vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Cancel their injection with half-size dummies
@@ -148,7 +149,7 @@ Xzero_dummy_n sumn az_b sumn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 Xshort outp az outn vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Packet crossbar
-* Four alike, so their injection matches. Ron 2.5 kOhm puts 0.13 ns on Cu.
+* Four alike, so their injection matches. Ron 3.2 kOhm at ss_cold puts 0.16 ns on Cu.
 Xcross_ap topa conp sump vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcross_bn topb conp sumn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcross_an topa conn sumn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -159,22 +160,23 @@ Xcross_dummy_bn sumn conp_b sumn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 Xcross_dummy_an sumn conn_b sumn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcross_dummy_bp sump conn_b sump vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Reset the top plates to vcm
+* Reset the top plates to vcm, Ron 3 kOhm
 Xreset_a topa rst vcm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xreset_b topb rst vcm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drive the bottom plates
 * vpkh needs lvt PMOS, whose Vsg of 1.2 V leaves about 0.5 V of drive at ss_cold.
+* Ron 4 kOhm at vpkh and 1.1 kOhm at vpkl, both small beside the shaping resistors.
 Xhigh_a drva stp vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlow_a drva stp vpkl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhigh_b drvb stp_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlow_b drvb stp_b vpkl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Shape the bottom-plate edges
-* A sub-ns plate edge kicks the output 40 to 80 mV outward before the OTA answers.
-* Two RC sections (25 kOhm on 6 Cu, then 150 kOhm on the packet unit) start the edge
-* slowly and settle with 12 and 5 ns, so 100 ns of connect leaves under 0.02 % and the
-* kick stays near half that of a single 200 kOhm section with the same settling.
+* A fast plate edge kicks the output outward before the OTA answers. A single
+* 200 kOhm section (10 ns) still kicked 10 to 13 mV. Two sections, 25 kOhm on 6 Cu and
+* then 150 kOhm on the packet unit, start the edge slowly and settle with 12 and 5 ns,
+* which halves the kick and leaves about 0.1 % of the step after 100 ns of connect.
 Xsoft_a drva mida vssa sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 Xsoft_a1 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xsoft_a2 mida vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -28,8 +28,8 @@ module colfold_sequencer (
     localparam logic [3:0] PHASE_SETTLE  = 4'd8;
     localparam logic [3:0] PHASE_READY   = 4'd10;
 
-    logic [1:0]  up_sync;
-    logic [1:0]  dn_sync;
+    logic        up_sync;
+    logic        dn_sync;
     logic [1:0]  az_sync;
     logic [3:0]  phase;
     logic [23:0] timer;
@@ -39,21 +39,23 @@ module colfold_sequencer (
     logic        up_now;
     logic        dn_now;
 
-    // Synchronise the comparators and the autozero request
+    // Synchronise the comparators and the autozero request.
+    // The fold registers (conp, conn, stp, count) are the second stage of the
+    // comparator synchronisers, so a fold starts on the second clock edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            up_sync <= 2'b00;
-            dn_sync <= 2'b00;
+            up_sync <= 1'b0;
+            dn_sync <= 1'b0;
             az_sync <= 2'b00;
         end else begin
-            up_sync <= {up_sync[0], cmp_up};
-            dn_sync <= {dn_sync[0], cmp_dn};
+            up_sync <= cmp_up;
+            dn_sync <= cmp_dn;
             az_sync <= {az_sync[0], az_in};
         end
     end
 
-    assign up_now = up_sync[1];
-    assign dn_now = dn_sync[1];
+    assign up_now = up_sync;
+    assign dn_now = dn_sync;
     assign decide = (phase == PHASE_IDLE) || (phase == PHASE_READY);
 
     // Count clocks for the fold stamp, modulo 2^24

@@ -7,3 +7,42 @@ The sequencer's first co-simulation wrapper had one 50-bit output vector (contro
 
 ## Output common mode sets the fold threshold
 Each comparator compares one output with vwin, so the differential threshold is 2 (vwin + Vos - Vcm,out). In the first whole-channel sine the output common mode sat at 0.465 V instead of 0.5 V, which raised the threshold from 0.3 V to about 0.37 V. With the comparator and synchroniser delay the output reached 0.42 to 0.49 V before each fold, and one period gave 88 folds with a span of 44 instead of 92 and 46. The common-mode loop must hold the output common mode within a few millivolts of vcm, far tighter than the 20 mV of the start-up row.
+
+## First stage gain of 25 dB
+A plain lvt pair with NMOS loads, shared with the auxiliary pair, gave 25 dB against the 46 dB that the autozero residue needs. The lvt PMOS has an intrinsic gain of only 50 to 250, and three devices load the same node. The first stage is now a folded cascode. Both pairs drive NMOS folding sinks (8 uA a side, steered by cmc) under NMOS cascodes, and each first-stage output is loaded by an L = 4 um PMOS source. The first stage gives 53 to 59 dB over the corners.
+
+## Mirror ratios off by 20 %
+PMOS mirrors of W = 4 um and W = 12 um at the same length differed in threshold through the width dependence of the model, so the 6 uA tail came out at 5 uA. Every mirror is now built from one W/L unit.
+
+## Output common mode off by 20 to 35 mV
+The CMFB's diode ran at a Vds of 0.75 V while the OTA's folding sinks sat near 0.25 V, so the 1:4 mirror ratio was off. A self-cascoded diode moved the error the other way over the corners (+9 mV at ss_cold, -22 mV at ff_hot). The CMFB diode is now one sink unit under a copy of the OTA's cascode with its own copy of the cascode bias, so the drain voltages agree within 1 mV at every corner, at a cost of 1 uA.
+
+## Common-mode loop margin of 44 degrees at ff_hot
+The common-mode loop crossed over at about twice the differential loop's frequency, with the cmc pole near 30 MHz. About 58 kOhm of source degeneration between the split tails of the CMFB pair lowers its gm without the Vgs that a long, strongly inverted pair would need at ss_cold. The margin is now 58 degrees or more.
+
+## Silent transient operating points in the AC benches
+The hold nodes, packet top plates and range bank float, so ngspice fell back to a transient operating point without saying so. It left sump at 1.3 to 1.5 V and made range 8 look like range 2. The stability bench now gives each floating node 1 GOhm to its level, sets nodesets, changes mode with `alter` and never `reset`, and raises `itl1` for the range-8 point at ff_hot. It prints no figure when the outputs or the CMFB sense node leave 0.2 to 0.8 V.
+
+## Output short too weak during autozero
+With a 1 um output short (about 2 kOhm), the second stage's mismatch current left about 6 mV between the shorted outputs, and Cf stored it. The offset at gain 2 came out at 3.4 mV (|mean| + 3 sigma at tt). A 16 um short (about 80 Ohm) brings it to 0.7 mV.
+
+## Integration error in the packet bench
+At ngspice's default tolerance single mismatch samples showed up to 0.4 % of up/down mismatch, equal in both copies of the circuit. It disappears at a reltol of 1e-4 or lower, so the gain and packet benches set `reltol=1e-5`, at about 15 % more run time.
+
+## Kick from one bottom-plate resistor
+One 200 kOhm resistor on each bottom plate (10 ns) kicked the output 10.5 mV outward at tt and 13 mV at ff_hot with this OTA, against 8 mV. Two RC sections, 25 kOhm into 6 Cu and then 150 kOhm to the plate, give 3.7, 2.2 and 5.6 mV at tt, ss_cold and ff_hot, and lose about 0.1 % of the step equally in both directions.
+
+## First fold after reset differed
+With a bypass switch on the plate alone, current left in the middle node of the RC sections held the bottom plate off by a fraction of a millivolt when rst fell. The first fold after a long reset then differed from the others, and the nominal match was 0.09 %. Bypass switches now also close on the middle nodes, and the packet bench measures two folds that each follow a normal 40 ns reset, after a priming fold.
+
+## Comparator input held in triode
+A plain mirror load let the first-stage output rail between crossings, so the input pair entered triode and its gate capacitance was no longer bootstrapped (121 ns delay, 543 fF at the input). A 400 kOhm res_xhigh_po from that node to the mirror diode holds it near its trip level and limits the first-stage gain to about 10. The Miller capacitance of the second stage then slowed the first stage by 15 to 25 ns, which a cascode with its gate on the tail node removed.
+
+## Comparator offset and the window
+The comparator alone shows sigma(Vos) of 5.6 mV on its own bench, with an lvt pair of W = 20 um and L = 1 um chosen for delay. In the packet bench's 30 samples at tt, T_up - T_dn has a sigma of 26 mV at gain 8, so the comparators take the offset rows far past 3 mV in both ranges. The mean trip level has a sigma of 50 mV, which comes from the output common mode under mismatch (the CMFB pair is W = 2 um, L = 1 um). Neither shows in the nominal ramp rows. The offset needs an offset-cancelled comparator or a differential threshold, and the window needs a larger CMFB pair. Both are open on the pending list.
+
+## False operating point in one mismatch sample
+In the first full run, one ss_cold sample of the packet bench stopped with "timestep too small" at the first time point. Its operating point had converged with the CMFB sense node at -1.6e15 V and the range-8 first stage at vdda. This is the false solution that res_xhigh_po admits in ngspice, not a state of the circuit. The packet, gain and channel benches now set a nodeset of 0.5 V on the sense node, and the same sample then runs normally.
+
+## Decision one clock late
+The first sequencer passed each comparator through two flip-flops and then took the decision on a third edge, so the ramps showed 77 ns from crossing to step against the 55 ns budget. The fold registers are now the second synchroniser stage, as the fold sequence intends, and the latency is 55 to 61 ns over the corners.
