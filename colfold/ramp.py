@@ -1,11 +1,10 @@
 """Ramp bench figures: folds, window peak and latency."""
 
-import os
 import sys
 from pathlib import Path
 
 from .folds import autozero_release, fold_events, latencies_ns, peak_mv
-from .waveform import WaveformError, read_wrdata
+from .waveform import read_wrdata, report
 
 
 def ramp_figures(path: Path) -> dict:
@@ -27,17 +26,7 @@ def ramp_figures(path: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"ramp: reading {folder / 'channel.txt'}", file=sys.stderr)
-    try:
-        figures = ramp_figures(folder / "channel.txt")
-    except WaveformError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report("ramp", ramp_figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Sine bench figures: folds, span and analog power."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from .folds import autozero_release, fold_events
 from .stimulus import COUNT_WINDOW, PERIOD, START
-from .waveform import WaveformError, column, read_wrdata
+from .waveform import WaveformError, column, read_wrdata, report
 
 
 def supply_power_uw(waves: dict, start: float, stop: float) -> float:
@@ -45,17 +44,7 @@ def sine_figures(path: Path, start: float = START, period: float = PERIOD) -> di
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"sine: reading {folder / 'channel.txt'}", file=sys.stderr)
-    try:
-        figures = sine_figures(folder / "channel.txt")
-    except WaveformError as error:
-        print(f"sine: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report("sine", sine_figures, argv)
 
 
 if __name__ == "__main__":

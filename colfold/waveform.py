@@ -1,5 +1,7 @@
 """Waveforms written by ngspice's wrdata."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -52,3 +54,18 @@ def rising_edges(time: np.ndarray, signal: np.ndarray, level: float) -> np.ndarr
 def value_at(time: np.ndarray, signal: np.ndarray, when: np.ndarray) -> np.ndarray:
     """Signal values at given times, linearly interpolated."""
     return np.interp(when, time, signal)
+
+
+def report(label: str, measure, argv=None) -> int:
+    """Measure channel.txt in a run folder and print each figure as name = value."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"{label}: reading {folder / 'channel.txt'}", file=sys.stderr)
+    try:
+        figures = measure(folder / "channel.txt")
+    except WaveformError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

@@ -8,7 +8,7 @@ import pytest
 from colfold.folds import autozero_release, fold_events, latencies_ns, peak_mv
 from colfold.ramp import ramp_figures
 from colfold.sine import sine_figures, supply_power_uw
-from colfold.waveform import WaveformError, read_wrdata
+from colfold.waveform import WaveformError, read_wrdata, report
 from conftest import fold_train
 
 CASES = Path(__file__).parent / "cases"
@@ -94,3 +94,13 @@ def test_run_ending_early_fails(channel_file):
     time, vectors = fold_train([(3e-6, True)], stop=5e-6)
     with pytest.raises(WaveformError, match="ends before"):
         sine_figures(channel_file(time, vectors), start=2.4e-6, period=50e-6)
+
+
+def test_report_prints_figures_and_fails_on_missing_run(channel_file, tmp_path, capsys):
+    time, vectors = fold_train([(3e-6, True), (4e-6, True)])
+    vectors["v(outp)"] = np.where(((time > 2.95e-6) & (time < 3.1e-6)) | ((time > 3.95e-6) & (time < 4.1e-6)), 0.7, 0.5)
+    path = channel_file(time, vectors)
+    assert report("ramp", ramp_figures, [str(path.parent)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "folds = 2" in printed and "down_folds = 0" in printed
+    assert report("ramp", ramp_figures, [str(tmp_path / "absent")]) == 1

@@ -57,7 +57,7 @@ Run the main job, the whole channel on one period of a 20 kHz, 7.0 Vpp sine at g
 make sine
 ```
 
-It prints the fold count, the span and the analog power, and writes `build/sine_tt.png` with the folded output and the count. It takes about 7 minutes.
+It prints the fold count, the span and the analog power, and writes `build/sine_tt.png` with the folded output and the count. It takes about 10 minutes.
 
 Run the tests, which build everything from source, run `signoff run` whole on each configuration in `signoff/`, print `signoff/pending` and run the project's own pytest tests:
 
