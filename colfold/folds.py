@@ -19,18 +19,18 @@ class Fold:
 
 
 def logic_level(waves: dict) -> float:
-    """Half the logic swing, read from the supply the bridges drive to."""
-    high = float(np.max(column(waves, "v(fold_valid)")))
-    return 0.5 * high if high > 0.5 else 0.9
+    """Half the logic swing, read from az, which rises in every run."""
+    high = float(np.max(column(waves, "v(az)")))
+    if high < 0.5:
+        raise WaveformError("az never rose, so the logic swing is unknown")
+    return 0.5 * high
 
 
 def autozero_release(waves: dict) -> float:
     """Time at which az falls for the last time."""
     time = column(waves, "time")
     az = column(waves, "v(az)")
-    level = 0.5 * float(np.max(az))
-    if np.max(az) < 0.5:
-        raise WaveformError("az never rose, so autozero did not run")
+    level = logic_level(waves)
     falling = rising_edges(time, -az, -level)
     if falling.size == 0:
         raise WaveformError("az never fell, so autozero never opened")

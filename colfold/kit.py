@@ -35,6 +35,6 @@ def run_ngspice(deck: str, folder: Path, name: str, timeout: int = 1200) -> str:
                             text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
+    if result.returncode != 0 or ("Error" in log and "simulation(s) aborted" in log):
         raise RuntimeError(f"ngspice failed on {path}; see {folder / (name + '.log')}")
     return log

@@ -83,7 +83,7 @@ module colfold_sequencer (
             repeat_seen <= 1'b0;
             from_fold   <= 1'b0;
         end else if (az_sync[1] || az_hold || az) begin
-            // Hold the offset loop closed; az opens one clock after az_hold
+            // Hold the offset loop closed, and open az one clock after az_hold
             az_hold     <= az_sync[1];
             az          <= az_sync[1] || az_hold;
             rst         <= az_sync[1] || az_hold;
