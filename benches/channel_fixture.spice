@@ -65,6 +65,7 @@ xchannel vinp vinn outp outn vcm vwin vpkh vpkl
 + az_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vssa vddd vssd colfold_channel
 
-* Guide the operating point
-* res_xhigh_po admits a false DC solution with the CMFB sense node far off
-.nodeset v(xchannel.xcmfb.sense)=0.5
+* Hold the CMFB sense node for the operating point
+* res_xhigh_po admits a false DC solution with the sense node far off, which a
+* nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
+.ic v(xchannel.xcmfb.sense)=0.5

@@ -88,10 +88,12 @@ Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn range2 az_hold az conp con
 Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn range8 az_hold az conp conn stp rst
 + vdda vddd packet_core
 
-* Guide the operating point
-* res_xhigh_po admits a false DC solution, and one ss_cold mismatch sample put the
-* CMFB sense node at -1.6e15 V with the first stage at vdda.
-.nodeset v(xg2.xchannel.xcmfb.sense)=0.5 v(xg8.xchannel.xcmfb.sense)=0.5
+* Hold the CMFB sense node for the operating point
+* res_xhigh_po admits a false DC solution, and mismatch samples at ss_cold and ff_hot
+* put the sense node near -1e15 V with the first stage at vdda. A nodeset did not hold
+* it there, so .ic clamps it during the operating point and frees it at t = 0, well
+* before az opens.
+.ic v(xg2.xchannel.xcmfb.sense)=0.5 v(xg8.xchannel.xcmfb.sense)=0.5
 
 * Tighten reltol
 * The summing nodes float between autozeros, and at the default tolerance single samples

@@ -42,7 +42,7 @@ A plain mirror load let the first-stage output rail between crossings, so the in
 The comparator alone shows sigma(Vos) of 5.6 mV on its own bench, with an lvt pair of W = 20 um and L = 1 um chosen for delay. In the packet bench's 30 samples at tt, T_up - T_dn has a sigma of 26 mV at gain 8, so the comparators take the offset rows far past 3 mV in both ranges. The mean trip level has a sigma of 50 mV, which comes from the output common mode under mismatch (the CMFB pair is W = 2 um, L = 1 um). Neither shows in the nominal ramp rows. The offset needs an offset-cancelled comparator or a differential threshold, and the window needs a larger CMFB pair. Both are open on the pending list.
 
 ## False operating point in one mismatch sample
-In the first full run, one ss_cold sample of the packet bench stopped with "timestep too small" at the first time point. Its operating point had converged with the CMFB sense node at -1.6e15 V and the range-8 first stage at vdda. This is the false solution that res_xhigh_po admits in ngspice, not a state of the circuit. The packet, gain and channel benches now set a nodeset of 0.5 V on the sense node, and the same sample then runs normally.
+In the first full run, one ss_cold sample of the packet bench stopped with "timestep too small" at the first time point. Its operating point had converged with the CMFB sense node at -1.6e15 V and the range-8 first stage at vdda. This is the false solution that res_xhigh_po admits in ngspice, not a state of the circuit. A nodeset of 0.5 V on the sense node was not enough, because a second sample (ff_hot) found the same point with it. The packet, gain and channel benches now clamp the sense node with .ic for the operating point only, and both samples then run normally with figures equal to 0.1 uV.
 
 ## Decision one clock late
 The first sequencer passed each comparator through two flip-flops and then took the decision on a third edge, so the ramps showed 77 ns from crossing to step against the 55 ns budget. The fold registers are now the second synchroniser stage, as the fold sequence intends, and the latency is 55 to 61 ns over the corners.
