@@ -65,6 +65,8 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
+On 8 cores the whole of `.ci/run` took 34 minutes on 2026-12-20, against an aim of 30. Most of it goes to the packet bench's 93 runs (three nominal and 30 mismatch samples at each corner), and the sine, which signoff starts last, adds about 9 minutes on one core.
+
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`.
 
 ## Using the channel
