@@ -26,7 +26,7 @@ All figures below come from the schematic (no layout is drawn yet), in the run `
 | Offset after autozero, range 8 | 3 mV | 3.9 mV | ff_hot | schematic, mismatch | pending |
 | Offset, stretch (1 mV) | 1 mV | 17.6 and 3.9 mV | ff_hot | schematic, mismatch | not met |
 | Up/down step match, range 2 | 0.3 % | 0.060 % | ff_hot | schematic, mismatch | met |
-| Up/down step match, range 8 | 0.3 % | 0.063 % | ff_hot | schematic, mismatch | met |
+| Up/down step match, range 8 | 0.3 % | 0.064 % | ff_hot | schematic, mismatch | met |
 | Phase margin, range 2 | 60 deg or more | 80.4 deg | ff_hot | schematic | met |
 | Phase margin, range 8 | 60 deg or more | 87.9 deg | ff_hot | schematic | met |
 | Common-mode loop phase margin | 45 deg or more | 58.5 deg | ff_hot | schematic | met |
@@ -65,7 +65,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-On 8 cores the whole of `.ci/run` took 34 minutes on 2026-12-20, against an aim of 30. Most of it goes to the packet bench's 93 runs (three nominal and 30 mismatch samples at each corner), and the sine, which signoff starts last, adds about 9 minutes on one core.
+On 8 cores the whole of `.ci/run` took 35 minutes on 2026-12-20, against an aim of 30. Most of it goes to the packet bench's 93 runs (three nominal and 30 mismatch samples at each corner), and the sine, which signoff starts last, adds about 9 minutes on one core.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`.
 
