@@ -39,8 +39,8 @@ wrdata sweep.txt {inner}[id] {inner}[gm] {inner}[gds] {inner}[cgg]
 """
 
 
-def read_sweep(path: Path, sign: int) -> np.ndarray:
-    """Turn ngspice's wrdata columns into the table's columns."""
+def read_sweep(path: Path) -> np.ndarray:
+    """Turn ngspice's wrdata columns into the table's columns, as magnitudes."""
     raw = np.loadtxt(path)
     if raw.ndim != 2 or raw.shape[1] < 8:
         raise ValueError(f"{path}: expected eight columns from wrdata, found {raw.shape}")
@@ -58,13 +58,13 @@ def read_sweep(path: Path, sign: int) -> np.ndarray:
 def build_tables(out: Path, corner: str = "tt", temp: float = 27.0) -> list[Path]:
     """Sweep every device and length, and write one CSV each."""
     written = []
-    for device, kind in DEVICES.items():
+    for device in DEVICES:
         for length in LENGTHS:
             name = f"{device}_L{length:g}"
             print(f"gmid: sweeping {name} at {corner}, {temp} C", flush=True)
             folder = out / "runs" / name
             run_ngspice(sweep_deck(device, length, corner, temp), folder, name)
-            table = read_sweep(folder / "sweep.txt", 1 if kind == "n" else -1)
+            table = read_sweep(folder / "sweep.txt")
             path = out / f"{name}.csv"
             header = ",".join(COLUMNS)
             np.savetxt(path, table, delimiter=",", header=header, comments="",

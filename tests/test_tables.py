@@ -18,7 +18,7 @@ def test_sweep_columns_become_gm_over_id(tmp_path):
     rows = np.column_stack([-vgs, -current, -vgs, gm, -vgs, gds, -vgs, cgg])
     path = tmp_path / "sweep.txt"
     np.savetxt(path, rows)
-    table = read_sweep(path, -1)
+    table = read_sweep(path)
     assert table[:, 0] == pytest.approx(vgs)
     assert table[:, 1] == pytest.approx(current / WIDTH)
     assert table[:, 2] == pytest.approx([20, 15, 10])
@@ -30,7 +30,7 @@ def test_short_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
     np.savetxt(path, np.ones((3, 4)))
     with pytest.raises(ValueError, match="eight columns"):
-        read_sweep(path, 1)
+        read_sweep(path)
 
 
 def test_lookup_picks_nearest_gm_over_id(tmp_path):

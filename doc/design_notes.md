@@ -38,6 +38,12 @@ With a bypass switch on the plate alone, current left in the middle node of the 
 ## Comparator input held in triode
 A plain mirror load let the first-stage output rail between crossings, so the input pair entered triode and its gate capacitance was no longer bootstrapped (121 ns delay, 543 fF at the input). A 400 kOhm res_xhigh_po from that node to the mirror diode holds it near its trip level and limits the first-stage gain to about 10. The Miller capacitance of the second stage then slowed the first stage by 15 to 25 ns, which a cascode with its gate on the tail node removed.
 
+## Comparator second stage off its mirror's density
+A second-stage NMOS of another length and current density than the mirror load gave a systematic offset of tens of millivolts, which took the trip point out of the bench's window. The second stage is now made of the mirror's own fingers at the same density, and the systematic offset is under 1 mV at every corner.
+
+## Comparator current off by a factor of four
+Short PMOS current sources of another length than the bias diode carried 24 to 83 uA instead of 14 uA over the corners. Every PMOS source in the comparator is now a unit identical to the diode.
+
 ## Comparator offset and the window
 The comparator alone shows sigma(Vos) of 5.6 mV on its own bench, with an lvt pair of W = 20 um and L = 1 um chosen for delay. In the packet bench's 30 samples at tt, T_up - T_dn has a sigma of 26 mV at gain 8, so the comparators take the offset rows far past 3 mV in both ranges. The mean trip level has a sigma of 50 mV, which comes from the output common mode under mismatch (the CMFB pair is W = 2 um, L = 1 um). Neither shows in the nominal ramp rows. The offset needs an offset-cancelled comparator or a differential threshold, and the window needs a larger CMFB pair. Both are open on the pending list.
 
