@@ -1,41 +1,18 @@
-* Colfold channel fixture
+* Colfold channel fixture with the sequencer
 
 * The including deck sets range8 (0 or 1) and drives inp_src and inn_src
 * around vsensor/2. Autozero runs from 0.1 us to 2.2 us, az opens near
 * 2.28 us, and stimulus starts at 2.4 us.
+.include $ROOT/benches/channel_core.spice
 
 * Supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-vvssa vssa 0 0
-vvssd vssd 0 0
-
-* References, each through 1 kOhm
-vvcm vcm_src 0 0.5
-rvcm vcm_src vcm 1k
-vvwin vwin_src 0 0.65
-rvwin vwin_src vwin 1k
-vvpkh vpkh_src 0 1.2
-rvpkh vpkh_src vpkh 1k
-vvpkl vpkl_src 0 0.3
-rvpkl vpkl_src vpkl 1k
-
-* Bias, 2 uA drawn out of each pin
-iota ibias_ota 0 2u
-icmfb ibias_cmfb 0 2u
-iup ibias_up 0 2u
-idn ibias_dn 0 2u
-
-* Inputs through 1 kOhm with 2 pF pads
-rinp inp_src vinp 1k
-cinp vinp 0 2p
-rinn inn_src vinn 1k
-cinn vinn 0 2p
 
 * Clock, 50 MHz with 1 ns edges through 50 Ohm into a kit buffer
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 rclk clk_src clk_pad 50
-xclk_buf clk_pad vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
+xclk_buf clk_pad 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * Reset, autozero request and range pin
 vrst_n rst_n 0 pwl(0 0 50n 0 51n {vdd})
@@ -59,13 +36,11 @@ acount_out [d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9
 + count7 count6 count5 count4 count3 count2 count1 count0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 
-* Channel
-xchannel vinp vinn outp outn vcm vwin vpkh vpkl
-+ ibias_ota ibias_cmfb ibias_up ibias_dn
-+ az_hold az conp conn stp rst rng cmp_up cmp_dn
-+ vdda vssa vddd vssd colfold_channel
+* Channel with pads, references and bias
+xcore inp_src inn_src vinp vinn outp outn az_hold az conp conn stp rst rng cmp_up cmp_dn
++ vdda vddd channel_core
 
 * Hold the CMFB sense node for the operating point
 * res_xhigh_po admits a false DC solution with the sense node far off, which a
 * nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
-.ic v(xchannel.xcmfb.sense)=0.5
+.ic v(xcore.xchannel.xcmfb.sense)=0.5

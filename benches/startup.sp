@@ -58,12 +58,14 @@ Xmod vinp vinn sump sumn outp outn vcm vpkh vpkl rng rng_b az az_b
 + conp conp_b conn conn_b stp stp_b rst rst_b vdda 0 colfold_modulator
 
 * Comparators, up and down
-Vwin_src vwin_src 0 pwl(0 0 2u 0.65)
-Rwin vwin_src vwin 1k
+Vthp_src vthp_src 0 pwl(0 0 2u 0.65)
+Rthp vthp_src vthp 1k
+Vthn_src vthn_src 0 pwl(0 0 2u 0.35)
+Rthn vthn_src vthn 1k
 Ibias_up ibias_up 0 pwl(0 0 2u 2u)
 Ibias_dn ibias_dn 0 pwl(0 0 2u 2u)
-Xup outp vwin up_out ibias_up vdda 0 colfold_comparator
-Xdn outn vwin dn_out ibias_dn vdda 0 colfold_comparator
+Xup outp outn vthp vthn up_out az_hold az_hold_b az az_b ibias_up vdda 0 colfold_comparator
+Xdn outn outp vthp vthn dn_out az_hold az_hold_b az az_b ibias_dn vdda 0 colfold_comparator
 Xinv_up up_out 0 0 vddd vddd up_flag sky130_fd_sc_hd__inv_1
 Xinv_dn dn_out 0 0 vddd vddd dn_flag sky130_fd_sc_hd__inv_1
 

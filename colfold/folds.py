@@ -74,15 +74,16 @@ def peak_mv(waves: dict, start: float) -> float:
 
 
 def latencies_ns(waves: dict, folds: list[Fold]) -> list[float]:
-    """Crossing of the window reference to the switch-gate edge, per fold."""
+    """Crossing of the differential threshold to the switch-gate edge, per fold."""
     time = column(waves, "time")
-    reference = column(waves, "v(vwin)")
+    threshold = column(waves, "v(xcore.vthp)") - column(waves, "v(xcore.vthn)")
+    output = differential_output(waves)
     level = logic_level(waves)
     result = []
     for fold in folds:
-        side = "v(outp)" if fold.up else "v(outn)"
-        gate = "v(xchannel.conp_d)" if fold.up else "v(xchannel.conn_d)"
-        crossings = rising_edges(time, column(waves, side) - reference, 0.0)
+        beyond = output - threshold if fold.up else -output - threshold
+        gate = "v(xcore.xchannel.conp_d)" if fold.up else "v(xcore.xchannel.conn_d)"
+        crossings = rising_edges(time, beyond, 0.0)
         crossings = crossings[crossings <= fold.time]
         steps = rising_edges(time, column(waves, gate), level)
         steps = steps[steps >= fold.time - 5e-9]

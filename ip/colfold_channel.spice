@@ -3,7 +3,7 @@
 * The sequencer's outputs (az_hold az conp conn stp rst rng, at vddd levels)
 * reach the switches through kit buffers, and each comparator reaches the
 * sequencer through two kit inverters (cmp_up, cmp_dn).
-.subckt colfold_channel vinp vinn outp outn vcm vwin vpkh vpkl
+.subckt colfold_channel vinp vinn outp outn vcm vthp vthn vpkh vpkl
 + ibias_ota ibias_cmfb ibias_up ibias_dn
 + az_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vssa vddd vssd
@@ -15,8 +15,9 @@ xmodulator vinp vinn sump sumn outp outn vcm vpkh vpkl rng_d rng_db az_d az_db
 + conp_d conp_db conn_d conn_db stp_d stp_db rst_d rst_db vdda vssa colfold_modulator
 
 * Window comparators, both outputs equally loaded
-xup outp vwin up_out ibias_up vdda vssa colfold_comparator
-xdn outn vwin dn_out ibias_dn vdda vssa colfold_comparator
+* Each stores its offset while az is high and then trips at vthp - vthn.
+xup outp outn vthp vthn up_out az_hold_d az_hold_db az_d az_db ibias_up vdda vssa colfold_comparator
+xdn outn outp vthp vthn dn_out az_hold_d az_hold_db az_d az_db ibias_dn vdda vssa colfold_comparator
 
 * Restore comparator edges for the logic
 xup_inv1 up_out vssd vssd vddd vddd up_b sky130_fd_sc_hd__inv_1

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-NAMES = ["v(outp)", "v(outn)", "v(vwin)", "v(az)", "v(fold_valid)", "v(fold_up)", "v(overload)",
-         "v(vdda)", "i(vvdda)", "v(xchannel.conp_d)", "v(xchannel.conn_d)"] + [f"v(count{bit})" for bit in range(16)]
+NAMES = ["v(outp)", "v(outn)", "v(xcore.vthp)", "v(xcore.vthn)", "v(az)", "v(fold_valid)", "v(fold_up)", "v(overload)",
+         "v(vdda)", "i(vvdda)", "v(xcore.xchannel.conp_d)", "v(xcore.xchannel.conn_d)"] + [f"v(count{bit})" for bit in range(16)]
 
 
 def write_channel(path, time, vectors):
@@ -22,7 +22,8 @@ def fold_train(folds, high=1.8, stop=10e-6, step=1e-9):
     time = np.arange(0, stop, step)
     vectors = {name: np.zeros_like(time) for name in NAMES}
     vectors["v(az)"] = np.where((time > 0.1e-6) & (time < 2.28e-6), high, 0.0)
-    vectors["v(vwin)"] = np.full_like(time, 0.65)
+    vectors["v(xcore.vthp)"] = np.full_like(time, 0.65)
+    vectors["v(xcore.vthn)"] = np.full_like(time, 0.35)
     vectors["v(vdda)"] = np.full_like(time, high)
     vectors["v(outp)"] = np.full_like(time, 0.5)
     vectors["v(outn)"] = np.full_like(time, 0.5)
@@ -33,7 +34,7 @@ def fold_train(folds, high=1.8, stop=10e-6, step=1e-9):
         pulse = after & (time < when + 20e-9)
         vectors["v(fold_valid)"][pulse] = high
         vectors["v(fold_up)"][after] = high if up else 0.0
-        gate = "v(xchannel.conp_d)" if up else "v(xchannel.conn_d)"
+        gate = "v(xcore.xchannel.conp_d)" if up else "v(xcore.xchannel.conn_d)"
         vectors[gate][pulse] = high
         for bit in range(16):
             level = high if ((count & 0xFFFF) >> bit) & 1 else 0.0

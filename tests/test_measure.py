@@ -41,8 +41,10 @@ def test_peak_takes_the_larger_magnitude_of_either_sign(channel_file):
 
 def test_latency_from_reference_crossing_to_gate_edge(channel_file):
     time, vectors = fold_train([(4e-6, True), (6e-6, False)])
-    vectors["v(outp)"] = np.where((time > 3.95e-6) & (time < 4.1e-6), 0.70, 0.5)
-    vectors["v(outn)"] = np.where((time > 5.97e-6) & (time < 6.1e-6), 0.70, 0.5)
+    up_window = (time > 3.95e-6) & (time < 4.1e-6)
+    down_window = (time > 5.97e-6) & (time < 6.1e-6)
+    vectors["v(outp)"] = np.select([up_window, down_window], [0.70, 0.30], 0.5)
+    vectors["v(outn)"] = np.select([up_window, down_window], [0.30, 0.70], 0.5)
     waves = read_wrdata(channel_file(time, vectors))
     latency = latencies_ns(waves, fold_events(waves))
     assert latency[0] == pytest.approx(50, abs=1.5)
@@ -52,6 +54,7 @@ def test_latency_from_reference_crossing_to_gate_edge(channel_file):
 def test_ramp_figures_count_only_after_autozero(channel_file):
     time, vectors = fold_train([(1e-6, True)] + [(3e-6 + k * 0.9e-6, True) for k in range(6)])
     vectors["v(outp)"] = np.where(time > 2.9e-6, 0.68, 0.5)
+    vectors["v(outn)"] = np.where(time > 2.9e-6, 0.32, 0.5)
     figures = ramp_figures(channel_file(time, vectors))
     assert figures["folds"] == 6
     assert figures["up_folds"] == 6 and figures["down_folds"] == 0
@@ -98,7 +101,9 @@ def test_run_ending_early_fails(channel_file):
 
 def test_report_prints_figures_and_fails_on_missing_run(channel_file, tmp_path, capsys):
     time, vectors = fold_train([(3e-6, True), (4e-6, True)])
-    vectors["v(outp)"] = np.where(((time > 2.95e-6) & (time < 3.1e-6)) | ((time > 3.95e-6) & (time < 4.1e-6)), 0.7, 0.5)
+    beyond = ((time > 2.95e-6) & (time < 3.1e-6)) | ((time > 3.95e-6) & (time < 4.1e-6))
+    vectors["v(outp)"] = np.where(beyond, 0.7, 0.5)
+    vectors["v(outn)"] = np.where(beyond, 0.3, 0.5)
     path = channel_file(time, vectors)
     assert report("ramp", ramp_figures, [str(path.parent)]) == 0
     printed = capsys.readouterr().out.splitlines()
