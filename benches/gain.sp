@@ -6,36 +6,7 @@ Colfold gain bench: closed-loop gain in both ranges
 .include $ROOT/ip/colfold_comparator.spice
 .include $ROOT/ip/colfold_channel.spice
 
-* One channel with its pads, references and bias
-.subckt gain_core input_p input_n vinp vinn outp outn range az_hold az conp conn stp rst
-+ vdda vddd
-
-* Pads
-Rpad_p input_p vinp 1k
-Cpad_p vinp 0 2p
-Rpad_n input_n vinn 1k
-Cpad_n vinn 0 2p
-
-* References through 1 kOhm
-Vcm vcm_source 0 0.5
-Rcm vcm_source vcm 1k
-Vwin vwin_source 0 0.65
-Rwin vwin_source vwin 1k
-Vpkh vpkh_source 0 1.2
-Rpkh vpkh_source vpkh 1k
-Vpkl vpkl_source 0 0.3
-Rpkl vpkl_source vpkl 1k
-
-* Bias, 2 uA out of each pin
-Iota ota_bias 0 2u
-Icmfb cmfb_bias 0 2u
-Iup up_bias 0 2u
-Idown down_bias 0 2u
-
-* Channel, with its kit switch drivers and both comparators
-Xchannel vinp vinn outp outn vcm vwin vpkh vpkl ota_bias cmfb_bias up_bias down_bias
-+ az_hold az conp conn stp rst range cmp_up cmp_down vdda 0 vddd 0 colfold_channel
-.ends gain_core
+.include $ROOT/benches/channel_core.spice
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -65,10 +36,10 @@ Vconn conn 0 0
 Vstp stp 0 0
 
 * Range 2 and range 8
-Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn range2 az_hold az conp conn stp rst
-+ vdda vddd gain_core
-Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn range8 az_hold az conp conn stp rst
-+ vdda vddd gain_core
+Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az conp conn stp rst range2
++ g2_cmp_up g2_cmp_down vdda vddd channel_core
+Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp rst range8
++ g8_cmp_up g8_cmp_down vdda vddd channel_core
 
 * Tighten reltol
 * The summing nodes float after the autozero, so integration error shows as gain error.

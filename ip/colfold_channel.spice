@@ -9,7 +9,7 @@
 + vdda vssa vddd vssd
 
 * Amplifier, common-mode loop, modulator
-xota sump sumn outp outn cmc az_hold_d az_hold_db ibias_ota vdda vssa colfold_ota
+xota sump sumn outp outn cmc az_hold_d ibias_ota vdda vssa colfold_ota
 xcmfb outp outn vcm cmc ibias_cmfb vdda vssa colfold_cmfb
 xmodulator vinp vinn sump sumn outp outn vcm vpkh vpkl rng_d rng_db az_d az_db
 + conp_d conp_db conn_d conn_db stp_d stp_db rst_d rst_db vdda vssa colfold_modulator

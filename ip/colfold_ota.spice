@@ -1,6 +1,6 @@
 * Colfold two-stage OTA
 
-.subckt colfold_ota inp inn outp outn cmc az_hold az_hold_b ibias vdda vssa
+.subckt colfold_ota inp inn outp outn cmc az_hold ibias vdda vssa
 
 * Bias diode, two 1 uA units
 * PMOS mirror unit: gm/ID 12, L 4 um, 1 uA. Long for a high output resistance at the
@@ -46,18 +46,20 @@ XMc2 o1n cascb foldn vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.5
 XMo1 o1p ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMo2 o1n ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Autozero switches and half-size dummies
+* Autozero switches, without dummies
 * 2 um wide, so the switch pole stays above 100 MHz with 1.0 V of gate drive
-* at ss_cold, against the 10 MHz autozero loop crossover.
+* at ss_cold. A small switch carries as much random channel charge, because the
+* kit's threshold mismatch grows faster than 1/sqrt(WL) at minimum size. A dummy
+* would cancel only the common-mode part and add its own random charge, which
+* set the up/down step match through the residue Vres.
 XSw1 o1p az_hold azp vssa sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSw2 o1n az_hold azn vssa sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSd1 azp az_hold_b azp vssa sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd2 azn az_hold_b azn vssa sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hold capacitors, 200 fF
-* kT/C is 0.14 mV a side.
-XCh1 azp vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCh2 azn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Hold capacitors, 800 fF
+* Four times the first size, so the switches' random charge moves the stored
+* level by a quarter. kT/C is 72 uV a side.
+XCh1 azp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCh2 azn vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Second stage, 13 uA a side
 * NMOS gm/ID 19, L 1 um: its Vgs sets the first-stage output near 0.6 V.
@@ -73,27 +75,5 @@ XRz1 o1p zp vssa sky130_fd_pr__res_xhigh_po w=0.69 l=3
 XRz2 o1n zn vssa sky130_fd_pr__res_xhigh_po w=0.69 l=3
 XCc1 zp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCc2 zn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* Estimated wire loads
-Cw_tail tail vssa 2f
-Cw_auxtail auxtail vssa 2f
-Cw_foldp foldp vssa 5f
-Cw_foldn foldn vssa 5f
-Cw_o1p o1p vssa 5f
-Cw_o1n o1n vssa 5f
-Cw_azp azp vssa 2f
-Cw_azn azn vssa 2f
-Cw_zp zp vssa 2f
-Cw_zn zn vssa 2f
-Cw_cascb cascb vssa 5f
-Cw_cascd cascd vssa 2f
-Cw_ibias ibias vssa 10f
-Cw_cmc cmc vssa 5f
-Cw_outp outp vssa 5f
-Cw_outn outn vssa 5f
-Cw_inp inp vssa 5f
-Cw_inn inn vssa 5f
-Cw_az_hold az_hold vssa 2f
-Cw_az_hold_b az_hold_b vssa 2f
 
 .ends colfold_ota

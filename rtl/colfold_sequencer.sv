@@ -22,11 +22,15 @@ module colfold_sequencer (
 );
 
     // Phase of a fold, counted in clocks after the decision edge
+    // The packet stays in reset between folds, so its floating top plates cannot
+    // drift, and rst opens on the decision edge, one clock before connect and step.
+    localparam int          CONNECT       = 6;
     localparam logic [3:0] PHASE_IDLE    = 4'd0;
-    localparam logic [3:0] PHASE_ISOLATE = 4'd5;
-    localparam logic [3:0] PHASE_RESET   = 4'd6;
-    localparam logic [3:0] PHASE_SETTLE  = 4'd8;
-    localparam logic [3:0] PHASE_READY   = 4'd10;
+    localparam logic [3:0] PHASE_CONNECT = 4'd1;
+    localparam logic [3:0] PHASE_ISOLATE = 4'(1 + CONNECT);
+    localparam logic [3:0] PHASE_RESET   = 4'(2 + CONNECT);
+    localparam logic [3:0] PHASE_SETTLE  = 4'(4 + CONNECT);
+    localparam logic [3:0] PHASE_READY   = 4'(6 + CONNECT);
 
     logic        up_sync;
     logic        dn_sync;
@@ -72,7 +76,7 @@ module colfold_sequencer (
             conp        <= 1'b0;
             conn        <= 1'b0;
             stp         <= 1'b0;
-            rst         <= 1'b0;
+            rst         <= 1'b1;
             rng         <= 1'b0;
             fold_valid  <= 1'b0;
             fold_up     <= 1'b0;
@@ -86,7 +90,7 @@ module colfold_sequencer (
             // Hold the offset loop closed, and open az one clock after az_hold
             az_hold     <= az_sync[1];
             az          <= az_sync[1] || az_hold;
-            rst         <= az_sync[1] || az_hold;
+            rst         <= 1'b1;
             rng         <= az_sync[1] ? rng_in : rng;
             conp        <= 1'b0;
             conn        <= 1'b0;
@@ -103,15 +107,13 @@ module colfold_sequencer (
                 overload <= 1'b1;
                 phase    <= PHASE_IDLE;
             end else if (up_now || dn_now) begin
-                // Take the decision: connect and step on this edge
-                conp       <= up_now;
-                conn       <= dn_now;
-                stp        <= 1'b1;
+                // Take the decision: release the packet from reset on this edge
+                rst        <= 1'b0;
                 fold_valid <= 1'b1;
                 fold_up    <= up_now;
                 count      <= up_now ? count + 16'd1 : count - 16'd1;
                 stamp      <= timer;
-                phase      <= 4'd1;
+                phase      <= PHASE_CONNECT;
                 from_fold  <= 1'b1;
 
                 // Flag a chase: the same comparator high again at once, twice running
@@ -129,6 +131,11 @@ module colfold_sequencer (
             fold_valid <= 1'b0;
             phase      <= phase + 4'd1;
             case (phase)
+                PHASE_CONNECT: begin
+                    conp <= fold_up;
+                    conn <= !fold_up;
+                    stp  <= 1'b1;
+                end
                 PHASE_ISOLATE: begin
                     conp <= 1'b0;
                     conn <= 1'b0;
@@ -137,7 +144,6 @@ module colfold_sequencer (
                     stp <= 1'b0;
                     rst <= 1'b1;
                 end
-                PHASE_SETTLE: rst <= 1'b0;
                 default: ;
             endcase
         end
