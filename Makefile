@@ -5,14 +5,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/colfold_sequencer.sv
 COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
+PACKAGES := build/requirements.stamp
 
-.PHONY: all gmid cosim stimulus sine test signoff pytest lint clean
+.PHONY: all packages gmid cosim layout layout-plot stimulus sine test signoff pytest lint clean
 
-all: gmid cosim
+all: packages gmid cosim layout
+
+# Python packages that the project imports
+packages: $(PACKAGES)
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # gm/ID tables from kit sweeps
 gmid: $(GMID)
-$(GMID): colfold/gmid.py colfold/kit.py
+$(GMID): colfold/gmid.py colfold/kit.py $(PACKAGES)
 	$(PYTHON) -m colfold.gmid
 
 # Verilator library for d_cosim
@@ -22,12 +30,20 @@ $(COSIM): rtl/colfold_cosim.v $(RTL)
 	cd build/cosim && ngspice vlnggen ../../rtl/colfold_cosim.v ../../rtl/colfold_sequencer.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM)
 
+# GDS of the drawn core, from Magic's device generators
+layout: $(PACKAGES)
+	$(PYTHON) layout/core.py
+
+# Picture of the drawn core for the docs
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 # Regenerate the committed sine stimulus
 stimulus:
 	$(PYTHON) -m colfold.stimulus
 
 # Run the sine at tt, print its figures and plot it
-sine: cosim
+sine: packages cosim
 	signoff sim signoff/colfold.toml sine --corner tt
 	$(PYTHON) -m colfold.plot build/signoff/colfold.sim.sine/spec/sine/tt/channel.txt build/sine_tt.png --title "Colfold sine, 20 kHz, 7.0 Vpp, gain 2, tt"
 
@@ -44,7 +60,7 @@ test: all lint
 	echo "== pytest"; $(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,79 +1,131 @@
-Colfold comparator: delay, trip point, current and input capacitance
+Colfold comparator: trip level, delay, release, current and headroom
+
+* The comparator stores its offset while az is high and then trips at
+* inp - inn = vthp - vthn. The inputs come from a low source impedance like the
+* OTA's outputs, loaded by a second comparator's plates as in the channel, and
+* the output drives two kit inverters on the digital supply.
 
 .include $ROOT/ip/colfold_comparator.spice
 
-* Supplies and bias
+* Supplies, with the device under test on its own
 Vdda vdda 0 {vdd}
+Vdda_load vdda_load 0 {vdd}
 Vddd vddd 0 {vdd}
-Vssa vssa 0 0
+
+* Bias, 2 uA drawn out of each pin
 Ibias ibias 0 2u
+Ibias_load ibias_load 0 2u
 
-* Reference at vwin through 1 kOhm
-Vwin win 0 0.65
-Rwin win inn 1k
+* References, each through 1 kOhm
+Vthp_src vthp_src 0 0.65
+Rthp vthp_src vthp 1k
+Vthn_src vthn_src 0 0.35
+Rthn vthn_src vthn 1k
 
-* Input ramps through 1 kOhm, sensed by a 0 V source for the charge figure.
-* 0.16 V/us from vcm up to 0.80 V and back, then 0.016 V/us through
-* vwin +-25 mV for the trip point, wide enough for mismatch samples.
-Vin src 0 PWL(0 0.5 1u 0.5 2.875u 0.8 3.5u 0.8 5.375u 0.5 6u 0.5
-+ 6.78125u 0.625 9.90625u 0.675 10.3u 0.675 13.425u 0.625 13.7u 0.625) AC 1
-Rin src sense 1k
-Vsense sense inp 0
+* Autozero on the sequencer's timing
+* az_hold falls one 20 ns clock before az, and both reach the switches through
+* kit buffers and inverters.
+.param t_hold = 600n
+.param t_az = 620n
+Vaz_hold az_hold_in 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+0.3n} 0)
+Vaz az_in 0 pwl(0 {vdd} {t_az} {vdd} {t_az+0.3n} 0)
+Xbuf_hold az_hold_in 0 0 vddd vddd az_hold sky130_fd_sc_hd__buf_2
+Xinv_hold az_hold_in 0 0 vddd vddd az_hold_b sky130_fd_sc_hd__inv_2
+Xbuf_az az_in 0 0 vddd vddd az sky130_fd_sc_hd__buf_2
+Xinv_az az_in 0 0 vddd vddd az_b sky130_fd_sc_hd__inv_2
 
-* Device under test, loaded by two kit inverters on the digital supply
-Xdut inp inn out ibias vdda vssa colfold_comparator
-Xinv1 out 0 0 vddd vddd inv1 sky130_fd_sc_hd__inv_1
-Xinv2 inv1 0 0 vddd vddd inv2 sky130_fd_sc_hd__inv_1
-Xinv3 inv2 0 0 vddd vddd inv3 sky130_fd_sc_hd__inv_1
+* Differential input around 0.5 V common mode
+* Zero until 800 ns for the release, a fast run to 270 mV, 0.16 V/us through the
+* trip level to 340 mV for the delay, a hold there, back to 294 mV, and then a
+* ramp of 0.001 V/us to 306 mV for the trip level. At that rate the comparator
+* lags by less than 0.1 mV, less than 0.6 ns of the delay.
+Vin_cm in_cm 0 0.5
+Vinp_src inp_src in_cm pwl(0 0 800n 0 1070n 0.135 1507.5n 0.17 1557.5n 0.17 1603.5n 0.147
++ 1700n 0.147 13700n 0.153)
+Vinn_src inn_src in_cm pwl(0 0 800n 0 1070n -0.135 1507.5n -0.17 1557.5n -0.17 1603.5n -0.147
++ 1700n -0.147 13700n -0.153)
 
-* Input difference and first inverter output against vdd/2
-Bdiff diff 0 V = v(inp) - v(inn)
-Bedge edge 0 V = v(inv1) - v(vddd) / 2
+* Source impedance of the OTA's outputs
+Rinp inp_src inp 3k
+Rinn inn_src inn 3k
+
+* Device under test, loaded by two kit inverters and the wire estimate of the channel
+Xdut inp inn vthp vthn out az_hold az_hold_b az az_b ibias vdda 0 colfold_comparator
+Xinv1 out 0 0 vddd vddd edge sky130_fd_sc_hd__inv_1
+Xinv2 edge 0 0 vddd vddd decision sky130_fd_sc_hd__inv_1
+Cw_out out 0 3f
+
+* The other comparator of the channel, whose plates load the same inputs
+Xload inn inp vthp vthn load_out az_hold az_hold_b az az_b ibias_load vdda_load 0
++ colfold_comparator
+Xload_inv1 load_out 0 0 vddd vddd load_edge sky130_fd_sc_hd__inv_1
+Xload_inv2 load_edge 0 0 vddd vddd load_decision sky130_fd_sc_hd__inv_1
+
+* Tighten reltol
+* The gates float after az_hold, and at the default tolerance the trip level of
+* single runs moves by up to 0.6 mV with the time step.
+.options reltol=1e-5
 
 .control
-set num_threads=1
+set noaskquit
+let supply = @vddd[dc]
+let half = supply / 2
+save v(inp) v(inn) v(out) v(edge) v(az) i(vdda)
++ @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
+tran 1n 13700n
+let diff = v(inp) - v(inn)
 
-* Measure input capacitance at rest (inp at vcm)
-ac lin 3 1meg 3meg
-let cin = imag(i(vsense)) / (2 * pi * frequency)
-meas ac cin_f find cin at=1meg
-let input_cap_ff = cin_f * 1e15
-echo "input_cap_ff = $&input_cap_ff"
+* Release: last time out is above the first inverter's threshold after az falls
+meas tran az_fall when v(az)=half fall=1
+let late = (time gt az_fall) * (time lt 800n)
+let out_high = v(edge) lt half
+let high_time = time * late * out_high
+let last_high = vecmax(high_time)
+let release = last_high - az_fall
+if release lt 0
+  let release = 0
+end
+let release_ns = release * 1e9
 
-* Run the ramps
-tran 0.1n 13.7u 0 0.2n
-meas tran tin_r when v(diff)=0 rise=1 from=1u to=3.5u
-meas tran tout_r when v(edge)=0 fall=1 from=1u to=3.5u
-meas tran tin_f when v(diff)=0 fall=1 from=3.5u to=6u
-meas tran tout_f when v(edge)=0 rise=1 from=3.5u to=6u
-let delay_rise_ns = (tout_r - tin_r) * 1e9
-let delay_fall_ns = (tout_f - tin_f) * 1e9
+* Trip level on the slow ramp, at the first inverter's edge
+meas tran trip_time when v(edge)=half fall=1 from=1700n
+meas tran trip find diff at=trip_time
+let trip_mv = trip * 1e3
 
-* Trip point from the slow ramp, at the first inverter's switching point
-meas tran trip_r find v(diff) when v(edge)=0 fall=1 from=6.78u to=10.3u
-meas tran trip_f find v(diff) when v(edge)=0 rise=1 from=10.3u to=13.7u
-let vos_mv = (trip_r + trip_f) / 2 * 1e3
-let ramp_split_mv = (trip_r - trip_f) * 1e3
+* Delay on the 0.16 V/us ramp, from the crossing of the trip level
+meas tran cross_time when diff=trip rise=1 from=1070n
+meas tran edge_time when v(edge)=half fall=1 from=1070n
+let delay_ns = (edge_time - cross_time) * 1e9
 
-* Supply current at rest, less the bias pin
-meas tran ivdda avg i(vdda) from=0.5u to=0.95u
-let current_ua = (-ivdda - 2e-6) * 1e6
+* Saturation margins at the trip, where the gates sit at their stored level
+meas tran pair_a_vds find @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] at=trip_time
+meas tran pair_a_vdsat find @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=trip_time
+meas tran pair_b_vds find @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] at=trip_time
+meas tran pair_b_vdsat find @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=trip_time
+meas tran tail_vds find @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds] at=trip_time
+meas tran tail_vdsat find @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat] at=trip_time
+let pair_margin = min(pair_a_vds - pair_a_vdsat, pair_b_vds - pair_b_vdsat)
+let pair_margin_mv = pair_margin * 1e3
+let tail_margin_mv = (tail_vds - tail_vdsat) * 1e3
 
-* Charge drawn through the rising ramp
-meas tran qin integ i(vsense) from=1u to=3.5u
-let input_charge_cap_ff = qin / 0.3 * 1e15
+* Supply current, bias pin included, in autozero and with out low and high
+meas tran current_az avg i(vdda) from=400n to=590n
+meas tran current_low avg i(vdda) from=700n to=800n
+meas tran current_high avg i(vdda) from=1530n to=1557n
+let az_current_ua = -current_az * 1e6
 
-* Output levels at rest and after the rising ramp
-meas tran out_low find v(out) at=0.95u
-meas tran out_high find v(out) at=3.4u
+* Report the larger of the two
+let current_ua = -min(current_low, current_high) * 1e6
 
-echo "delay_rise_ns = $&delay_rise_ns"
-echo "delay_fall_ns = $&delay_fall_ns"
-echo "vos_mv = $&vos_mv"
-echo "ramp_split_mv = $&ramp_split_mv"
+echo "trip_mv = $&trip_mv"
+echo "delay_ns = $&delay_ns"
+echo "release_ns = $&release_ns"
 echo "current_ua = $&current_ua"
-echo "input_charge_cap_ff = $&input_charge_cap_ff"
-echo "out_low_v = $&out_low"
-echo "out_high_v = $&out_high"
+echo "az_current_ua = $&az_current_ua"
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
+
 .end

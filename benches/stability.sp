@@ -56,7 +56,7 @@ Xbuf_rst az_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Xinv_rst az_in 0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1
 
 * Device under test
-Xota sump sumn drvp drvn cmc az_hold az_hold_b ibias_ota vdda 0 colfold_ota
+Xota sump sumn drvp drvn cmc az_hold ibias_ota vdda 0 colfold_ota
 Xcmfb outp outn vcm cmc ibias_cmfb vdda 0 colfold_cmfb
 Xmod vinp vinn sump sumn outp outn vcm vpkh vpkl rng rng_b az az_b
 + conp conp_b conn conn_b stp stp_b rst rst_b vdda 0 colfold_modulator
@@ -96,6 +96,24 @@ Vhold_n hold_n 0 0.6
 Rhold_p xota.azp hold_p 1G
 Rhold_n xota.azn hold_n 1G
 
+* Comparator gate DC paths at the levels stored in autozero
+* With az open the comparator gates float on their storage capacitors, and without
+* a path their operating point is left to gmin and junction leakage, which can put
+* the pairs off or in triode and change the load on the OTA outputs. The control
+* section sets these sources to the gate levels of the autozero operating point,
+* moved as the plates move them when az opens with the outputs at vcm. Each plate
+* steps 0.15 V, and the gate follows by k, 0.84 to 0.88 over the corners. At the
+* stored level alone a comparator would sit exactly at its trip point, with its
+* high-gain nodes at an arbitrary level.
+Vgate_up_a gate_up_a 0 0.6
+Vgate_up_b gate_up_b 0 0.6
+Vgate_dn_a gate_dn_a 0 0.6
+Vgate_dn_b gate_dn_b 0 0.6
+Rgate_up_a xup.gate_a gate_up_a 1G
+Rgate_up_b xup.gate_b gate_up_b 1G
+Rgate_dn_a xdn.gate_a gate_dn_a 1G
+Rgate_dn_b xdn.gate_b gate_dn_b 1G
+
 * Loop probes at the OTA outputs
 Vprobe_p outp drvp dc 0 ac 0
 Vprobe_n outn drvn dc 0 ac 0
@@ -122,6 +140,14 @@ let hp = v(xota.azp)
 let hn = v(xota.azn)
 set holdp_value = "$&hp"
 set holdn_value = "$&hn"
+let up_a = v(xup.gate_a) + 0.86 * 0.15
+let up_b = v(xup.gate_b) - 0.86 * 0.15
+let dn_a = v(xdn.gate_a) + 0.86 * 0.15
+let dn_b = v(xdn.gate_b) - 0.86 * 0.15
+set up_a_value = "$&up_a"
+set up_b_value = "$&up_b"
+set dn_a_value = "$&dn_a"
+set dn_b_value = "$&dn_b"
 
 * Measure the autozero loop, current into the first-stage outputs
 alter @iaux_op[acmag] = 1
@@ -160,6 +186,10 @@ set pm_az_value = "$&pm_az"
 * Hold the stored levels and open the autozero switches
 alter vhold_p dc = $holdp_value
 alter vhold_n dc = $holdn_value
+alter vgate_up_a dc = $up_a_value
+alter vgate_up_b dc = $up_b_value
+alter vgate_dn_a dc = $dn_a_value
+alter vgate_dn_b dc = $dn_b_value
 alter vaz dc = 0
 
 * Check the operating point

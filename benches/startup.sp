@@ -52,7 +52,7 @@ Xbuf_rst az_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Xinv_rst az_in 0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1
 
 * Device under test
-Xota sump sumn outp outn cmc az_hold az_hold_b ibias_ota vdda 0 colfold_ota
+Xota sump sumn outp outn cmc az_hold ibias_ota vdda 0 colfold_ota
 Xcmfb outp outn vcm cmc ibias_cmfb vdda 0 colfold_cmfb
 Xmod vinp vinn sump sumn outp outn vcm vpkh vpkl rng rng_b az az_b
 + conp conp_b conn conn_b stp stp_b rst rst_b vdda 0 colfold_modulator

@@ -39,19 +39,4 @@ XMdc1 cmc cascb lowp vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.5
 XMd2 lown ref vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdc2 ref cascb lown vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wire loads
-Cw_tailp tailp vssa 2f
-Cw_tailn tailn vssa 2f
-Cw_sense sense vssa 5f
-Cw_ref ref vssa 2f
-Cw_lowp lowp vssa 2f
-Cw_cascb cascb vssa 2f
-Cw_cascd cascd vssa 2f
-Cw_lown lown vssa 2f
-Cw_cmc cmc vssa 10f
-Cw_ibias ibias vssa 5f
-Cw_vcm vcm vssa 5f
-Cw_outp outp vssa 5f
-Cw_outn outn vssa 5f
-
 .ends colfold_cmfb

@@ -206,37 +206,4 @@ Xbypass_b botb rst vpkl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Xbypass_mid_a mida rst_b vpkh vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbypass_mid_b midb rst vpkl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Estimated wire loads
-Cw_vinp vinp vssa 10f
-Cw_vinn vinn vssa 10f
-Cw_sump sump vssa 5f
-Cw_sumn sumn vssa 5f
-Cw_outp outp vssa 10f
-Cw_outn outn vssa 10f
-Cw_bankp bankp vssa 5f
-Cw_bankn bankn vssa 5f
-Cw_vcm vcm vssa 10f
-Cw_vpkh vpkh vssa 5f
-Cw_vpkl vpkl vssa 5f
-Cw_topa topa vssa 2f
-Cw_topb topb vssa 2f
-Cw_bota bota vssa 2f
-Cw_botb botb vssa 2f
-Cw_drva drva vssa 2f
-Cw_drvb drvb vssa 2f
-Cw_mida mida vssa 2f
-Cw_midb midb vssa 2f
-Cw_rng rng vssa 5f
-Cw_rng_b rng_b vssa 5f
-Cw_az az vssa 5f
-Cw_az_b az_b vssa 5f
-Cw_conp conp vssa 5f
-Cw_conp_b conp_b vssa 5f
-Cw_conn conn vssa 5f
-Cw_conn_b conn_b vssa 5f
-Cw_stp stp vssa 5f
-Cw_stp_b stp_b vssa 5f
-Cw_rst rst vssa 5f
-Cw_rst_b rst_b vssa 5f
-
 .ends colfold_modulator
