@@ -7,7 +7,7 @@ COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
 PACKAGES := build/requirements.stamp
 
-.PHONY: all packages gmid cosim layout layout-plot stimulus sine test signoff pytest lint clean
+.PHONY: all packages gmid cosim layout layout-plot stimulus sine crossings common-mode test signoff pytest lint clean
 
 all: packages gmid cosim layout
 
@@ -46,6 +46,15 @@ stimulus:
 sine: packages cosim
 	signoff sim signoff/colfold.toml sine --corner tt
 	$(PYTHON) -m colfold.plot build/signoff/colfold.sim.sine/spec/sine/tt/channel.txt build/sine_tt.png --title "Colfold sine, 20 kHz, 7.0 Vpp, gain 2, tt"
+
+# Shortest bench of each block at the corner crossings, outside CI
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ss_passives_low,ff_passives_high
+crossings: all
+	signoff sim crossings/colfold_crossings.toml stability startup gain comparator ramp_g2_up --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Summing-node common mode over 2000 folds at ss_cold and ff_hot, outside CI
+common-mode: all
+	signoff sim crossings/colfold_crossings.toml long_fold --corner ss_cold,ff_hot --samples 0 --out build/common_mode
 
 lint:
 	verilator --lint-only -Wall -sv $(RTL)

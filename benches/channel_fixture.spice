@@ -1,8 +1,8 @@
 * Colfold channel fixture with the sequencer
 
-* The including deck sets range8 (0 or 1) and drives inp_src and inn_src
-* around vsensor/2. Autozero runs from 0.1 us to 2.2 us, az opens near
-* 2.28 us, and stimulus starts at 2.4 us.
+* The including deck sets range8 (0 or 1), drives az_in, and drives inp_src and
+* inn_src around vsensor/2. az opens 60 to 80 ns after az_in falls, and the
+* stimulus starts at least 100 ns after that.
 .include $ROOT/benches/channel_core.spice
 
 * Supplies
@@ -14,9 +14,8 @@ vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 rclk clk_src clk_pad 50
 xclk_buf clk_pad 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
-* Reset, autozero request and range pin
+* Reset and range pin
 vrst_n rst_n 0 pwl(0 0 50n 0 51n {vdd})
-vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
 vrng_in rng_in 0 {range8*vdd}
 
 * Sequencer in Verilator co-simulation

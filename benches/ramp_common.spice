@@ -4,6 +4,9 @@
 * 6.5 fold steps of 0.3 V divided by the gain, signed)
 .include $ROOT/benches/channel_fixture.spice
 
+* Request autozero from 0.1 us to 2.2 us, so that az opens near 2.28 us
+vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
+
 * Ramp each input by half the differential ramp, on the input common mode
 vinput_cm input_cm 0 {vsensor/2}
 vinp_src inp_src input_cm pwl(0 0 2.4u 0 8.4u {ramp/2} 9.4u {ramp/2})

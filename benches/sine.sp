@@ -12,6 +12,9 @@ Colfold sine, one period at gain 2
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/sine_stimulus.spice
 
+* Request autozero from 0.1 us to 2.2 us, so that az opens near 2.28 us
+vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,9 @@ Colfold design review
 The plan was read by reviewers who had no part in it, with only the
 specification, the limits and the plan. Each finding below came with a
 failing case worked by hand. A second reading of the plan added the cases
-numbered R1 to R5. The table gives the fix and the test or run that covers
-it. Where the covering part is not built yet, the case stands on the list in
+numbered R1 to R5, and the review of the comparator offset storage (Revision 2
+of the plan) added C1 to C5. The table gives the fix and the test or run that
+covers it. Where the covering part is not built yet, the case stands on the list in
 ``signoff/pending`` and the covering work is named.
 
 .. list-table::
@@ -110,21 +111,24 @@ it. Where the covering part is not built yet, the case stands on the list in
        SNDR to 48 dB, and the budget's two terms together give 44 to
        47 dB.
      - major
-     - The up/down match budget is to be cut until the gated SNDR run,
-       with the packet bench's |mean| + 3 sigma step mismatch, reaches
-       48 dB.
-     - ``model_sndr`` with mismatched steps, not built yet (pending).
+     - The up/down match is held at 0.02 % (|mean| + 3 sigma) by a project
+       row, and the residue Vres is cut at its largest source, the random
+       charge of the autozero hold switches (see C1).
+     - Project rows ``match_g2`` and ``match_g8`` (packet bench, 30 samples
+       at three corners). ``model_sndr`` with the worst mismatch sample is
+       not built yet (pending).
    * - R3
      - 200 kOhm and 50 fF give 10 ns and rst lasts 40 ns, so 16 mV stays
        on the bottom plates and every fold after the first is 2 to 5 %
        short.
      - major
      - Switches bypass the bottom-plate resistors and their middle nodes
-       while rst is high, when the packet is isolated from the summing
-       nodes.
-     - The packet bench uses the sequencer's phase lengths after a priming
-       fold, and gives up/down match of 0.06 % at |mean| + 3 sigma. The
-       ramp benches fold with the real sequencer.
+       while rst is high. The packet now stays in reset between folds, so
+       the bypass holds the plates at rest for the whole idle time, and
+       connect lasts six clocks so that the plates settle at ss_cold.
+     - The packet bench runs the sequencer's phases, and the project rows
+       ``step_g2`` and ``step_g8`` hold the fold step within 1 % of 300 mV
+       at every corner. The ramp benches fold with the real sequencer.
    * - R4
      - Autozero on a live input stores that input as the new zero, so every
        later reading is offset by it.
@@ -141,3 +145,49 @@ it. Where the covering part is not built yet, the case stands on the list in
      - The stamp counts modulo 2^24. The reconstruction unwraps it and a
        rollover event keeps long gaps countable.
      - Unwrapping and the rollover output are later work (pending).
+   * - C1
+     - Over 16 periods (1536 folds) the 0.060 % up/down match of the first
+       channel drifts the rebuilt level by 69 mV at the input, so SNDR with
+       offset removed is about 42 dB against 48 dB.
+     - critical
+     - The match must reach 0.02 % at |mean| + 3 sigma. Its largest
+       simulated source was the random channel charge of the OTA's
+       autozero hold switches and their dummies on 200 fF, which sets the
+       residue Vres. The hold capacitors are now 800 fF and the dummies are
+       gone. Slower crossbar gate edges were tried and made it worse.
+     - Project rows ``match_g2`` and ``match_g8`` at 0.02 % (packet bench,
+       30 samples at three corners); the bench prints the injected charge
+       of a fold (``injection_g2_ac``). ``model_sndr`` is not built yet.
+   * - C2
+     - With the comparator plates at vthr = 0.80 V and vcm during az, the
+       gates fall 0.14 V when az opens and the pair keeps 0.18 V of Vsd at
+       ff_hot, which leakage over 3.2 ms takes into triode.
+     - major
+     - The plate references are vthp = 0.65 V and vthn = 0.35 V, centred on
+       vcm, so the plates move only differentially.
+     - The comparator bench prints the pair and tail margins at every
+       corner; the ramp rows and the drift bench run at every corner.
+   * - C3
+     - 2.7 mV sigma per comparator gives 2.86 mV of offset at 3 sigma with
+       the amplifier's 0.8 mV, against 3 mV.
+     - major
+     - Each comparator's trip level error is held to 2.0 mV sigma. The
+       second stage stores its own offset as well (its gain transistor is
+       diode-connected during az), which brings it to 0.5 to 0.7 mV.
+     - ``offset_g2`` and ``offset_g8`` (30 samples at three corners), and
+       the project row ``comparator_trip_sigma``.
+   * - C4
+     - A clocked 3.2 ms idle run takes 6 to 13 hours, and gmin at its
+       default sets a leakage comparable to the real one.
+     - major
+     - A drift bench holds the controls static with no clock and lowers
+       gmin, runs 3.2 ms in seconds and reads the trip levels with a slow
+       ramp. The top plates drifted 81 mV at ff_hot in it, so the packet
+       stays in reset between folds.
+     - The drift bench at every corner in CI.
+   * - C5
+     - With independent comparators of 2.7 mV sigma, the backlash
+       (T_up + T_dn) / 2 has 1.9 mV sigma, not the 1.4 mV that was stated.
+     - minor
+     - Restated for 2.0 mV sigma a comparator.
+     - The project row ``threshold_g2`` (30 samples at three corners).
