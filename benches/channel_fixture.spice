@@ -10,7 +10,10 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
 
 * Clock, 50 MHz with 1 ns edges through 50 Ohm into a kit buffer
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+* The edges are smooth (10 to 90 % in 1 ns), because each corner of a pulse source
+* is a breakpoint that restarts the time step, four times a period, and that
+* tripled the run time of every clocked bench.
+bclk clk_src 0 v = {vdd} / 2 * (1 + tanh(7 * sin(2 * pi * 50e6 * (time - 10.5n))))
 rclk clk_src clk_pad 50
 xclk_buf clk_pad 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
@@ -38,6 +41,9 @@ acount_out [d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9
 * Channel with pads, references and bias
 xcore inp_src inn_src vinp vinn outp outn az_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vddd channel_core
+
+* Solve with KLU, which is faster on the extracted core
+.options klu
 
 * Hold the CMFB sense node for the operating point
 * res_xhigh_po admits a false DC solution with the sense node far off, which a

@@ -42,11 +42,11 @@ Vrange2 range2 0 0
 Vrange8 range8 0 {vdd}
 
 * Autozero, then static controls
-* az_hold opens one clock before az and rst, as the sequencer opens them. The
-* packet stays parked with its top plates floating, as between folds.
+* az_hold opens one clock before az, as the sequencer opens them. The packet stays
+* in reset, as between folds.
 Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vaz az 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0)
-Vrst rst 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0)
+Vrst rst 0 {vdd}
 Vconp conp 0 0
 Vconn conn 0 0
 Vstp stp 0 0

@@ -45,6 +45,9 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp r
 * The summing nodes float after the autozero, so integration error shows as gain error.
 .options reltol=1e-5
 
+* Solve with KLU, which is faster on the extracted core
+.options klu
+
 * Hold the CMFB sense node for the operating point
 * res_xhigh_po admits a false DC solution with the sense node far off, which a
 * nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
@@ -52,7 +55,9 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp r
 
 .control
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(g2_vinp) v(g2_vinn) v(g8_vinp) v(g8_vinn)
-tran 0.5n 3.6u
+* Allow 5 ns steps after the input step
+* The print step alone would cap every step.
+tran 0.5n 3.6u 0 5n
 
 * Gain between the modulator's pins in each range
 foreach g 2 8

@@ -40,8 +40,8 @@ Xcore input_p input_n vinp vinn outp outn az_hold az conp conn stp rst range
 * Hold the CMFB sense node for the operating point
 .ic v(xcore.xchannel.xcmfb.sense)=0.5
 
-* Skip device evaluation where nothing moves, and solve with KLU
-.options klu bypass=1
+* Solve with KLU
+.options klu
 
 .control
 save v(xcore.xchannel.sump) v(xcore.xchannel.sumn) v(xcore.vcm) v(outp) v(outn)

@@ -87,6 +87,9 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp r
 * lose up to 0.4 % of a fold step to integration error.
 .options reltol=1e-5
 
+* Solve with KLU, which is faster on the extracted core
+.options klu
+
 .control
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(vddd)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)

@@ -22,7 +22,9 @@ save v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) 
 + v(vinp) v(vinn) v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-tran 0.5n 52.8u
+* Allow 5 ns steps between the clock edges
+* The print step alone would cap every step.
+tran 0.5n 52.8u 0 5n
 wrdata channel.txt v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) v(overload)
 + v(vdda) i(vvdda) v(vinp) v(vinn) v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)

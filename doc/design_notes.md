@@ -52,3 +52,51 @@ In the first full run, one ss_cold sample of the packet bench stopped with "time
 
 ## Decision one clock late
 The first sequencer passed each comparator through two flip-flops and then took the decision on a third edge, so the ramps showed 77 ns from crossing to step against the 55 ns budget. The fold registers are now the second synchroniser stage, as the fold sequence intends, and the latency is 55 to 61 ns over the corners.
+
+## Comparator first cut too slow and over current
+The first comparator with offset storage kept the old core, a W = 20 um, L = 1 um pair with Ct of 2 Cu. It gave 18 to 19 ns of delay and 16 uA. The pair's gate and Miller capacitance took k down to about 0.6, and the 15 fF output node (kit inverter and wires) set a two-integrator limit near 14 ns even with a smaller pair. An output inverter now isolates that node, the tail takes 8 uA and the second stage 4 uA, and the pair is W = 8 um, L = 0.5 um. The delay is 11 to 14 ns over every sample.
+
+## Comparator second stage offset in the trip level
+With only the first stage's offset stored, the mirror and second-stage mismatch (about 24 mV together) reached the trip level divided by the first-stage gain times k, about 10, and the trip sigma was 2.2 mV. The second-stage transistor is now diode-connected during az, and its gate level is the vcmp stored on the other gate, so its offset is stored too. The trip sigma is 0.5 to 0.7 mV.
+
+## Comparator cascode starving the second stage at ff_hot
+A standard-Vt cascode with its gate on the tail left the second stage at Vds = 0.10 V at ff_hot, so its trip level sat 29 mV from the stored level while the first stage gave a gain of only 6.8, a systematic error of 4 mV. An lvt cascode and pair wells on vdda raised the gain to 12, and the stored vcmp later removed the term.
+
+## Comparator switch starving at ss_cold
+A standard nfet between x and the second-stage gate nearly cut off near 0.75 V at ss_cold, which raised the delay to 18 ns. An nfet_01v8_lvt switch brought it to 14.6 ns.
+
+## Comparator output stage biased from the mirror
+An output PMOS with an NMOS sink gated by the mirror node fed the output back through Cgd into the mirror and raised the delay to 16 ns. A plain inverter with an lvt PMOS has no bias node and fixed it.
+
+## Trip level moving with the time step
+At the default reltol, the floating comparator gates moved the trip level by up to 0.6 mV with the time step. reltol = 1e-5 with a 1 ns step is accurate to 0.01 mV in the comparator bench. At 0.02 V/us the comparator lagged 0.5 mV and the delay read 3 ns short, so the trip level is read on a 0.001 V/us ramp.
+
+## Narrow fingers moved the CMFB mirror
+The first CMFB layout drew each diode load as two 0.5 um fingers. Their threshold differs from the OTA's 1 um sink units, which broke the 1:4 mirror, and the extracted output common mode moved by -12 to -20 mV. Every finger now keeps the width of the schematic unit that it copies.
+
+## Layout rules met while drawing the core
+Guard rings of different heights misalign their contacts (licon.2), and poly resistor rings side by side break urpm.2, so rings abut only at equal height. A MIM bottom plate needs 1.2 um to other met3 (capm.2b_a, 1.34 um in Magic), so channels beside capacitors keep 1.8 um. Magic refuses a via4 over the capacitor area, so top-plate exits put their via beyond the unit. The kit generator staggers the gate contacts of 0.15 um multi-finger devices, so those are drawn as single fingers.
+
+## Summing-node tracks side by side
+Tracks placed in name order put sump beside sumn (37 fF), topa (28 fF) and botb (11 fF), and bankp beside bota (21 fF). Shield tracks and trunks brought these to 6.2, 2.9, 1.0 and 0.3 fF, at the cost of sump to vssa rising from 44 to 123 fF.
+
+## Kit resistor overflow in the OTA block bench
+The voltage coefficient of res_xhigh_po overflowed during Newton steps in the OTA's block bench at ff_hot. A nodeset near the operating point fixed it.
+
+## Range 8 read before it settled
+The first cut of the faster packet bench stepped the input 100 ns before each fold. Range 8 settles with a time constant near 60 ns (feedback factor 0.105), so the output had reached 271 mV of 300 mV, and the step read 265 mV. The folds now run at zero input. A priming fold lifts the output to +0.3 V before the measured up fold, another takes it to -0.3 V before the measured down fold, so both measured folds return the output to zero as in the channel, and the output is read 0.7 us after each decision.
+
+## Bottom plates unsettled at ss_cold
+With five clocks of connect, the bottom plates were still 6.5 and 8.3 mV from vpkl and vpkh when the crossbar opened at ss_cold, where the resistors are high and the plates settle with a time constant near 19 ns. The step came out at 297.7 mV in range 2. Connect now lasts six clocks, so a fold takes twelve clocks, which still allows 1.25 V/us at the output against the 0.9 V/us of a full-scale 20 kHz sine.
+
+## Packet top plates drift while idle
+The drift bench showed the floating packet top plates falling 81 mV at ff_hot over a 3.2 ms idle on the schematic (30 mV on the extracted core), through junction and switch leakage. The packet now stays in reset between folds, and the sequencer opens rst on the decision edge, one clock before connect and step.
+
+## Hold-switch charge set the up/down match
+Each autozero hold switch leaves a random channel charge on its hold capacitor when az_hold opens, about 28 aC for a minimum switch whatever its size, because the kit's threshold mismatch grows faster than 1/sqrt(WL) at small sizes. Its half-size dummy adds its own random charge. On 200 fF that moved the stored level, and with it the residue Vres, by about 0.2 mV, which set the up/down match at 0.054 % at |mean| + 3 sigma (tt). Removing the mismatch of one group of devices at a time in a single sample showed it. The hold capacitors are now 800 fF without dummies, and the match is 0.016 % at tt and 0.019 % at ss_cold on the schematic.
+
+## Slower crossbar edges made the match worse
+A 100 kOhm resistor in each crossbar gate, meant to send the channel charge into the low-impedance summing node, changed the match little, and 100 kOhm with 32 fF (about 3.5 ns edges) raised it to 0.061 %. The crossbar gates keep the kit buffers' edges.
+
+## Print step capped the time step
+ngspice caps its time step at the print step, so `tran 0.5n` forced 0.5 ns steps through every quiet microsecond of the packet bench. A maximum step of 5 ns changes no packet figure by more than 0.002 % of a step and cuts the run time by more than half.
