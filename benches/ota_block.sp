@@ -54,7 +54,6 @@ set hold_n = "$&hn"
 alter vstore_p dc = $hold_p
 alter vstore_n dc = $hold_n
 alter vhold dc = 0
-alter vhold_b dc = $&supply
 
 * Open-loop gain at 1 Hz, total and first stage
 ac dec 10 1 10

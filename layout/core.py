@@ -1,5 +1,6 @@
 # Colfold core layout
 
+import math
 import os
 import subprocess
 import sys
@@ -199,6 +200,9 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.shapes = []   # (layer, box, net)
 
+    def place_cell(self, cell, x, y):
+        self.cell.add(gdstk.Reference(cell, (x, y)))
+
     def box(self, layer, x0, y0, x1, y1, net):
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
@@ -253,20 +257,84 @@ class Drawing:
             fail(f"{self.cell.name}: {len(faults)} routing clashes, first: " + "; ".join(faults[:5]))
 
 
+class Reflected:
+    """A view of a drawing that reflects a block about its own origin.
+
+    flip turns the block upside down and mirror turns it left to right, so
+    that the two halves of a differential pair can be drawn as mirror images."""
+
+    def __init__(self, drawing, x, y, flip, mirror):
+        self.drawing, self.x, self.y, self.flip, self.mirror = drawing, x, y, flip, mirror
+
+    def point(self, x, y):
+        return (2 * self.x - x if self.mirror else x), (2 * self.y - y if self.flip else y)
+
+    def place_cell(self, cell, x, y):
+        x, y = self.point(x, y)
+        rotation = math.pi if self.mirror else 0
+        self.drawing.cell.add(gdstk.Reference(cell, (x, y), rotation=rotation,
+                                              x_reflection=self.flip != self.mirror))
+
+    def box(self, layer, x0, y0, x1, y1, net):
+        self.drawing.box(layer, *self.point(x0, y0), *self.point(x1, y1), net)
+
+    def own(self, layer, box, net):
+        x0, y0 = self.point(box[0], box[1])
+        x1, y1 = self.point(box[2], box[3])
+        self.drawing.own(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net)
+
+    def via(self, lower, upper, x, y, net):
+        self.drawing.via(lower, upper, *self.point(x, y), net)
+
+    def wire(self, layer, x0, y0, x1, y1, net, width=None):
+        self.drawing.wire(layer, *self.point(x0, y0), *self.point(x1, y1), net, width)
+
+    def pin(self, pin):
+        x, y = self.point(pin.x, pin.y)
+        side = {"up": "down", "down": "up"}[pin.side] if self.flip else pin.side
+        return Pin(pin.net, x, y, pin.layer, side)
+
+
 # Blocks: one generated device with the nets of its terminals
 
 class Block:
     cell = None
+    flip = mirror = False
 
     def bind(self, cell):
         self.cell = cell
-        self.extent = tuple(v for corner in cell.bounding_box() for v in corner)
+        self.frame_extent = tuple(v for corner in cell.bounding_box() for v in corner)
         taps = boxes(cell, TAP)
-        self.ring = outline(taps) if taps else None
+        self.frame_ring = outline(taps) if taps else None
+
+    def turned(self, box):
+        """A box of the cell's own frame as the block is placed."""
+        if box is None:
+            return None
+        x0, y0, x1, y1 = box
+        if self.mirror:
+            x0, x1 = -x1, -x0
+        if self.flip:
+            y0, y1 = -y1, -y0
+        return (x0, y0, x1, y1)
+
+    @property
+    def extent(self):
+        return self.turned(self.frame_extent)
+
+    @property
+    def ring(self):
+        return self.turned(self.frame_ring)
 
     @property
     def base(self):
         return self.ring[1] if self.ring else self.extent[1]
+
+    def place(self, d, dx, dy):
+        if not (self.flip or self.mirror):
+            return self.draw(d, dx, dy)
+        view = Reflected(d, dx, dy, self.flip, self.mirror)
+        return [view.pin(p) for p in self.draw(view, dx, dy)]
 
     def ring_pin(self, d, dx, dy, net):
         """Join the guard ring's bottom bar to its net at the left side of the ring."""
@@ -275,7 +343,7 @@ class Block:
             fail(f"{self.cell.name}: found {len(bars)} guard ring bars")
         bar = bars[0]
         d.own(MET1, (bar[0] + dx, bar[1] + dy, bar[2] + dx, bar[3] + dy), net)
-        x = self.ring[0] + 0.085 + dx
+        x = self.frame_ring[0] + 0.085 + dx
         y = (bar[1] + bar[3]) / 2 + dy
         d.via(MET1, MET2, x, y, net)
         return Pin(net, x, y, MET2, "down")
@@ -288,8 +356,9 @@ class Mos(Block):
     terminals all sit on the block's dummy net. Without a width, every finger
     is as wide as its instance in the schematic."""
 
-    def __init__(self, fingers, width=None, dummy=None):
+    def __init__(self, fingers, width=None, dummy=None, flip=False, mirror=False):
         self.fingers, self.width, self.dummy = fingers, width, dummy
+        self.flip, self.mirror = flip, mirror
 
     def resolve(self, instances):
         real = [instances[f] for f in self.fingers if f != "dummy"]
@@ -336,7 +405,7 @@ class Mos(Block):
     def widths(self):
         return [(f, self.width) for f in self.fingers if f != "dummy"]
 
-    def place(self, d, dx, dy):
+    def draw(self, d, dx, dy):
         self.body = outline(boxes(self.cell, DIFF))
         metal = boxes(self.cell, MET1)
         span = self.body[3] - self.body[1]
@@ -346,7 +415,7 @@ class Mos(Block):
         if len(strips) != len(self.strips) or len(pads) != len(self.gates):
             fail(f"{self.cell.name}: {len(strips)} strips and {len(pads)} gate pads, "
                  f"expected {len(self.strips)} and {len(self.gates)}")
-        d.cell.add(gdstk.Reference(self.cell, (dx, dy)))
+        d.place_cell(self.cell, dx, dy)
         pins = []
         for b, net in zip(strips, self.strips):
             d.own(MET1, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy), net)
@@ -374,8 +443,9 @@ class Mos(Block):
 class Res(Block):
     """A poly resistor drawn as equal segments in series."""
 
-    def __init__(self, name, segments=1):
+    def __init__(self, name, segments=1, flip=False, mirror=False):
         self.name, self.segments = name, segments
+        self.flip, self.mirror = flip, mirror
 
     def resolve(self, instances):
         i = instances[self.name]
@@ -390,7 +460,7 @@ class Res(Block):
     def names(self):
         return [self.name]
 
-    def place(self, d, dx, dy):
+    def draw(self, d, dx, dy):
         metal = boxes(self.cell, MET1)
         self.body = outline([b for b in metal if b[2] - b[0] < 1.0])
         top = sorted((b for b in metal if b[1] > 0), key=lambda b: b[0])
@@ -398,7 +468,7 @@ class Res(Block):
         n = self.segments
         if len(top) != n or len(bottom) != n:
             fail(f"{self.cell.name}: {len(top)} and {len(bottom)} resistor pads for {n} segments")
-        d.cell.add(gdstk.Reference(self.cell, (dx, dy)))
+        d.place_cell(self.cell, dx, dy)
         a, b = self.nodes
         nets_top = [None] * n
         nets_bottom = [None] * n
@@ -428,8 +498,8 @@ class Res(Block):
 class Cap(Block):
     """A MIM capacitor; the top plate and the bottom plate's contact strip are on met4."""
 
-    def __init__(self, name):
-        self.name = name
+    def __init__(self, name, mirror=False):
+        self.name, self.mirror = name, mirror
 
     def resolve(self, instances):
         i = instances[self.name]
@@ -442,13 +512,13 @@ class Cap(Block):
     def names(self):
         return [self.name]
 
-    def place(self, d, dx, dy):
+    def draw(self, d, dx, dy):
         plates = sorted(boxes(self.cell, MET4), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         if len(plates) != 2:
             fail(f"{self.cell.name}: expected two met4 shapes")
         strip, plate = plates
         bottom = outline(boxes(self.cell, MET3))
-        d.cell.add(gdstk.Reference(self.cell, (dx, dy)))
+        d.place_cell(self.cell, dx, dy)
         top_net, bottom_net = self.nodes
         d.own(MET4, (plate[0] + dx, plate[1] + dy, plate[2] + dx, plate[3] + dy), top_net)
         d.own(MET4, (strip[0] + dx, strip[1] + dy, strip[2] + dx, strip[3] + dy), bottom_net)
@@ -464,16 +534,25 @@ class Array(Block):
     the grid. Units of one net above each other are chained on met4, dummies join
     their neighbours and a met4 shield on the bulk net runs in every gap between
     columns. Each net leaves its column on met5 over the units beyond it, up for
-    top plates and down for bottom plates unless exits says otherwise."""
+    top plates and down for bottom plates unless exits says otherwise. With
+    mirror "right" the right half of the columns is drawn mirrored, so that the
+    two halves are mirror images, and with "all" every column is. The units in
+    alone sit alone in their columns among dummies."""
 
     PITCH_X = 8.5
     PITCH_Y = 7.0
 
-    def __init__(self, grid, bulk="vssa", ring=True, exits=None):
-        self.grid, self.bulk, self.exits, self.ringed = grid, bulk, exits or {}, ring
+    def __init__(self, grid, bulk="vssa", ring=True, exits=None, mirror="none", alone=()):
+        self.grid, self.bulk, self.exits, self.ringed, self.alone = grid, bulk, exits or {}, ring, alone
         if ring:
             width = len(grid[0]) + 2
             self.grid = [["dummy"] * width] + [["dummy"] + row + ["dummy"] for row in grid] + [["dummy"] * width]
+        columns = len(self.grid[0])
+        first = {"none": columns, "right": (columns + 1) // 2, "all": 0}[mirror]
+        # Turn the columns of lone units the other way, so that a pair of them
+        # at the centre face each other with their top plates
+        lone = {c for row in self.grid for c, name in enumerate(row) if name in alone}
+        self.mirrored = {c for c in range(columns) if (c >= first) != (c in lone)}
 
     def resolve(self, instances):
         names = {n for row in self.grid for n in row if n != "dummy"}
@@ -491,28 +570,60 @@ class Array(Block):
     def widths(self):
         return []
 
+    def column_box(self, box, c):
+        """A box of the unit cell as drawn in column c, in the block's frame."""
+        if c in self.mirrored:
+            box = (-box[2], box[1], -box[0], box[3])
+        return (box[0] + c * self.PITCH_X, box[1], box[2] + c * self.PITCH_X, box[3])
+
+    def lead_x(self, kind, c):
+        """Where a top plate (kind 0) or bottom plate (kind 1) of column c leaves.
+
+        A bottom plate whose strip faces the strip of the next column moves its
+        via toward its own plate, clear of the shield between the strips."""
+        box = self.column_box(self.plate if kind == 0 else self.strip, c)
+        x = (box[0] + box[2]) / 2
+        strip_right = c not in self.mirrored
+        neighbour = c + 1 if strip_right else c - 1
+        if kind == 1 and 0 <= neighbour < len(self.grid[0]) and (neighbour in self.mirrored) == strip_right:
+            x += -0.55 if strip_right else 0.55
+        return snap(x)
+
     def bind(self, cell):
         self.cell = cell
         strip, plate = sorted(boxes(cell, MET4), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         self.plate, self.strip, self.bottom = plate, strip, outline(boxes(cell, MET3))
         rows, cols = len(self.grid), len(self.grid[0])
+        if self.mirrored and abs(self.bottom[0] + self.bottom[2]) > 1e-6:
+            fail(f"{cell.name}: a mirrored column needs a bottom plate centred on the unit's origin")
         b = self.bottom
-        self.extent = (b[0], b[1], b[2] + (cols - 1) * self.PITCH_X, b[3] + (rows - 1) * self.PITCH_Y)
-        self.ring = None
+        self.frame_extent = (b[0], b[1], b[2] + (cols - 1) * self.PITCH_X, b[3] + (rows - 1) * self.PITCH_Y)
+        self.frame_ring = None
 
-    def place(self, d, dx, dy):
-        px, py = self.PITCH_X, self.PITCH_Y
+    def draw(self, d, dx, dy):
+        py = self.PITCH_Y
         plate, strip, bottom = self.plate, self.strip, self.bottom
         rows, cols = len(self.grid), len(self.grid[0])
 
         def at(box, r, c):
-            return (box[0] + c * px + dx, box[1] + r * py + dy, box[2] + c * px + dx, box[3] + r * py + dy)
+            b = self.column_box(box, c)
+            return (b[0] + dx, b[1] + r * py + dy, b[2] + dx, b[3] + r * py + dy)
+
+        def outer(c, side):
+            """The met4 shape of column c that lies at its left (0) or right (1) side."""
+            shapes = sorted((at(plate, 0, c), at(strip, 0, c)), key=lambda b: b[0])
+            return shapes[side], shapes[side] == at(plate, 0, c)
 
         # Place the units
         for r in range(rows):
             for c in range(cols):
                 top, bot = self.nets[self.grid[r][c]]
-                d.cell.add(gdstk.Reference(self.cell, (c * px + dx, r * py + dy)))
+                x = c * self.PITCH_X + dx
+                if c in self.mirrored:
+                    view = Reflected(d, x, r * py + dy, False, True)
+                    view.place_cell(self.cell, x, r * py + dy)
+                else:
+                    d.place_cell(self.cell, x, r * py + dy)
                 d.own(MET4, at(plate, r, c), top)
                 d.own(MET4, at(strip, r, c), bot)
                 d.own(MET3, at(bottom, r, c), bot)
@@ -528,21 +639,37 @@ class Array(Block):
                     lo, hi = at(strip, r, c), at(strip, r + 1, c)
                     d.box(MET4, lo[0], lo[3], lo[2], hi[1], b0)
 
+        # Give a lone unit the chains of a unit inside a column, half into each
+        # gap: the top-plate chain above (its lead takes the gap below) and the
+        # strip chain both ways
+        half = (py - (plate[3] - plate[1])) / 2 - 0.15
+        for r in range(rows):
+            for c in range(cols):
+                if self.grid[r][c] in self.alone:
+                    top, bot = self.nets[self.grid[r][c]]
+                    p, q = at(plate, r, c), at(strip, r, c)
+                    d.box(MET4, p[0] + 1.0, p[3], p[2] - 1.0, p[3] + half, top)
+                    d.box(MET4, q[0], p[1] - half, q[2], q[1], bot)
+                    d.box(MET4, q[0], q[3], q[2], p[3] + half, bot)
+
         # Join the plates of each dummy, and neighbouring dummies along each row
         for r in range(rows):
             for c in range(cols):
                 if self.grid[r][c] != "dummy":
                     continue
-                lo = at(plate, r, c)
-                d.box(MET4, lo[2] - 0.5, -0.5 + r * py + dy, at(strip, r, c)[0] + 0.1, 0.5 + r * py + dy, self.bulk)
+                p, q = at(plate, r, c), at(strip, r, c)
+                if p[0] < q[0]:
+                    d.box(MET4, p[2] - 0.5, -0.5 + r * py + dy, q[0] + 0.1, 0.5 + r * py + dy, self.bulk)
+                else:
+                    d.box(MET4, q[2] - 0.1, -0.5 + r * py + dy, p[0] + 0.5, 0.5 + r * py + dy, self.bulk)
                 if c + 1 < cols and self.grid[r][c + 1] == "dummy":
-                    lo, hi = at(strip, r, c), at(plate, r, c + 1)
-                    d.box(MET4, lo[0], lo[1] + 1.0, hi[0] + 0.5, lo[3] - 1.0, self.bulk)
+                    (lo, _), (hi, hi_plate) = outer(c, 1), outer(c + 1, 0)
+                    y0, y1 = at(strip, r, c)[1] + 1.0, at(strip, r, c)[3] - 1.0
+                    d.box(MET4, lo[0], y0, hi[0] + 0.5 if hi_plate else hi[2], y1, self.bulk)
 
         # Shield every gap between columns
-        gap = snap((strip[2] + plate[0] + px) / 2)
         for c in range(cols - 1):
-            x = gap + c * px + dx
+            x = snap((outer(c, 1)[0][2] + outer(c + 1, 0)[0][0]) / 2)
             d.box(MET4, x - 0.2, at(strip, 0, c)[1], x + 0.2, at(strip, rows - 1, c)[3], self.bulk)
 
         # Lead every net out of its column on met5
@@ -559,12 +686,13 @@ class Array(Block):
                     units = [q for q in range(rows) if self.nets[self.grid[q][c]][kind] == net]
                     q = max(units) if side == "up" else min(units)
                     # Put a top plate's via in the gap beyond the unit, clear of the
-                    # capacitor, and a bottom plate's on its contact strip
+                    # capacitor, on a stub as wide as a chain, and a bottom plate's on
+                    # its contact strip
                     b, m = at(box, q, c), at(bottom, q, c)
-                    x = snap((b[0] + b[2]) / 2)
+                    x = self.lead_x(kind, c) + dx
                     if kind == 0:
                         y = snap(m[3] + (py - (m[3] - m[1])) / 2 if side == "up" else m[1] - (py - (m[3] - m[1])) / 2)
-                        d.box(MET4, x - 0.2, b[3] - 0.2 if side == "up" else b[1] + 0.2, x + 0.2, y, net)
+                        d.box(MET4, b[0] + 1.0, b[3] - 0.2 if side == "up" else b[1] + 0.2, b[2] - 1.0, y, net)
                     else:
                         y = snap(b[3] - 0.8 if side == "up" else b[1] + 0.8)
                         d.box(MET4, x - 0.6, y - 0.6, x + 0.6, y + 0.6, net)
@@ -589,35 +717,44 @@ class Array(Block):
 ABUT = None
 MARGIN = 0.9
 CAP_MARGIN = 1.8     # MIM bottom plates keep 1.2 um from other met3
-ROW_GAP = 1.2
 
 
 @dataclass
 class Row:
     blocks: list
     spaces: list = field(default_factory=list)   # space before each block after the first, ABUT to share rings
+    centre: object = None                        # the row's axis from its placed blocks, else its middle
 
 
-def build(name, netlist, rows, probes=(), shield=None):
-    """Place the rows bottom to top, route every pin to its channel and join channels with trunks."""
+def between(left, right):
+    """A row axis through the middle of the gap between two of its blocks."""
+    def axis(placed):
+        edges = {id(b): (b.extent[0] + dx, b.extent[2] + dx) for b, dx, _ in placed}
+        return (edges[id(left)][1] + edges[id(right)][0]) / 2
+    return axis
+
+
+def build(name, netlist, rows, probes=(), shield=None, first=(), last=()):
+    """Place the rows bottom to top, route every pin to its channel and join channels with trunks.
+
+    The groups of nets in first take the lowest tracks of every channel that
+    they use and those in last the highest, the nets of one group sharing a
+    track."""
     ports, instances = read_netlist(netlist)
     for row in rows:
         for block in row.blocks:
             block.resolve(instances)
-    return name, ports, instances, rows, probes, shield
+    return name, ports, instances, rows, probes, shield, (first, last)
 
 
-def draw(name, ports, instances, rows, probes, shield, cells):
+def draw(name, ports, instances, rows, probes, shield, ends, cells):
     d = Drawing(name)
-    channels = []        # (net -> track y) per channel
-    stubs = []           # (pin, channel index)
-    shields = []         # heights of shield tracks
-    y = 0.0
+    # Place each row's blocks left to right on a common ring bottom
+    layouts = []
     for row in rows:
         for block in row.blocks:
             block.bind(cells[block.variant.name])
-        # Place the blocks left to right on a common ring bottom
-        x, previous, placed = 0.0, None, []
+        previous, placed = None, []
         for k, block in enumerate(row.blocks):
             space = row.spaces[k - 1] if k > 0 and k - 1 < len(row.spaces) else 2.0
             if previous is None:
@@ -633,58 +770,94 @@ def draw(name, ports, instances, rows, probes, shield, cells):
             dx = snap(dx)
             placed.append((block, dx, snap(-block.base)))
             previous, previous_dx = block, dx
+        # Centre the row on the common axis at x = 0
+        if row.centre:
+            centre = row.centre(placed)
+        else:
+            centre = (min(b.extent[0] + dx for b, dx, _ in placed) + max(b.extent[2] + dx for b, dx, _ in placed)) / 2
+        placed = [(b, snap(dx - centre), oy) for b, dx, oy in placed]
         low = min(b.extent[1] + oy for b, _, oy in placed)
         high = max(b.extent[3] + oy for b, _, oy in placed)
-        # Collect pins in row coordinates
         scratch = Drawing("scratch")
         pins = []
         for block, dx, oy in placed:
             pins += block.place(scratch, dx, oy)
-        down = sorted({p.net for p in pins if p.side == "down"})
-        up = sorted({p.net for p in pins if p.side == "up"})
         margin = CAP_MARGIN if any(isinstance(b, (Cap, Array)) for b in row.blocks) else MARGIN
-        # With a shield net every track has a shield track on each side
-        step = 2 if shield else 1
-        below = y + (step * len(down) + step - 1) * PITCH + margin
-        shift = snap(below - low)
-        bottom_tracks = {net: y + (step * k + step - 0.5) * PITCH for k, net in enumerate(down)}
-        top_start = snap(high + shift + margin)
-        top_tracks = {net: top_start + (step * k + step - 0.5) * PITCH for k, net in enumerate(up)}
+        layouts.append((placed, low, high, pins, margin))
+
+    # Share one channel between each row and the next
+    def channel(k, pin):
+        return k if pin.side == "down" else k + 1
+
+    from_below = [set() for _ in range(len(rows) + 1)]
+    from_above = [set() for _ in range(len(rows) + 1)]
+    for k, (_, _, _, pins, _) in enumerate(layouts):
+        for pin in pins:
+            (from_below if pin.side == "up" else from_above)[channel(k, pin)].add(pin.net)
+    members = [a | b for a, b in zip(from_below, from_above)]
+    # With a shield net every track has a shield track on each side
+    step = 2 if shield else 1
+    channels, stubs, shields = [], [], []
+
+    def open_channel(y, k):
+        """Tracks of the nets in first, then from below, of both rows, from above, and those in last.
+
+        The nets of one group in first or last share one track, each on its own side."""
+        below, above = from_below[k], from_above[k]
+        first, last = ([g for g in (tuple(n for n in group if n in below | above) for group in end) if g]
+                       for end in ends)
+        taken = {n for group in first + last for n in group}
+        order = list(first)
+        order += [(n,) for n in sorted(below - above - taken)]
+        order += [(n,) for n in sorted((below & above) - taken)]
+        order += [(n,) for n in sorted(above - below - taken)]
+        order += last
+        channels.append({net: y + (step * i + step - 0.5) * PITCH for i, group in enumerate(order) for net in group})
         if shield:
-            shields += [y + (2 * k + 0.5) * PITCH for k in range(len(down) + 1)]
-            shields += [top_start + (2 * k + 0.5) * PITCH for k in range(len(up) + 1)]
-        # Place for real at the row's height
+            shields.extend(y + (2 * i + 0.5) * PITCH for i in range(len(order) + 1))
+        return snap(y + (step * len(order) + step - 1) * PITCH)
+
+    y = 0.0
+    for k, (placed, low, high, pins, margin) in enumerate(layouts):
+        top = open_channel(y, k)
+        shift = snap(top + margin - low)
         for block, dx, oy in placed:
             for p in block.place(d, dx, oy + shift):
-                stubs.append((p, len(channels) if p.side == "down" else len(channels) + 1))
-        channels += [bottom_tracks, top_tracks]
-        y = snap(top_start + (step * len(up) + step - 1) * PITCH + ROW_GAP)
-    route(d, channels, stubs, ports, probes, shield, shields)
+                stubs.append((p, channel(k, p)))
+        y = snap(high + shift + margin)
+    open_channel(y, len(rows))
+    if sum(len(c) for c in channels) != sum(len(m) for m in members):
+        fail(f"{name}: channel tracks do not match the pins")
+    edge = min(b.extent[0] + dx for placed, *_ in layouts for b, dx, _ in placed)
+    route(d, channels, stubs, ports, probes, edge, shield, shields)
     d.check()
     return d.cell
 
 
-def route(d, channels, stubs, ports, probes, shield=None, shields=()):
+def route(d, channels, stubs, ports, probes, edge, shield=None, shields=()):
     # Draw the stubs and note the reach of every track
     reach = {}
+    landings = {}
     for pin, c in stubs:
         track = channels[c][pin.net]
-        if pin.layer == MET2:
-            d.wire(MET2, pin.x, pin.y, pin.x, track, pin.net)
-            d.via(MET2, MET3, pin.x, track, pin.net)
-        elif pin.layer == MET5:
-            d.wire(MET5, pin.x, pin.y, pin.x, track, pin.net)
-            d.via(MET3, MET5, pin.x, track, pin.net)
-        else:
-            d.wire(MET4, pin.x, pin.y, pin.x, track, pin.net)
-            d.via(MET3, MET4, pin.x, track, pin.net)
+        d.wire(pin.layer, pin.x, pin.y, pin.x, track, pin.net)
+        # Stubs from above and below that meet a track at nearly one place share a via
+        near = {MET2: 0.45, MET4: 0.5, MET5: 1.7}[pin.layer]
+        placed = landings.setdefault((c, pin.net, pin.layer), [])
+        shared = next((x for x in placed if abs(x - pin.x) < near), None)
+        if shared is None:
+            lower, upper = (MET2, MET3) if pin.layer == MET2 else (MET3, pin.layer)
+            d.via(lower, upper, pin.x, track, pin.net)
+            placed.append(pin.x)
+        elif shared != pin.x:
+            d.wire(pin.layer, pin.x, track, shared, track, pin.net)
         low, high = reach.get((c, pin.net), (pin.x, pin.x))
         reach[(c, pin.net)] = (min(low, pin.x), max(high, pin.x))
     # Give every net that spans channels a trunk at the left
     spans = {}
     for c, net in reach:
         spans.setdefault(net, []).append(c)
-    left = snap(min(v[0] for v in reach.values()) - 1.5)
+    left = snap(min(min(v[0] for v in reach.values()), edge) - 1.5)
     right = snap(max(v[1] for v in reach.values()) + 0.5)
     step = 2 if shield else 1
     trunks = {}
@@ -751,6 +924,10 @@ def cmfb():
 
 def ota():
     pair = ["XMp2p", "XMp2p"], ["XMp2n", "XMp2n"]
+    # The second of each pair of single devices is the mirror image of the
+    # first, and every track runs between shield tracks. The hold switches then
+    # couple az_hold to azp and azn alike: 0.05 fF more on one side moved the
+    # stored level by 100 uV.
     rows = [
         # Folding sinks as a common-centroid quad of unit pairs, cascodes, the
         # cascode-gate diode, the second-stage NMOS and the autozero switches.
@@ -758,16 +935,16 @@ def ota():
         Row([Mos(["dummy", "XMs1", "XMs1", "XMs2", "XMs2", "XMs2", "XMs2", "XMs1", "XMs1", "dummy"], 1.0),
              Mos(["XMcb"], 2.0), Mos(["XMc1"], 4.0), Mos(["XMc2"], 4.0),
              Mos(["dummy"] + ["XMn2p"] * 2 + ["XMn2n"] * 4 + ["XMn2p"] * 2 + ["dummy"], 5.0),
-             Mos(["XSw1"]), Mos(["XSw2"])],
+             Mos(["XSw1"]), Mos(["XSw2"], mirror=True)],
             [2.0, 2.0, ABUT, 2.0, 2.0, 2.0]),
         # Main and auxiliary pairs, each a cross-quad in its own well with
         # dummies, beside the hold and Miller capacitors
         Row([Mos(["dummy", "XM1", "XM1", "XM2", "XM2", "dummy"], 5.0),
              Mos(["dummy", "XMa1", "XMa1", "XMa2", "XMa2", "dummy"], 5.0),
-             Cap("XCh1"), Cap("XCh2")], [3.0, 3.0, 2.0]),
+             Cap("XCh1"), Cap("XCh2", mirror=True)], [3.0, 3.0, 2.0]),
         Row([Mos(["dummy", "XM2", "XM2", "XM1", "XM1", "dummy"], 5.0),
              Mos(["dummy", "XMa2", "XMa2", "XMa1", "XMa1", "dummy"], 5.0),
-             Cap("XCc1"), Cap("XCc2")], [3.0, 3.0, 2.0]),
+             Cap("XCc1"), Cap("XCc2", mirror=True)], [3.0, 3.0, 2.0]),
         # PMOS mirror: tails and first-stage sources placed symmetrically about
         # the bias diode, and the cascode-gate source
         Row([Mos(["dummy"] + ["XMauxtail"] * 2 + ["XMtail"] * 2 + ["XMo1"] * 2 + ["XMbias"] * 2
@@ -780,9 +957,10 @@ def ota():
         # The other side's sources, the cascode-gate resistor and the Miller zero
         # resistors
         Row([Mos(["XMp2n"] + (pair[0] + pair[1]) * 3 + ["dummy"], 6.0),
-             Res("XRcb", 8), Res("XRz1"), Res("XRz2")]),
+             Res("XRcb", 8), Res("XRz1"), Res("XRz2", mirror=True)]),
     ]
-    return build("colfold_ota", ROOT / "ip/colfold_ota.spice", rows, probes=["o1p", "o1n", "azp", "azn"])
+    return build("colfold_ota", ROOT / "ip/colfold_ota.spice", rows, probes=["o1p", "o1n", "azp", "azn"],
+                 shield="vssa")
 
 
 # Colfold modulator
@@ -805,36 +983,62 @@ def modulator():
     half = ["Fp", "Fn", "Rp", "Rn", "Rp", "Rn", "Rp", "Rn"]
     left = [column(k) for k in half][::-1]
     right = [column(k) for k in half]
-    packet_a = ["dummy", "dummy", "Xpacket_a", "dummy", "dummy", "dummy"]
-    packet_b = ["dummy", "dummy", "Xpacket_b", "dummy", "dummy", "dummy"]
-    columns = left + [column("Cp"), packet_a, packet_b, column("Cn")] + right
+    # A column of dummies on each side keeps the packet's plates away from the
+    # feedback units' summing-node plates
+    packet_a = ["dummy", "dummy", "dummy", "Xpacket_a", "dummy", "dummy"]
+    packet_b = ["dummy", "dummy", "dummy", "Xpacket_b", "dummy", "dummy"]
+    spacer = ["dummy"] * 6
+    columns = left + [column("Cp"), spacer, packet_a, packet_b, spacer, column("Cn")] + right
     grid = [[col[r] for col in columns] for r in range(6)]
-    soft = [[f"Xsoft_a{c + 1}" for c in range(6)], [f"Xsoft_b{c + 1}" for c in range(6)]]
+    soft_a = [[f"Xsoft_a{c + 1}" for c in range(3)], [f"Xsoft_a{c + 4}" for c in range(3)]]
+    soft_b = [[f"Xsoft_b{c + 1}" for c in range(3)][::-1], [f"Xsoft_b{c + 4}" for c in range(3)][::-1]]
+    # Ca and Cb lead their top plates down to their switches and their bottom
+    # plates up to their drivers. A wire that moves with a bottom plate must
+    # couple to sump and sumn alike and to outp and outn alike, since the loop
+    # has not settled when the crossbar opens: 0.3 fF from bota to outn alone
+    # cost 0.02 % of up/down match.
+    array = Array(grid, exits={"topa": "down", "topb": "down", "bota": "up", "botb": "up"}, mirror="right",
+                  alone=["Xpacket_a", "Xpacket_b"])
+    bypass_a, bypass_b = Mos(["Xbypass_a"]), Mos(["Xbypass_b"], mirror=True)
 
     rows = [
-        # Edge-shaping resistors and their capacitors apart from the main array,
-        # bottom-plate drivers and reset bypasses, the packet crossbar with the
-        # four switches alike and then their dummies alike, the top-plate reset,
-        # the summing-node autozero, range and park switches. The generator
-        # staggers the gate contacts of 0.15 um fingers, so those stay single.
-        Row([Res("Xsoft_a"), Res("Xsoft_b"), Res("Xslow_a", 2), Res("Xslow_b", 2),
-             Array(soft, ring=False, exits={"mida": "down"}),
-             Mos(["Xhigh_a", "Xhigh_b"]), Mos(["Xbypass_mid_a"]), Mos(["Xbypass_a"]),
-             Mos(["Xlow_a"]), Mos(["Xlow_b"]), Mos(["Xbypass_b"]), Mos(["Xbypass_mid_b"]),
-             Mos(["Xcross_ap"]), Mos(["Xcross_bn"]), Mos(["Xcross_an"]), Mos(["Xcross_bp"]),
-             Mos(["Xcross_dummy_ap"]), Mos(["Xcross_dummy_bn"]),
-             Mos(["Xcross_dummy_an"]), Mos(["Xcross_dummy_bp"]),
-             Mos(["Xreset_a"]), Mos(["Xreset_b"]), Mos(["Xzero_p"]), Mos(["Xzero_n"]),
-             Mos(["Xzero_dummy_p"]), Mos(["Xzero_dummy_n"]),
-             Mos(["Xrange_p"]), Mos(["Xrange_n"]), Mos(["Xpark_p"]), Mos(["Xpark_n"])]),
-        # The capacitor array: summing-node plates leave at the bottom, inputs and
-        # outputs at the top, the packet pair with its dummies at the centre
-        Row([Array(grid, exits={"topa": "down", "topb": "down"})]),
-        # Output short for autozero
-        Row([Mos(["Xshort"])]),
+        # Summing-node autozero, range and park switches, the n side the mirror
+        # image of the p side
+        Row([Mos(["Xpark_p"]), Mos(["Xrange_p"]), Mos(["Xzero_dummy_p"]), Mos(["Xzero_p"]),
+             Mos(["Xzero_n"], mirror=True), Mos(["Xzero_dummy_n"], mirror=True),
+             Mos(["Xrange_n"], mirror=True), Mos(["Xpark_n"], mirror=True)]),
+        # Top-plate switches right under the packet pair, turned over so that
+        # their drains meet the plates' wires in the channel below the array: the
+        # four crossbar switches alike at the centre, then the top-plate resets
+        # and the crossbar dummies, the b side the mirror image of the a side
+        Row([Mos(["Xcross_dummy_an"], flip=True), Mos(["Xcross_dummy_ap"], flip=True),
+             Mos(["Xreset_a"], flip=True), Mos(["Xcross_an"], flip=True), Mos(["Xcross_ap"], flip=True),
+             Mos(["Xcross_bn"], flip=True, mirror=True), Mos(["Xcross_bp"], flip=True, mirror=True),
+             Mos(["Xreset_b"], flip=True, mirror=True), Mos(["Xcross_dummy_bn"], flip=True, mirror=True),
+             Mos(["Xcross_dummy_bp"], flip=True, mirror=True)]),
+        # The capacitor array: summing-node plates and the packet's top plates
+        # leave at the bottom, inputs, outputs and the packet's bottom plates at
+        # the top, so that no summing-node wire runs beside a bottom-plate wire.
+        # The right half is the mirror image of the left, and Ca and Cb face
+        # each other with their top plates.
+        Row([array]),
+        # Bottom-plate drive above the array: the edge-shaping capacitors and
+        # resistors, plate drivers and reset bypasses, and the output short in
+        # two halves at the ends. Every bottom-plate wire from this row then
+        # crosses both output wires alike. The generator staggers the gate
+        # contacts of 0.15 um fingers, so those stay single.
+        Row([Mos(["Xshort"], 8.0), Array(soft_a, ring=False, exits={"mida": "down"}), Res("Xsoft_a", 2),
+             Mos(["Xhigh_a"]), Mos(["Xlow_a"]), Mos(["Xbypass_mid_a"]), Res("Xslow_a", 2), bypass_a,
+             bypass_b, Res("Xslow_b", 2, mirror=True), Mos(["Xbypass_mid_b"], mirror=True),
+             Mos(["Xlow_b"], mirror=True), Mos(["Xhigh_b"], mirror=True), Res("Xsoft_b", 2, mirror=True),
+             Array(soft_b, ring=False, exits={"midb": "down"}, mirror="all"), Mos(["Xshort"], 8.0, mirror=True)],
+            centre=between(bypass_a, bypass_b)),
     ]
+    # The packet's plate wires take the tracks next to their switches and
+    # drivers, a and b on one track each side of the axis
     return build("colfold_modulator", ROOT / "ip/colfold_modulator.spice", rows,
-                 probes=["topa", "topb", "bankp", "bankn"], shield="vssa")
+                 probes=["topa", "topb", "bankp", "bankn"], shield="vssa",
+                 first=[("topa", "topb")], last=[("bota", "botb")])
 
 
 def check_sizes(name, instances, rows):
@@ -863,7 +1067,7 @@ def check_sizes(name, instances, rows):
 def main():
     plans = [cmfb(), ota(), modulator()]
     variants = {}
-    for name, ports, instances, rows, probes, shield in plans:
+    for name, ports, instances, rows, probes, shield, ends in plans:
         check_sizes(name, instances, rows)
         for row in rows:
             for block in row.blocks:
@@ -871,8 +1075,8 @@ def main():
     print(f"layout: drawing {len(variants)} device variants with Magic")
     cells = generate(list(variants.values()))
     OUT.mkdir(parents=True, exist_ok=True)
-    for name, ports, instances, rows, probes, shield in plans:
-        top = draw(name, ports, instances, rows, probes, shield, cells)
+    for name, ports, instances, rows, probes, shield, ends in plans:
+        top = draw(name, ports, instances, rows, probes, shield, ends, cells)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         path = OUT / f"{name}.gds"
