@@ -35,7 +35,7 @@ Vrange8 range8 0 {vdd}
 * Phases on the 20 ns clock grid, as the sequencer runs them
 * The operating point is taken with autozero closed, so 1 us of autozero settles it.
 * az_hold opens one clock before az. The packet stays in reset between folds. Each
-* fold opens rst on its decision edge, connects and steps one clock later for six
+* fold opens rst on its decision edge, connects and steps one clock later for seven
 * clocks, isolates for one clock and then resets. A priming down fold (decision at
 * 1.18 us) lifts the output to +0.3 V, so that the measured up fold (1.98 us) returns
 * it to zero as in the channel, and a priming up fold (2.78 us) does the same for the
@@ -47,7 +47,7 @@ Vrange8 range8 0 {vdd}
 .param fold2 = 1.98u
 .param fold3 = 2.78u
 .param fold4 = 3.58u
-.param connect = {6 * clock}
+.param connect = {7 * clock}
 .param edge = 1n
 .func fold_on(t) {t + clock}
 .func fold_off(t) {t + clock + connect}

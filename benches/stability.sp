@@ -81,6 +81,7 @@ Rdc_n sumn vcm 1G
 Rtop_a xmod.topa vcm 1G
 Rtop_b xmod.topb vcm 1G
 .nodeset v(sump)=0.5 v(sumn)=0.5 v(xmod.bankp)=0.5 v(xmod.bankn)=0.5 v(xmod.topa)=0.5 v(xmod.topb)=0.5
++ v(xcmfb.sense)=0.5
 
 * Allow more DC iterations
 * At ff_hot the range 8 operating point needs more than the default 100 Newton
@@ -268,7 +269,17 @@ alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
 
 * Range 8 differential loop, voltage probe
+* The range change moves the operating point, so it is checked again.
 alter vrng dc = $&supply
+op
+foreach level outp outn xcmfb.sense
+  if v($level) lt 0.2
+    set operating_ok_value = 0
+  end
+  if v($level) gt 0.8
+    set operating_ok_value = 0
+  end
+end
 alter @vprobe_p[acmag] = 1
 alter @vprobe_n[acmag] = 1
 alter @vprobe_n[acphase] = 180

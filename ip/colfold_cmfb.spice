@@ -32,11 +32,12 @@ XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=90
 XMcb cascd cascd vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascoded diode loads
-* The lower device is one 2 uA unit of the OTA's folding sinks and the upper one
-* copies the OTA's cascode, so the 1:4 mirror holds its ratio at every corner.
-XMd1 lowp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The lower device is the OTA's steered sink unit, W = L = 4 um at 2 uA, and the
+* upper one copies the OTA's cascode, so the 1:1 mirror holds its ratio at every
+* corner.
+XMd1 lowp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdc1 cmc cascb lowp vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMd2 lown ref vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 lown ref vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdc2 ref cascb lown vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends colfold_cmfb

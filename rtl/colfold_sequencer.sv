@@ -24,7 +24,7 @@ module colfold_sequencer (
     // Phase of a fold, counted in clocks after the decision edge
     // The packet stays in reset between folds, so its floating top plates cannot
     // drift, and rst opens on the decision edge, one clock before connect and step.
-    localparam int          CONNECT       = 6;
+    localparam int          CONNECT       = 7;
     localparam logic [3:0] PHASE_IDLE    = 4'd0;
     localparam logic [3:0] PHASE_CONNECT = 4'd1;
     localparam logic [3:0] PHASE_ISOLATE = 4'(1 + CONNECT);
