@@ -71,12 +71,26 @@ XSdiode m5g az y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XSx m5g az_b x vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gate switches on az_hold with half-size dummies
-* gate_a is joined to x for unity feedback, gate_b to vcmp. The switches are twice
-* the minimum width, so that their dummies are minimum devices.
-XSga gate_a az_hold x vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSgb gate_b az_hold m5g vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gate_a is joined to x for unity feedback, gate_b to vcmp, each through a middle
+* node. The switches are twice the minimum width, so that their dummies are
+* minimum devices.
+XSga gate_a az_hold mid_a vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSgb gate_b az_hold mid_b vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSga_dummy gate_a az_hold_b gate_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSgb_dummy gate_b az_hold_b gate_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Middle-node switches: x and m5g while az is high, vthn after
+* After az, x and m5g sit near 0 V. A gate switch open onto them sits at zero Vgs
+* and leaks about 8 pA at ff_hot, which moved the trip level 70 mV in 3.2 ms. Held
+* at vthn, each middle node puts the gate switch's source 0.35 V above its gate and
+* cuts that leakage by three decades. The gates then keep only their junction
+* leakage, alike on both, which moves them together. These switches open one clock
+* after the gates, so their charge and the step to vthn reach no stored node.
+* Minimum devices, because no stored charge passes them.
+XSma mid_a az x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSmb mid_b az m5g vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSha mid_a az_b vthn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XShb mid_b az_b vthn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Estimated wire loads
 Cw_ibias ibias vssa 2f
@@ -91,5 +105,7 @@ Cw_gate_a gate_a vssa 2f
 Cw_gate_b gate_b vssa 2f
 Cw_plate_a plate_a vssa 2f
 Cw_plate_b plate_b vssa 2f
+Cw_mid_a mid_a vssa 1f
+Cw_mid_b mid_b vssa 1f
 
 .ends colfold_comparator
