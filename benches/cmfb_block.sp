@@ -2,8 +2,8 @@ Colfold CMFB block: static output common-mode error
 
 * The CMFB alone, with its outputs held by sources at 0.3 V differential, the
 * window's edge. One side of the OTA's folding node is copied from kit devices:
-* four sink units on cmc, the NMOS cascode with its gate bias, and 6 uA from the
-* two input pairs. In the channel the common-mode loop settles where the cascode
+* the fixed sinks with their cascoded diode, the steered sink on cmc, the NMOS
+* cascode with its gate bias, and 6 uA from the two input pairs. In the channel the common-mode loop settles where the cascode
 * carries the first stage's 2 uA. A DC sweep of the output common mode finds that
 * level, and its distance from vcm is the loop's static error.
 
@@ -27,10 +27,8 @@ Xcmfb outp outn vcm cmc ibias vdda 0 colfold_cmfb
 
 * One side of the OTA's folding node
 Ipairs vdda fold 6u
-Xsink1 fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink2 fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink3 fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink4 fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfixed fold biasn 0 0 sky130_fd_pr__nfet_01v8 l=10 w=3 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsteered fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcascode o1 cascb fold 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vo1 o1 0 0.6
 
@@ -38,6 +36,11 @@ Vo1 o1 0 0.6
 Icascode vdda cascb 1u
 Xrcascode cascb cascd 0 sky130_fd_pr__res_xhigh_po w=0.69 l=90
 Xdiode cascd cascd 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The fixed sinks' diode, 2 uA under a copy of the cascode
+Ifixed vdda biasn 2u
+Xfixed_cascode biasn cascb lowbn 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfixed_diode lowbn biasn 0 0 sky130_fd_pr__nfet_01v8 l=10 w=3 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 set noaskquit

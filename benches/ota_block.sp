@@ -2,15 +2,21 @@ Colfold OTA block: open-loop DC gain in unity feedback
 
 * The OTA alone. Each output returns to the opposite input through 1 GOhm with
 * 1 F to ground, which closes the loop at DC and leaves it open for the AC run.
-* A behavioural common-mode loop drives cmc in place of the CMFB, which is not
-* part of this block. Autozero settles first, as in the channel, and its levels
+* The CMFB schematic drives cmc, so that the sinks steered by cmc sit where
+* they sit in the channel. Autozero settles first, as in the channel, and its levels
 * are then kept on the auxiliary gates through 1 GOhm while the switches are open.
 
 .include $ROOT/ip/colfold_ota.spice
+.include $ROOT/ip/colfold_cmfb.spice
 
 * Supply and bias, 2 uA drawn out of the pin
 Vdda vdda 0 {vdd}
 Ibias ibias 0 2u
+Ibias_cm ibias_cm 0 2u
+
+* Common-mode reference through 1 kOhm
+Vcm_src vcm_src 0 0.5
+Rcm vcm_src vcm 1k
 
 * Unity feedback at DC, with the AC input in series
 Rfb_n outp fb_n 1G
@@ -20,8 +26,8 @@ Rfb_p outn fb_p 1G
 Cfb_p fb_p 0 1
 Vac_p inp fb_p dc 0 ac 0.5
 
-* Common-mode loop holding the outputs at 0.5 V, limited to the supply
-Bcm cmc 0 v = max(0, min(1.8, 0.65 - 100*((v(outp)+v(outn))/2 - 0.5)))
+* Common-mode loop holding the outputs at vcm
+Xcmfb outp outn vcm cmc ibias_cm vdda 0 colfold_cmfb
 
 * Autozero switch controls
 Vhold az_hold 0 {vdd}
@@ -38,7 +44,7 @@ Xota inp inn outp outn cmc az_hold ibias vdda 0 colfold_ota
 * Start the Newton steps near the operating point
 * The kit resistor's voltage coefficient overflows when the first-stage outputs
 * start far from their level.
-.nodeset v(outp)=0.5 v(outn)=0.5 v(xota.o1p)=0.6 v(xota.o1n)=0.6 v(cmc)=0.65
+.nodeset v(outp)=0.5 v(outn)=0.5 v(xota.o1p)=0.6 v(xota.o1n)=0.6 v(xcmfb.sense)=0.5
 .option itl1=1000
 
 .control

@@ -15,12 +15,14 @@ XMtail2 tailn ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.7
 XRdeg tailp tailn vssa sky130_fd_pr__res_xhigh_po w=0.69 l=20
 
 * Sense divider, 1 MOhm a side
-* Each resistor has a 50 fF unit across it, so the sense node follows the output
-* common mode above the divider's 3 MHz corner.
+* Each resistor has a 130 fF unit across it, so the sense node follows the output
+* common mode above the divider's 1 MHz corner. The drawn divider puts about
+* 50 fF of wire and resistor body on the sense node, and with 50 fF units that
+* divided the fast part and cost 8 degrees of common-mode margin at ff_hot.
 XRs1 outp sense vssa sky130_fd_pr__res_xhigh_po w=0.69 l=315
 XRs2 outn sense vssa sky130_fd_pr__res_xhigh_po w=0.69 l=315
-XCs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCs2 outn sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCs2 outn sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Error pair, gm/ID 10, L 1 um
 XM1 cmc sense tailp tailp sky130_fd_pr__pfet_01v8_lvt l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,12 +34,12 @@ XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=90
 XMcb cascd cascd vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascoded diode loads
-* The lower device is the OTA's steered sink unit, W = L = 4 um at 2 uA, and the
-* upper one copies the OTA's cascode, so the 1:1 mirror holds its ratio at every
-* corner.
-XMd1 lowp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The lower device is the OTA's steered sink unit, four 1 um fingers 4 um long
+* at 2 uA, and the upper one copies the OTA's cascode, so the 1:1 mirror holds
+* its ratio at every corner.
+XMd1 lowp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdc1 cmc cascb lowp vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMd2 lown ref vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd2 lown ref vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdc2 ref cascb lown vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends colfold_cmfb

@@ -26,22 +26,24 @@ XMa1 foldp azp auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=
 XMa2 foldn azn auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Fixed folding sinks, 6 uA a side
-* Three 2 uA units of W = L = 6 um a side, biased by their own diode. Their area
-* keeps the sinks' flicker noise, which set the channel's noise, small. The diode
-* sits under a copy of the cascode, so its drain is at the folding-node level and
-* the 1:3 mirror holds its ratio.
+* Three 2 uA units of 6 um by 10 um a side, each drawn as two 3 um fingers,
+* biased by their own diode. They set the channel's flicker noise, and the
+* length cuts it without adding to the folding node, which sees only the
+* width. The diode sits under a copy of the cascode, so its drain is at the
+* folding-node level and the 1:3 mirror holds its ratio.
 XMbn_src biasn ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMbnc biasn cascb lowbn vssa sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbn lowbn biasn vssa vssa sky130_fd_pr__nfet_01v8 l=6 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMs1 foldp biasn vssa vssa sky130_fd_pr__nfet_01v8 l=6 w=6 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMs2 foldn biasn vssa vssa sky130_fd_pr__nfet_01v8 l=6 w=6 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMbn lowbn biasn vssa vssa sky130_fd_pr__nfet_01v8 l=10 w=3 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMs1 foldp biasn vssa vssa sky130_fd_pr__nfet_01v8 l=10 w=3 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMs2 foldn biasn vssa vssa sky130_fd_pr__nfet_01v8 l=10 w=3 m=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Steered sinks, 2 uA a side, on cmc
-* One unit of W = L = 4 um a side, the CMFB diode's unit. It carries a quarter of
+* One unit of 4 um by 4 um a side, drawn as four 1 um fingers like the CMFB
+* diode, so both sit in the same model bin. It carries a quarter of
 * the current, so cmc stays light enough for the common-mode loop, and its area
 * keeps its flicker noise small.
-XMt1 foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt2 foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt1 foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2 foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cascode gate
 * 1 uA through 180 kOhm puts the folding nodes at 0.20 to 0.27 V over the corners.

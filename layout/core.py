@@ -342,7 +342,9 @@ class Block:
         if len(bars) != 1:
             fail(f"{self.cell.name}: found {len(bars)} guard ring bars")
         bar = bars[0]
-        d.own(MET1, (bar[0] + dx, bar[1] + dy, bar[2] + dx, bar[3] + dy), net)
+        # Carry the bar to the ring's ends, so that abutted rings join on met1
+        # whichever way each block is turned
+        d.box(MET1, self.frame_ring[0] + dx, bar[1] + dy, self.frame_ring[2] + dx, bar[3] + dy, net)
         x = self.frame_ring[0] + 0.085 + dx
         y = (bar[1] + bar[3]) / 2 + dy
         d.via(MET1, MET2, x, y, net)
@@ -734,6 +736,21 @@ def between(left, right):
     return axis
 
 
+def staggered(block):
+    """A row axis half a finger of block off the row's middle.
+
+    A turned-over row whose strips face those of the row above across one
+    channel is staggered, so that stubs of different nets never meet."""
+    def axis(placed):
+        strips = sorted((b[0] + b[2]) / 2 for b in boxes(block.cell, MET1)
+                        if b[1] < 0 < b[3] and b[2] - b[0] < 1.0)
+        if len(strips) < 2:
+            fail(f"{block.cell.name}: no finger pitch")
+        middle = (min(b.extent[0] + dx for b, dx, _ in placed) + max(b.extent[2] + dx for b, dx, _ in placed)) / 2
+        return middle + (strips[1] - strips[0]) / 2
+    return axis
+
+
 def build(name, netlist, rows, probes=(), shield=None, first=(), last=()):
     """Place the rows bottom to top, route every pin to its channel and join channels with trunks.
 
@@ -904,10 +921,16 @@ def route(d, channels, stubs, ports, probes, edge, shield=None, shields=()):
 
 def cmfb():
     rows = [
-        # Diode loads, their cascodes and the cascode-gate diode, each the width of
-        # the OTA device that it copies, so that the 1:4 mirror keeps its ratio
-        Row([Mos(["XMcb"], 2.0), Mos(["XMd1", "XMd2"], 1.0),
-             Mos(["XMdc1"], 4.0), Mos(["XMdc2"], 4.0), Cap("XCs1"), Cap("XCs2")], [2.0, 2.0, ABUT, 2.0, 2.0]),
+        # Diode loads as a cross-quad of 1 um fingers, drawn as the OTA's steered
+        # sinks, so that the 1:1 mirror keeps its ratio. The lower row is turned
+        # over, so that the drains of both rows meet in the one channel between
+        # them with the cascodes' sources.
+        Row([Mos(["XMcb"], 2.0), Mos(["dummy", "XMd2", "XMd2", "XMd1", "XMd1", "dummy"], 1.0, flip=True),
+             Cap("XCs1"), Cap("XCs2")], [2.0, 2.0, 2.0]),
+        # The other row of the quad and the cascodes, each the width of the OTA
+        # cascode that it copies
+        Row([Mos(["dummy", "XMd1", "XMd1", "XMd2", "XMd2", "dummy"], 1.0),
+             Mos(["XMdc1"], 4.0), Mos(["XMdc2"], 4.0, mirror=True)], [2.0, ABUT]),
         # PMOS mirror, the tails on both sides of the bias diode
         Row([Mos(["dummy", "XMtail1", "XMtail1", "XMbias", "XMbias", "XMtail2", "XMtail2", "dummy"], 6.0),
              Mos(["dummy", "XMcb_src"], 6.0)], [ABUT]),
@@ -929,14 +952,20 @@ def ota():
     # couple az_hold to azp and azn alike: 0.05 fF more on one side moved the
     # stored level by 100 uV.
     rows = [
-        # Folding sinks as a common-centroid quad of unit pairs, cascodes, the
-        # cascode-gate diode, the second-stage NMOS and the autozero switches.
-        # Sinks keep the CMFB diode's unit width.
-        Row([Mos(["dummy", "XMs1", "XMs1", "XMs2", "XMs2", "XMs2", "XMs2", "XMs1", "XMs1", "dummy"], 1.0),
-             Mos(["XMcb"], 2.0), Mos(["XMc1"], 4.0), Mos(["XMc2"], 4.0),
+        # Fixed folding sinks and their diode as one common-centroid group over
+        # two rows, two 3 um fingers to a unit, beside the steered sinks as a
+        # cross-quad. The lower row is turned over, so that the drains of both
+        # rows meet in the one channel between them.
+        Row([fixed := Mos(["dummy", "XMs2", "XMs2", "XMbn", "XMbn", "XMs1", "XMs1", "dummy"], 3.0, flip=True),
+             Mos(["dummy", "XMt2", "XMt2", "XMt1", "XMt1", "dummy"], 1.0, flip=True)], centre=staggered(fixed)),
+        Row([Mos(["dummy", "XMs1", "XMs1", "XMs2", "XMs2", "XMs1", "XMs1", "XMs2", "XMs2", "dummy"], 3.0),
+             Mos(["dummy", "XMt1", "XMt1", "XMt2", "XMt2", "dummy"], 1.0)]),
+        # Cascode-gate diode, the cascodes about the sink diode's cascode, the
+        # second-stage NMOS and the autozero switches
+        Row([Mos(["XMcb"], 2.0), Mos(["XMc1"], 4.0), Mos(["XMbnc"]), Mos(["XMc2"], 4.0, mirror=True),
              Mos(["dummy"] + ["XMn2p"] * 2 + ["XMn2n"] * 4 + ["XMn2p"] * 2 + ["dummy"], 5.0),
              Mos(["XSw1"]), Mos(["XSw2"], mirror=True)],
-            [2.0, 2.0, ABUT, 2.0, 2.0, 2.0]),
+            [2.0, ABUT, ABUT, 2.0, 2.0, 2.0]),
         # Main and auxiliary pairs, each a cross-quad in its own well with
         # dummies, beside the hold and Miller capacitors
         Row([Mos(["dummy", "XM1", "XM1", "XM2", "XM2", "dummy"], 5.0),
@@ -946,10 +975,10 @@ def ota():
              Mos(["dummy", "XMa2", "XMa2", "XMa1", "XMa1", "dummy"], 5.0),
              Cap("XCc1"), Cap("XCc2", mirror=True)], [3.0, 3.0, 2.0]),
         # PMOS mirror: tails and first-stage sources placed symmetrically about
-        # the bias diode, and the cascode-gate source
+        # the bias diode, then the sink diode's and the cascode gate's sources
         Row([Mos(["dummy"] + ["XMauxtail"] * 2 + ["XMtail"] * 2 + ["XMo1"] * 2 + ["XMbias"] * 2
                  + ["XMo2"] * 2 + ["XMtail"] * 2 + ["XMauxtail"] * 2 + ["dummy"], 6.0),
-             Mos(["dummy", "XMcb_src"], 6.0)], [ABUT]),
+             Mos(["dummy", "XMbn_src", "XMbn_src", "XMcb_src"], 6.0)], [ABUT]),
         # Second-stage PMOS sources, the two sides interleaved by pairs, with the
         # rest of the tails
         Row([Mos(["XMp2p"] + (pair[1] + pair[0]) * 3 + ["dummy"], 6.0),

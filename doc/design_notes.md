@@ -100,3 +100,18 @@ A 100 kOhm resistor in each crossbar gate, meant to send the channel charge into
 
 ## Print step capped the time step
 ngspice caps its time step at the print step, so `tran 0.5n` forced 0.5 ns steps through every quiet microsecond of the packet bench. A maximum step of 5 ns changes no packet figure by more than 0.002 % of a step and cuts the run time by more than half.
+
+## Comparator gate switches leaking after autozero
+After az, x and m5g sit near 0 V, so each gate switch opened onto them sat at zero Vgs and leaked about 8 pA at ff_hot. The drift bench showed the trip level moving 70 mV over a 3.2 ms idle. Each gate switch now reaches x or m5g through a middle node that a second switch holds at vthn once az has opened, which puts the switch's source 0.35 V above its gate and cuts the leakage by three decades. The trip level now moves by 0.5 mV at ff_hot.
+
+## Folding sinks set the noise
+The first folded cascode drew each 8 uA sink as four 1 um by 1 um units on cmc. Their flicker noise gave 205 uV in range 2 and 132 uV in range 8 against 50 uV. Each sink is now split into a fixed part of three 2 uA units on its own cascoded diode and a steered 2 uA unit on cmc, so the large fixed devices carry most of the current without loading cmc. A steered unit of 6 um by 6 um took the common-mode margin to -1 degree, so it stays at 4 um by 4 um. On the drawn core range 2 still read 50.6 uV at tt, where the fixed sinks gave 38 % of the noise power. At 10 um long instead of 6 um they read 44.6 uV on the schematic, and the folding node, which sees only their width, keeps its capacitance.
+
+## Schematic and layout in different model bins
+The drawn steered sinks and CMFB diodes are four 1 um fingers, while the schematic had one 4 um device. The kit's model bins differ between those widths, so a block bench that joined the drawn CMFB to the OTA's schematic found the output common mode 79 mV off. Every mirror device in the schematic now has the drawn finger width and count.
+
+## Common-mode margin lost on the drawn sense node
+The drawn CMFB put about 50 fF of wire and resistor body on its sense node. With 50 fF units across the sense resistors this divided the fast part of the output common mode, and pm_cm fell from 60 degrees on the schematic to 43 degrees at ff_hot on the extracted core. Units of 130 fF restore it to 51 degrees and cost 1.4 degrees of the range-2 margin.
+
+## Extracted channel benches run slowly
+With the three drawn cells in place, a channel bench ran about 3.7 times longer than on the schematic, and a first ramp run took over 20 minutes. A square bench clock forced the smallest steps at every edge, so the clock is now a smooth tanh edge of 1 ns. KLU solves the extracted matrix faster than the default solver, and a maximum step of 5 ns replaces the print step's cap. Setting ngspice's bypass option was tried for speed and moved the ramp latency, so it is not set.
