@@ -32,9 +32,9 @@ Xsteered fold cmc 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.5
 Xcascode o1 cascb fold 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vo1 o1 0 0.6
 
-* The OTA's cascode gate, 1 uA through 180 kOhm and a diode
+* The OTA's cascode gate, 1 uA through 300 kOhm and a diode
 Icascode vdda cascb 1u
-Xrcascode cascb cascd 0 sky130_fd_pr__res_xhigh_po w=0.69 l=90
+Xrcascode cascb cascd 0 sky130_fd_pr__res_xhigh_po w=0.69 l=150
 Xdiode cascd cascd 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The fixed sinks' diode, 2 uA under a copy of the cascode
@@ -44,20 +44,25 @@ Xfixed_diode lowbn biasn 0 0 sky130_fd_pr__nfet_01v8 l=10 w=3 m=2 ad=0.87 as=0.8
 
 .control
 set noaskquit
-save v(cmc) v(xcmfb.sense) i(vo1)
+save v(cmc) v(xcmfb.sense) i(vo1) v(vdda)
 
 * Sweep the output common mode and find where the cascode carries 2 uA
-dc vocm 0.35 0.65 0.5m
+* Steps of 0.5 mV let the sweep land on res_xhigh_po's false solution with cmc
+* near -17 V at isolated points, so it steps by 5 mV and checks every point.
+dc vocm 0.35 0.65 5m
 let cascode = -i(vo1)
 meas dc level when cascode=2u
 let cm_error_mv = (level - 0.5)*1000
 
-* Refuse a false operating point of the sense divider
+* Refuse a false operating point of cmc or the sense divider
 meas dc sense_mid find v(xcmfb.sense) when cascode=2u
-if abs(sense_mid - level) lt 0.05
+meas dc cmc_low min v(cmc)
+meas dc cmc_high max v(cmc)
+meas dc supply find v(vdda) at=0.5
+if (abs(sense_mid - level) lt 0.05) & (cmc_low gt 0) & (cmc_high lt supply)
   echo "cm_error_mv = $&cm_error_mv"
 else
-  echo "false operating point: the sense node left the output common mode"
+  echo "false operating point: cmc from $&cmc_low to $&cmc_high V, sense node $&sense_mid V"
 end
 .endc
 

@@ -72,26 +72,26 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp r
 + g8_cmp_up g8_cmp_down vdda vddd channel_core
 
 * Poly resistor noise, range 2
-Xg2_ota_rcb xg2.xchannel.xota.cascb xg2.xchannel.xota.cascd poly_noise w=0.69 l=90
+Xg2_ota_rcb xg2.xchannel.xota.cascb xg2.xchannel.xota.cascd poly_noise w=0.69 l=150
 Xg2_ota_rz1 xg2.xchannel.xota.o1p xg2.xchannel.xota.zp poly_noise w=0.69 l=3
 Xg2_ota_rz2 xg2.xchannel.xota.o1n xg2.xchannel.xota.zn poly_noise w=0.69 l=3
 Xg2_cmfb_rdeg xg2.xchannel.xcmfb.tailp xg2.xchannel.xcmfb.tailn poly_noise w=0.69 l=20
 Xg2_cmfb_rs1 g2_outp xg2.xchannel.xcmfb.sense poly_noise w=0.69 l=315
 Xg2_cmfb_rs2 g2_outn xg2.xchannel.xcmfb.sense poly_noise w=0.69 l=315
-Xg2_cmfb_rcb xg2.xchannel.xcmfb.cascb xg2.xchannel.xcmfb.cascd poly_noise w=0.69 l=90
+Xg2_cmfb_rcb xg2.xchannel.xcmfb.cascb xg2.xchannel.xcmfb.cascd poly_noise w=0.69 l=150
 Xg2_soft_a xg2.xchannel.xmodulator.drva xg2.xchannel.xmodulator.mida poly_noise w=0.35 l=3.4
 Xg2_slow_a xg2.xchannel.xmodulator.mida xg2.xchannel.xmodulator.bota poly_noise w=0.35 l=20.4
 Xg2_soft_b xg2.xchannel.xmodulator.drvb xg2.xchannel.xmodulator.midb poly_noise w=0.35 l=3.4
 Xg2_slow_b xg2.xchannel.xmodulator.midb xg2.xchannel.xmodulator.botb poly_noise w=0.35 l=20.4
 
 * Poly resistor noise, range 8
-Xg8_ota_rcb xg8.xchannel.xota.cascb xg8.xchannel.xota.cascd poly_noise w=0.69 l=90
+Xg8_ota_rcb xg8.xchannel.xota.cascb xg8.xchannel.xota.cascd poly_noise w=0.69 l=150
 Xg8_ota_rz1 xg8.xchannel.xota.o1p xg8.xchannel.xota.zp poly_noise w=0.69 l=3
 Xg8_ota_rz2 xg8.xchannel.xota.o1n xg8.xchannel.xota.zn poly_noise w=0.69 l=3
 Xg8_cmfb_rdeg xg8.xchannel.xcmfb.tailp xg8.xchannel.xcmfb.tailn poly_noise w=0.69 l=20
 Xg8_cmfb_rs1 g8_outp xg8.xchannel.xcmfb.sense poly_noise w=0.69 l=315
 Xg8_cmfb_rs2 g8_outn xg8.xchannel.xcmfb.sense poly_noise w=0.69 l=315
-Xg8_cmfb_rcb xg8.xchannel.xcmfb.cascb xg8.xchannel.xcmfb.cascd poly_noise w=0.69 l=90
+Xg8_cmfb_rcb xg8.xchannel.xcmfb.cascb xg8.xchannel.xcmfb.cascd poly_noise w=0.69 l=150
 Xg8_soft_a xg8.xchannel.xmodulator.drva xg8.xchannel.xmodulator.mida poly_noise w=0.35 l=3.4
 Xg8_slow_a xg8.xchannel.xmodulator.mida xg8.xchannel.xmodulator.bota poly_noise w=0.35 l=20.4
 Xg8_soft_b xg8.xchannel.xmodulator.drvb xg8.xchannel.xmodulator.midb poly_noise w=0.35 l=3.4

@@ -30,7 +30,7 @@ XM2 ref vcm tailn tailn sky130_fd_pr__pfet_01v8_lvt l=1 w=2 ad=0.58 as=0.58 pd=4
 
 * Cascode gate, a copy of the OTA's, so the diode units sit at the folding-node level
 XMcb_src cascb ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=90
+XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=150
 XMcb cascd cascd vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascoded diode loads

@@ -19,11 +19,12 @@ XM2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=
 * Auxiliary tail, 6 uA
 XMauxtail auxtail ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Auxiliary pair, gm/ID 16 like the main pair, so gm_aux matches gm_main
-* Weak inversion keeps its source 0.3 V below vdda at ss_cold while its gates sit
-* at the first-stage output level.
-XMa1 foldp azp auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMa2 foldn azn auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Auxiliary pair, in weak inversion like the main pair, so gm_aux stays near gm_main
+* Weak inversion keeps its source below vdda at ss_cold while its gates sit at the
+* first-stage output level. Twice the main pair's length halves its flicker noise,
+* which was a fifth of the channel's, and its gates see only the hold capacitors.
+XMa1 foldp azp auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMa2 foldn azn auxtail auxtail sky130_fd_pr__pfet_01v8_lvt l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Fixed folding sinks, 6 uA a side
 * Three 2 uA units of 6 um by 10 um a side, each drawn as two 3 um fingers,
@@ -46,10 +47,11 @@ XMt1 foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=
 XMt2 foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 l=4 w=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cascode gate
-* 1 uA through 180 kOhm puts the folding nodes at 0.20 to 0.27 V over the corners.
+* 1 uA through 300 kOhm keeps the fixed sinks out of triode at ff_hot, where at
+* 180 kOhm their drain capacitance cost the range-2 loop 4 degrees.
 * The CMFB builds the same bias, so its diode units sit at the same drain voltage.
 XMcb_src cascb ibias vdda vdda sky130_fd_pr__pfet_01v8 l=4 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=90
+XRcb cascb cascd vssa sky130_fd_pr__res_xhigh_po w=0.69 l=150
 XMcb cascd cascd vssa vssa sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes, 2 uA, gm/ID 20, L 1 um
