@@ -68,17 +68,19 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - The sequencer raises overload when both comparators are high, or
        when the same comparator is high at the first decision after a fold
        on two successive folds. It holds until the next autozero.
-     - Overload logic is in the sequencer. The overload bench (range 8
-       with a range-2 full-scale input, then autozero and a ramp) is later
-       work and is listed as pending.
+     - The overload bench runs range 8 with a range-2 full-scale input
+       until overload rises, then an autozero and a 6.5-step ramp. Its
+       rows (flag raised, flag cleared, exactly 6 folds, window) hold at
+       every corner in CI.
    * - 7
      - A Ca/Cb mismatch and switch injection put common-mode charge on
        every fold, which could drift 138 mV over 1536 folds.
      - minor
      - Checked. The top-plate reset to vcm pulls the summing-node common
        mode back at every fold, so it settles near 4 mV.
-     - A recorded long run of 2000 folds at ss_cold and ff_hot, outside CI,
-       is later work and is listed as pending.
+     - ``make common-mode`` runs 2000 folds at ss_cold and ff_hot on the
+       extracted core, outside CI, and doc/crossings.md records the
+       summing-node common mode it read.
    * - 8
      - A straight-line drift fit in the SNDR figure hid the accumulation of
        up/down mismatch (69 dB with the fit, 28 dB without at 0.3 %).
@@ -100,11 +102,11 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - major
      - The packet bench includes both comparators and adds
        (T_up - T_dn) / (2 G) to the offset of every sample.
-     - ``offset_g2`` and ``offset_g8`` from the packet bench, which now
-       reads both trip levels on slow output ramps. The case held. Both
-       rows are pending at 17.6 and 3.9 mV, because the comparators need
-       offset cancellation. The project's row ``threshold_g2`` holds the
-       mean trip level under mismatch.
+     - ``offset_g2`` and ``offset_g8`` from the packet bench, which reads
+       both trip levels on slow output ramps (30 samples at three
+       corners). The case held, and the comparators now store their
+       offset (Revision 2 of the plan). The project's row
+       ``threshold_g2`` holds the mean trip level under mismatch.
    * - R2
      - Sixteen full-scale periods hold 768 folds each way. A 0.03 %
        up/down mismatch drifts the rebuilt signal by 69 mV, which limits
@@ -125,7 +127,7 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - Switches bypass the bottom-plate resistors and their middle nodes
        while rst is high. The packet now stays in reset between folds, so
        the bypass holds the plates at rest for the whole idle time, and
-       connect lasts six clocks so that the plates settle at ss_cold.
+       connect lasts seven clocks so that the plates settle at ss_cold.
      - The packet bench runs the sequencer's phases, and the project rows
        ``step_g2`` and ``step_g8`` hold the fold step within 1 % of 300 mV
        at every corner. The ramp benches fold with the real sequencer.

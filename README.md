@@ -6,50 +6,32 @@ A capacitive-feedback amplifier holds a gain of 2 or 8, set by the range pin. Ea
 
 ```
             Cin (12 or 48 Cu)                 Cf (6 Cu), crossed
- vinp --||-- sump (OTA inp) ---------------||--------- outn --> comparator down (outn > vwin) --+
-                 |  packet Ca, Cb                                                               +--> sequencer --> count, stamp
- vinn --||-- sumn (OTA inn) ---------------||--------- outp --> comparator up   (outp > vwin) --+         |
-                 OTA with aux autozero pair, CMFB holds (outp + outn)/2 at vcm     switch phases <---------+
+ vinp --||-- sump (OTA inp) ---------------||--------- outn --+
+                 |  packet Ca, Cb                              +--> comparator up   (outp - outn > vthp - vthn) --+
+ vinn --||-- sumn (OTA inn) ---------------||--------- outp --+--> comparator down (outn - outp > vthp - vthn) --+--> sequencer --> count, stamp
+                 OTA with aux autozero pair, CMFB holds (outp + outn)/2 at vcm          switch phases <------------------+
 ```
 
-## Results
+Each comparator stores its own offset on input capacitors while az is high and then trips at the differential threshold vthp - vthn, 0.3 V. The OTA, its common-mode feedback and the modulator (input, feedback and packet capacitors with their switches) are drawn, and every channel bench simulates their extracted netlists. The comparator is simulated as its schematic with estimated wire loads.
 
-All figures below come from the schematic (no layout is drawn yet), in the run `signoff run signoff/colfold.toml` made by `make test` on 2026-12-20. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each of the three corners, and the worst corner is shown. Nothing comes from the model yet, because the model is not built. The verdict of that run is SIGNOFF OPEN: every row that misses is on the pending list (`signoff/pending`).
-
-| Row | Limit | Value | Corner | Source | Status |
-|---|---|---|---|---|---|
-| Folds on the 6.5-step ramps, gain 2 and 8, up and down | 6 | 6 | tt, ss_cold, ff_hot | schematic | met |
-| Window on the ramps | 350 mV or less | 324 to 327 mV | tt, ss_cold, ff_hot | schematic | met |
-| Closed-loop gain, range 2 | 1.98 to 2.02 | 1.9998 to 1.9999 | tt, ss_cold, ff_hot | schematic | met |
-| Closed-loop gain, range 8 | 7.92 to 8.08 | 7.998 to 7.999 | tt, ss_cold, ff_hot | schematic | met |
-| Offset after autozero, range 2 | 3 mV | 17.6 mV | ff_hot | schematic, mismatch | pending |
-| Offset after autozero, range 8 | 3 mV | 3.9 mV | ff_hot | schematic, mismatch | pending |
-| Offset, stretch (1 mV) | 1 mV | 17.6 and 3.9 mV | ff_hot | schematic, mismatch | not met |
-| Up/down step match, range 2 | 0.3 % | 0.060 % | ff_hot | schematic, mismatch | met |
-| Up/down step match, range 8 | 0.3 % | 0.064 % | ff_hot | schematic, mismatch | met |
-| Phase margin, range 2 | 60 deg or more | 80.4 deg | ff_hot | schematic | met |
-| Phase margin, range 8 | 60 deg or more | 87.9 deg | ff_hot | schematic | met |
-| Common-mode loop phase margin | 45 deg or more | 58.5 deg | ff_hot | schematic | met |
-| Autozero loop phase margin | 45 deg or more | 87.7 deg | ss_cold | schematic | met |
-| Output common mode 10 us after a supply ramp | 20 mV or less | 1.5 mV | ss_cold | schematic | met |
-| Folds in one period of a 20 kHz, 7.0 Vpp sine, gain 2 | 92 | 92 | tt | schematic | met |
-| Span of the count in that period | 46 | 46 | tt | schematic | met |
-| Analog supply power while folding | 500 uW or less | 150.3 uW | tt | schematic | met |
-| SNDR on the model (and 56 dB stretch) | 48 dB | not measured | | model | pending, model not built |
-| Model step against transistor step | 1 % | not measured | | model | pending, model not built |
-| Sequencer bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack 0 ns or more | not measured | | | pending, not built |
-
-![Folded output and count over one period of the sine](doc/sine_tt.png)
-
-The plot shows the sine row's run at tt from that same run (schematic): the differential output folds inside the window while the count follows the input.
-
-The benches also print figures that no row binds. On the ramps the crossing-to-step latency is 55 to 61 ns at its largest, and the packet's kick stays under 6 mV (budget 8 mV). The first stage gives 53 to 59 dB and the whole OTA 97 to 103 dB.
-
-The offset rows miss because of the comparators, not the amplifier. The amplifier's own offset after autozero is 0.8 mV at gain 2 and 0.6 mV at gain 8. Each comparator compares one output with vwin, so its random offset and the output common mode move the fold levels, and autozero does not reach them. The project's own row `threshold_g2` holds the mean trip level to 270 to 330 mV under mismatch. It is pending at a sigma of 45 mV.
+RESULTS
 
 ## Running it
 
-You need the tools of the `chip` machine: ngspice 45 with Verilator co-simulation, Verilator, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list in `signoff/pending`.
+You need these tools on your PATH, at these versions or later.
+
+| Tool | Version | Use |
+|---|---|---|
+| ngspice | 45, with Verilator co-simulation (d_cosim) | Every bench |
+| Verilator | 5.046 | The sequencer inside ngspice, and lint |
+| Magic | 8.3.629 | Device generators for the layout, extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | DRC and the layout picture |
+| Python | 3.11 | Layout script, measurements, tests |
+| sky130A kit | under `$PDK_ROOT` | Devices, models and rules |
+| signoff | the project's sign-off tool | Judges every row |
+
+`make` installs the Python packages that the project imports (`requirements.txt`) with pip. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 Run the main job, the whole channel on one period of a 20 kHz, 7.0 Vpp sine at gain 2 and the typical corner:
 
@@ -57,7 +39,7 @@ Run the main job, the whole channel on one period of a 20 kHz, 7.0 Vpp sine at g
 make sine
 ```
 
-It prints the fold count, the span and the analog power, and writes `build/sine_tt.png` with the folded output and the count. It takes about 10 minutes.
+It prints the fold count, the span and the analog power, and writes `build/sine_tt.png` with the folded output and the count.
 
 Run the tests, which build everything from source, run `signoff run` whole on each configuration in `signoff/`, print `signoff/pending` and run the project's own pytest tests:
 
@@ -65,9 +47,15 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-On 8 cores the whole of `.ci/run` took 35 minutes on 2026-12-20, against an aim of 30. Most of it goes to the packet bench's 93 runs (three nominal and 30 mismatch samples at each corner), and the sine, which signoff starts last, adds about 9 minutes on one core.
+CITIME
 
-While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`.
+While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Two longer runs stay outside CI, and doc/crossings.md records their results.
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | The shortest bench of each block at nine corner crossings: slow and hot, fast and hot at low supply, fast and cold at high supply, the skewed processes at both ends, and passives against transistors |
+| `make common-mode` | 2000 folds at ss_cold and ff_hot, reading the summing-node common mode |
+| `make layout-plot` | The picture of the drawn core in doc/layout.png |
 
 ## Using the channel
 
@@ -77,7 +65,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 |---|---|---|---|
 | vinp, vinn | in | vsensor/2 common mode, up to 7.2 Vpp differential | Sensor input, seen only by capacitor top plates |
 | outp, outn | out | 0.5 V common mode, +-0.3 V differential | Folded output |
-| vcm, vwin, vpkh, vpkl | in | 0.50, 0.65, 1.20, 0.30 V | References |
+| vcm, vthp, vthn, vpkh, vpkl | in | 0.50, 0.65, 0.35, 1.20, 0.30 V, each through 1 kOhm | References |
 | ibias_ota, ibias_cmfb, ibias_up, ibias_dn | in | 2 uA drawn out of each | Bias, taken from vdda by a diode-connected PMOS |
 | az_hold, az, conp, conn, stp, rst, rng | in | vddd logic | Switch phases from the sequencer |
 | cmp_up, cmp_dn | out | vddd logic | Comparator decisions to the sequencer |
@@ -96,9 +84,21 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | count[15:0] | out | Up folds less down folds since autozero, two's complement |
 | stamp[23:0] | out | Clock count at the last decision, modulo 2^24 |
 
-A fold starts on the second clock edge after a comparator rises, and its phases take ten clocks: connect and step for five, isolate for one, reset for two and settle for two. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
+A fold is decided on the second clock edge after a comparator rises. The packet stays in reset between folds, and the decision edge opens its reset. One clock later the crossbar connects and the bottom plates step for seven clocks, then the packet is isolated for one clock, reset for two and settled for two, so a fold takes thirteen clocks. That allows 1.15 V/us at the output, against the 0.9 V/us of a full-scale 20 kHz sine. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
 
 Autozero stores the input present when az opens as the zero of every later fold level. If you autozero with the sensor away from zero, for example to clear overload, the count then measures the input relative to that level. Apply a zero or known input while az is high. The stamp wraps every 2^24 clocks (0.336 s), so a recording longer than that must be unwrapped, and a gap of more than 0.336 s without folds cannot yet be counted.
+
+## Layout of the core
+
+`layout/core.py` draws the three cells with gdstk, placing devices that Magic's generators write. Main and auxiliary pairs are cross-quads with dummies, the unit capacitors form one interdigitated array with a ring of dummies, and the summing-node tracks are shielded from the input and output tracks.
+
+| Cell | Size | Area |
+|---|---|---|
+| colfold_ota | 169.3 um x 233.2 um | 39471 um2 |
+| colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
+| colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
+
+![The drawn modulator, OTA and CMFB, left to right](doc/layout.png)
 
 ## Layout of the repository
 
@@ -106,8 +106,10 @@ Autozero stores the input present when az opens as the zero of every later fold 
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and `colfold_channel.spice`, which joins them with the kit cells that drive the switches |
 | `rtl/` | The fold sequencer in SystemVerilog and its co-simulation wrapper |
+| `layout/` | The layout script of the core and its picture script |
 | `benches/` | ngspice decks for every transistor row, and their shared fixture |
 | `colfold/` | Python: gm/ID tables, the sine stimulus, the bench measurements and plots |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table and the design notes |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `crossings/` | The configuration of the corner crossings, outside CI |
+| `doc/` | The design review table, the design notes and the crossings record |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

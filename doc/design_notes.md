@@ -115,3 +115,16 @@ The drawn CMFB put about 50 fF of wire and resistor body on its sense node. With
 
 ## Extracted channel benches run slowly
 With the three drawn cells in place, a channel bench ran about 3.7 times longer than on the schematic, and a first ramp run took over 20 minutes. A square bench clock forced the smallest steps at every edge, so the clock is now a smooth tanh edge of 1 ns. KLU solves the extracted matrix faster than the default solver, and a maximum step of 5 ns replaces the print step's cap. Setting ngspice's bypass option was tried for speed and moved the ramp latency, so it is not set.
+
+## Fixed sinks at the triode edge at ff_hot
+At 10 um long the fixed sinks needed 0.185 V of Vds and the folding nodes sat at 0.195 V at ff_hot, so each 3 um finger showed about 35 fF from drain to gate. The range-2 margin fell to 60.6 degrees. Raising the cascode-gate resistor from 180 kOhm to 300 kOhm lifts the folding nodes by about 0.13 V, and the margin is 63.9 degrees at ff_hot. The auxiliary pair went from 0.5 um to 1 um long at the same time, which brought range 2 at ff_hot from 50.4 uV to 47.1 uV of noise.
+
+## False solution in the CMFB block sweep
+The CMFB block bench sweeps the output common mode in 0.5 mV steps. At tt a few isolated points landed on the false solution that res_xhigh_po admits, with cmc near -17 V, and the crossing search read -18.5 mV instead of -1.3 mV. The sweep now takes 5 mV steps and refuses any point with cmc outside the supply.
+
+## Common-mode block bench latched at ss_cold
+A version of the CMFB block bench that closed the real OTA around the CMFB had a second DC solution with both outputs at vdda once the autozero switches were open, and ngspice found it at ss_cold under the sign-off start-up file. The bench went back to outputs held by sources and a copy of one folding node built from kit devices, which has no such state.
+
+## Up/down match on the drawn core
+The match row holds 0.02 % at |mean| + 3 sigma for the 16-period record. Three changes were made for it and recorded above: hold capacitors of 800 fF without dummies (0.054 % to 0.016 % at tt on the schematic), slower crossbar gate edges (0.061 %, not kept), and the layout revision that put the packet beside its switches and mirrored the OTA halves (at most 0.023 % over four extracted samples at tt). The split folding sinks and the noise work that followed raised it on the extracted core to 0.053 % in range 2 and 0.068 % in range 8 at tt (28 samples of the packet bench). The residue at the summing nodes after az has a sigma of 54 uV in range 2 and 173 uV in range 8 there, and at about 0.11 % a millivolt it accounts for the match. Why range 8 holds three times the residue of range 2 is not yet known, and the row stays on the pending list.
+In the worst range-8 sample the match did not follow the residue (correlation 0.17 over the samples, against 0.87 in range 2), and doubling the hold capacitors in that sample changed the sign of both, so the hold switches' charge is not the only term.
