@@ -9,21 +9,23 @@
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
 
-* Clock, 50 MHz with 1 ns edges through 50 Ohm into a kit buffer
-* The edges are smooth (10 to 90 % in 1 ns), because each corner of a pulse source
-* is a breakpoint that restarts the time step, four times a period, and that
-* tripled the run time of every clocked bench.
-bclk clk_src 0 v = {vdd} / 2 * (1 + tanh(7 * sin(2 * pi * 50e6 * (time - 10.5n))))
-rclk clk_src clk_pad 50
-xclk_buf clk_pad 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+* Clock, 50 MHz, as a digital source into the sequencer
+* The clock reaches no analog node, so it stays in the digital domain. An analog
+* clock through a kit buffer made the solver step through every edge, and on the
+* extracted core that tripled the run time of every clocked bench. Rising edges
+* fall at 10.6 ns and every 20 ns after, as the buffered analog clock's did.
+vclock_control clock_control 0 0
+aclock clock_control d_clk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=0 rise_delay=0.6n fall_delay=0.6n)
 
 * Reset and range pin
 vrst_n rst_n 0 pwl(0 0 50n 0 51n {vdd})
 vrng_in rng_in 0 {range8*vdd}
 
 * Sequencer in Verilator co-simulation
-alogic_in [clk rst_n az_in rng_in cmp_up cmp_dn]
-+ [d_clk d_rst_n d_az_in d_rng_in d_cmp_up d_cmp_dn] logic_in
+alogic_in [rst_n az_in rng_in cmp_up cmp_dn]
++ [d_rst_n d_az_in d_rng_in d_cmp_up d_cmp_dn] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 asequencer [d_clk d_rst_n d_az_in d_rng_in d_cmp_up d_cmp_dn]
 + [d_az_hold d_az d_conp d_conn d_stp d_rst d_rng d_fold_valid d_fold_up d_overload

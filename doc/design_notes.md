@@ -114,7 +114,7 @@ The drawn steered sinks and CMFB diodes are four 1 um fingers, while the schemat
 The drawn CMFB put about 50 fF of wire and resistor body on its sense node. With 50 fF units across the sense resistors this divided the fast part of the output common mode, and pm_cm fell from 60 degrees on the schematic to 43 degrees at ff_hot on the extracted core. Units of 130 fF restore it to 51 degrees and cost 1.4 degrees of the range-2 margin.
 
 ## Extracted channel benches run slowly
-With the three drawn cells in place, a channel bench ran about 3.7 times longer than on the schematic, and a first ramp run took over 20 minutes. A square bench clock forced the smallest steps at every edge, so the clock is now a smooth tanh edge of 1 ns. KLU solves the extracted matrix faster than the default solver, and a maximum step of 5 ns replaces the print step's cap. Setting ngspice's bypass option was tried for speed and moved the ramp latency, so it is not set.
+With the three drawn cells in place, a channel bench ran about 3.7 times longer than on the schematic, and a first ramp run took over 20 minutes. A square bench clock forced the smallest steps at every edge, and a smooth tanh edge of 1 ns through a kit buffer still left the sine run near an hour, on one core at the end of CI. The clock reaches only the sequencer, so it is now a digital source feeding the co-simulation directly, and the analog solver no longer steps through its edges. An 8 us stretch of the sine ran 2.9 times faster, and a ramp bench now takes about a minute. KLU solves the extracted matrix faster than the default solver, and a maximum step of 5 ns replaces the print step's cap. Setting ngspice's bypass option was tried for speed and moved the ramp latency, so it is not set.
 
 ## Fixed sinks at the triode edge at ff_hot
 At 10 um long the fixed sinks needed 0.185 V of Vds and the folding nodes sat at 0.195 V at ff_hot, so each 3 um finger showed about 35 fF from drain to gate. The range-2 margin fell to 60.6 degrees. Raising the cascode-gate resistor from 180 kOhm to 300 kOhm lifts the folding nodes by about 0.13 V, and the margin is 63.9 degrees at ff_hot. The auxiliary pair went from 0.5 um to 1 um long at the same time, which brought range 2 at ff_hot from 50.4 uV to 47.1 uV of noise.
