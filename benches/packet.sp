@@ -90,6 +90,12 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp r
 * Solve with KLU, which is faster on the extracted core
 .options klu
 
+* Start the operating point with gmin stepping
+* In five of the 93 runs the first Newton steps from zero overflowed the voltage
+* coefficient of a res_xhigh_po segment in the cascode-gate bias, which ngspice
+* reports as an error, although gmin stepping then converged.
+.options noopiter
+
 .control
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(vddd)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)
