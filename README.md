@@ -14,7 +14,76 @@ A capacitive-feedback amplifier holds a gain of 2 or 8, set by the range pin. Ea
 
 Each comparator stores its own offset on input capacitors while az is high and then trips at the differential threshold vthp - vthn, 0.3 V. The OTA, its common-mode feedback and the modulator (input, feedback and packet capacitors with their switches) are drawn, and every channel bench simulates their extracted netlists. The comparator is simulated as its schematic with estimated wire loads.
 
-RESULTS
+## Results
+
+Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit d5e6ca4 on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. Nothing comes from the model, because the model is not built yet. The verdict of that run is SIGNOFF OPEN: every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Folds on a rising 6.5-step ramp, gain 2 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
+| Folds on a falling 6.5-step ramp, gain 2 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
+| Folds on a rising 6.5-step ramp, gain 8 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
+| Folds on a falling 6.5-step ramp, gain 8 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
+| Largest differential output on the rising ramp, gain 2 | at most 350 | 330.78 | mV | ff_hot | 327.9 | 330.78 | met on the schematic |
+| Largest differential output on the falling ramp, gain 2 | at most 350 | 330.79 | mV | ff_hot | 327.96 | 330.79 | met on the schematic |
+| Largest differential output on the rising ramp, gain 8 | at most 350 | 327.9 | mV | ff_hot | 324.19 | 327.9 | met on the schematic |
+| Largest differential output on the falling ramp, gain 8 | at most 350 | 327.6 | mV | tt | 324.31 | 327.6 | met on the schematic |
+| Closed-loop gain, range 2 | at least 1.98, at most 2.02 | 1.9996 |  | ff_hot | 1.9996 | 1.9998 | met on the schematic |
+| Closed-loop gain, range 8 | at least 7.92, at most 8.08 | 7.9967 |  | ff_hot | 7.9967 | 7.9985 | met on the schematic |
+| Input-referred offset after autozero, range 2, \|mean\| + 3 sigma | at least -3, at most 3 | -2.4469 | mV | ff_hot, 3sigma of 30 samples | -2.4469 | 1.8194 | met on the schematic |
+| Input-referred offset after autozero, range 8, \|mean\| + 3 sigma | at least -3, at most 3 | 1.7841 | mV | ff_hot, 3sigma of 30 samples | -1.7669 | 1.7841 | met on the schematic |
+| Offset after autozero, range 2, stretch goal | at least -1, at most 1 | -2.4469 | mV | ff_hot, 3sigma of 30 samples | -2.4469 | 1.8194 | missed on the schematic (stretch) |
+| Offset after autozero, range 8, stretch goal | at least -1, at most 1 | 1.7841 | mV | ff_hot, 3sigma of 30 samples | -1.7669 | 1.7841 | missed on the schematic (stretch) |
+| Up step against down step, range 2, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.21407 | % | ff_hot, 3sigma of 30 samples | -0.14235 | 0.21407 | met on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.13541 | % | ff_hot, 3sigma of 30 samples | -0.10403 | 0.13541 | met on the schematic |
+| OTA phase margin, range 2 | at least 60 | 63.936 | deg | ff_hot | 63.936 | 72.934 | met on the schematic |
+| OTA phase margin, range 8 | at least 60 | 81.041 | deg | ff_hot | 81.041 | 85.584 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 52.255 | deg | ff_hot | 52.255 | 63.267 | met on the schematic |
+| Autozero loop phase margin | at least 45 | 82.221 | deg | ss_cold | 82.221 | 85.183 | met on the schematic |
+| Output common-mode error 10 us after the supply ramp | at most 20 | 4.9224 | mV | ss_cold | 0.075225 | 4.9224 | met on the schematic |
+| Folds in one period of a 20 kHz, 7.0 Vpp sine, gain 2 | at least 92, at most 92 | 92 | folds | tt | 92 | 92 | met on the schematic |
+| Highest less lowest fold count in that period | at least 46, at most 46 | 46 | folds | tt | 46 | 46 | met on the schematic |
+| Analog supply power while folding, bias currents included | at most 500 | 134.43 | uW | tt | 134.43 | 134.43 | met on the schematic |
+| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 |  | dB |  |  |  | not measured |
+| SNDR on the model, stretch goal | at least 56 |  | dB |  |  |  | not measured (stretch) |
+| Model mean fold step against the transistors' step from comparator edge times | at most 1 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
+| Output bits still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.21 | mV | ss_cold, 3sigma of 30 samples | 302.97 | 307.21 | met on the schematic |
+| Change of the input-referred window centre over a 3.2 ms idle after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | 0.46781 | mV | ff_hot | 0.00060077 | 0.46781 | met on the schematic |
+| Change of the input-referred window centre over a 3.2 ms idle after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.13539 | mV | ff_hot | -4.5325e-05 | 0.13539 | met on the schematic |
+| Overload raised while a 7.2 Vpp, 20 kHz sine drives range 8, before the autozero | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Overload low at every sample from the moment az opens after that autozero to the end of the ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Folds in the ramp's direction on the 6.5-step ramp of range 8 after that autozero | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
+| Largest differential output on that ramp, gain 8 | at most 350 | 327.6 | mV | tt | 324.31 | 327.6 | met on the schematic |
+| Input-referred noise from 312.5 Hz to 20 kHz, range 2: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 47.099 | uV | ff_hot | 40.516 | 47.099 | met on the schematic |
+| Input-referred noise from 312.5 Hz to 20 kHz, range 8: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 30.754 | uV | ff_hot | 27.142 | 30.754 | met on the schematic |
+| Up step against down step, range 2, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.21407 | % | ff_hot, 3sigma of 30 samples | -0.14235 | 0.21407 | missed on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.13541 | % | ff_hot, 3sigma of 30 samples | -0.10403 | 0.13541 | missed on the schematic |
+| Mean of the up and down fold steps at the output, range 2 | at least 297, at most 303 | 301.94 | mV | ff_hot | 299.89 | 301.94 | met on the schematic |
+| Mean of the up and down fold steps at the output, range 8 | at least 297, at most 303 | 298.92 | mV | ss_cold | 298.92 | 300.98 | met on the schematic |
+| Differential trip level of one comparator after offset storage, nominal, read on a 0.001 V/us ramp | at least 297, at most 303 | 299.8 | mV | ff_hot | 299.8 | 299.96 | met on the schematic |
+| Random error of one comparator's differential trip level after offset storage, read on a 0.001 V/us ramp | at most 2 | 0.67546 | mV | ff_hot, sigma of 30 samples | 0.47801 | 0.67546 | met on the schematic |
+| Comparator delay from the crossing of its trip level to the first kit inverter's edge, input ramping at 0.16 V/us | at most 15 | 12.575 | ns | ff_hot | 11.74 | 12.575 | met on the schematic |
+| Time after az falls until the comparator output stays low, with zero differential input | at most 40 | 3.6882 | ns | ff_hot | 2.2933 | 3.6882 | met on the schematic |
+| Change of one comparator's trip level over a 3.2 ms idle after autozero, with static controls and gmin lowered, read twice on the same 0.001 V/us ramp | at least -2, at most 2 | -0.4961 | mV | ff_hot | -0.4961 | 0 | met on the schematic |
+
+Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted. The up/down match misses the project's 0.02 % for the 16-period record in both ranges and stays on the pending list, with its attempts in doc/design_notes.md. The offset stretch rows miss at ss_cold and ff_hot and gate nothing.
+
+![Folded output and count over one period of the sine](doc/sine_tt.png)
+
+The plot shows the sine row's run at tt from an earlier run on the schematic. It has not been redrawn from the extracted run.
+
+The benches also print figures that no row binds. On the ramps the crossing-to-step latency is about 65 to 71 ns at its largest. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone.
+
+| Block row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| First-stage DC gain of the OTA, autozero levels held | 46 dB or more | 57.8 dB | ff_hot | extracted OTA |
+| Output common mode less vcm at 0.3 V differential | -5 to 5 mV | -3.6 mV | ss_cold | extracted CMFB |
+| Cin/Cf against 2 and 8, the worse range | -0.5 to 0.5 % | -0.0068 % | ff_hot | extracted modulator |
 
 ## Running it
 
@@ -47,7 +116,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-CITIME
+`.ci/run` took 49 minutes on 8 cores on 2026-12-21 (make test 2952 s), against an aim of 30 and a limit of 120. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, about 3 minutes each on the extracted core) take most of it. The three longest single runs were the sine at tt (11.4 minutes), which signoff starts last because its rows come late in the locked limits, and the drift bench at ff_hot and ss_cold (7.6 and 7.5 minutes).
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Two longer runs stay outside CI, and doc/crossings.md records their results.
 
