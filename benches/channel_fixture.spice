@@ -13,7 +13,7 @@ vvddd vddd 0 {vdd}
 * The clock reaches no analog node, so it stays in the digital domain. An analog
 * clock through a kit buffer made the solver step through every edge, and on the
 * extracted core that tripled the run time of every clocked bench. Rising edges
-* fall at 10.6 ns and every 20 ns after, as the buffered analog clock's did.
+* come at 10.6 ns and every 20 ns after, as the buffered analog clock's did.
 vclock_control clock_control 0 0
 aclock clock_control d_clk clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5

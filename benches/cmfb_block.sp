@@ -3,9 +3,11 @@ Colfold CMFB block: static output common-mode error
 * The CMFB alone, with its outputs held by sources at 0.3 V differential, the
 * window's edge. One side of the OTA's folding node is copied from kit devices:
 * the fixed sinks with their cascoded diode, the steered sink on cmc, the NMOS
-* cascode with its gate bias, and 6 uA from the two input pairs. In the channel the common-mode loop settles where the cascode
-* carries the first stage's 2 uA. A DC sweep of the output common mode finds that
-* level, and its distance from vcm is the loop's static error.
+* cascode with its gate bias, and 6 uA from the two input pairs. Their sizes
+* must follow ip/colfold_ota.spice. In the channel the common-mode loop settles
+* where the cascode carries the first stage's 2 uA. A DC sweep of the output
+* common mode finds that level, and its distance from vcm is the loop's static
+* error.
 
 .include $ROOT/ip/colfold_cmfb.spice
 
