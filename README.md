@@ -77,7 +77,7 @@ Signoff marks a row "on the schematic" when any cell of its bench is simulated f
 
 The plot shows the sine row's run at tt from an earlier run on the schematic. It has not been redrawn from the extracted run.
 
-The benches also print figures that no row binds. On the ramps the crossing-to-step latency is about 65 to 71 ns at its largest. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone.
+The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
 
 | Block row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|

@@ -128,3 +128,9 @@ A version of the CMFB block bench that closed the real OTA around the CMFB had a
 ## Up/down match on the drawn core
 The match row holds 0.02 % at |mean| + 3 sigma for the 16-period record. Three changes were made for it and recorded above: hold capacitors of 800 fF without dummies (0.054 % to 0.016 % at tt on the schematic), slower crossbar gate edges (0.061 %, not kept), and the layout revision that put the packet beside its switches and mirrored the OTA halves (at most 0.023 % over four extracted samples at tt). The split folding sinks and the noise work that followed raised it on the extracted core to 0.053 % in range 2 and 0.068 % in range 8 at tt (28 samples of the packet bench). The residue at the summing nodes after az has a sigma of 54 uV in range 2 and 173 uV in range 8 there, and at about 0.11 % a millivolt it accounts for the match. Why range 8 holds three times the residue of range 2 is not yet known, and the row stays on the pending list.
 In the worst range-8 sample the match did not follow the residue (correlation 0.17 over the samples, against 0.87 in range 2), and doubling the hold capacitors in that sample changed the sign of both, so the hold switches' charge is not the only term.
+
+## Kit resistor overflow in mismatch samples of the packet bench
+In the first clean-clone CI run, 5 of the packet bench's 93 runs printed an ngspice error for an overflow in the voltage coefficient of a res_xhigh_po segment of the cascode-gate bias. The first Newton steps from zero had diverged, and gmin stepping then converged, but the error line voided those runs. The bench now starts its operating point with gmin stepping (`.options noopiter`), and the five samples run cleanly.
+
+## Drift bench skipped in CI
+The drift bench ran in CI only as a listed bench, and signoff runs no bench that no row uses, so the first clean-clone run skipped it. Two project rows now hold the window-centre drift over the 3.2 ms idle to 1 mV in each range, a third of the offset budget, and the bench runs at every corner.
