@@ -7,9 +7,9 @@ COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
 PACKAGES := build/requirements.stamp
 
-.PHONY: all packages gmid cosim layout layout-plot stimulus sine crossings common-mode test signoff pytest lint clean
+.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode test signoff pytest lint logic logic-reset flow clean
 
-all: packages gmid cosim layout
+all: packages gmid cosim model layout
 
 # Python packages that the project imports
 packages: $(PACKAGES)
@@ -29,6 +29,15 @@ $(COSIM): rtl/colfold_cosim.v $(RTL)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/colfold_cosim.v ../../rtl/colfold_sequencer.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM)
+
+# Real-number model with the sequencer, in Verilator
+MODEL := build/model/colfold_model_harness
+model: $(MODEL)
+$(MODEL): model/colfold_harness.sv model/colfold_model.sv $(RTL)
+	mkdir -p build/model
+	verilator --binary --timing --top-module colfold_harness --Mdir build/model/obj -o ../colfold_model_harness \
+		model/colfold_harness.sv model/colfold_model.sv $(RTL) > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
+	test -x $(MODEL)
 
 # GDS of the drawn core, from Magic's device generators
 layout: $(PACKAGES)
@@ -58,6 +67,18 @@ common-mode: all
 
 lint:
 	verilator --lint-only -Wall -sv $(RTL)
+
+# Sequencer logic bench around the model, in Verilator
+logic:
+	signoff sim signoff/colfold.toml logic --corner tt --out build/logic
+
+# Sequencer reset test, in Icarus
+logic-reset:
+	signoff sim signoff/colfold.toml logic_reset --corner tt --out build/logic_reset
+
+# Sequencer through the stock OpenROAD flow on sky130hd
+flow:
+	signoff sim signoff/colfold.toml flow --corner tt --out build/flow
 
 # Sign off every configuration, print what is pending, run the own tests
 test: all lint

@@ -16,14 +16,14 @@ vinn_src inn_src input_cm pwl(0 0 2.4u 0 8.4u {-ramp/2} 9.4u {-ramp/2})
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) v(overload)
-+ v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d)
++ v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d) v(cmp_up) v(cmp_dn)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 * Allow 5 ns steps between the clock edges
 * The print step alone would cap every step.
 tran 0.2n 9.4u 0 5n
 wrdata channel.txt v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) v(overload)
-+ v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d)
++ v(xcore.xchannel.conp_d) v(xcore.xchannel.conn_d) v(cmp_up) v(cmp_dn)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 .endc

@@ -6,8 +6,8 @@ module colfold_cosim (
 );
 
     // Keep one vector each way, because vlnggen reorders ports.
-    // d_cosim drops the bits of a Verilator port above 32, so the stamp
-    // stays inside; benches take fold times from the fold_valid edge.
+    // d_cosim drops the bits of a Verilator port above 32, so the stamp and
+    // its rollover stay inside; benches take fold times from the fold_valid edge.
     wire [23:0] stamp;
 
     colfold_sequencer sequencer (
@@ -28,7 +28,8 @@ module colfold_cosim (
         .fold_up    (dout[17]),
         .overload   (dout[16]),
         .count      (dout[15:0]),
-        .stamp      (stamp)
+        .stamp      (stamp),
+        .stamp_wrap ()
     );
 
 endmodule

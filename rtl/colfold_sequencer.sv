@@ -18,7 +18,8 @@ module colfold_sequencer (
     output logic        fold_up,
     output logic        overload,
     output logic [15:0] count,
-    output logic [23:0] stamp
+    output logic [23:0] stamp,
+    output logic        stamp_wrap
 );
 
     // Phase of a fold, counted in clocks after the decision edge
@@ -63,9 +64,17 @@ module colfold_sequencer (
     assign decide = (phase == PHASE_IDLE) || (phase == PHASE_READY);
 
     // Count clocks for the fold stamp, modulo 2^24
+    // stamp_wrap is high for the one clock in which the timer reads zero again. A
+    // fold decided on the edge that wraps the timer carries the last stamp before
+    // the wrap, so a record lists that fold ahead of the wrap.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) timer <= '0;
-        else        timer <= timer + 24'd1;
+        if (!rst_n) begin
+            timer      <= '0;
+            stamp_wrap <= 1'b0;
+        end else begin
+            timer      <= timer + 24'd1;
+            stamp_wrap <= (timer == '1);
+        end
     end
 
     // Run autozero and the fold phases

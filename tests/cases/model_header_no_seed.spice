@@ -1,0 +1,2 @@
+Colfold header without mismatch lines
+.temp 27

@@ -142,7 +142,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 
 | Port of colfold_sequencer | Direction | Use |
 |---|---|---|
-| clk, rst_n | in | 50 MHz clock, asynchronous reset |
+| clk, rst_n | in | 50 MHz clock, and a reset that asserts at once and must be released in step with clk (the sequencer has no reset synchroniser of its own) |
 | az_in | in | Autozero request, synchronised inside |
 | rng_in | in | Range: 0 for gain 2, 1 for gain 8, taken while az is high |
 | cmp_up, cmp_dn | in | Comparator decisions |
@@ -152,10 +152,40 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | overload | out | Both comparators high, or the input outrunning the folds; held until the next autozero |
 | count[15:0] | out | Up folds less down folds since autozero, two's complement |
 | stamp[23:0] | out | Clock count at the last decision, modulo 2^24 |
+| stamp_wrap | out | One clock high each time the clock count wraps to zero, every 2^24 clocks |
 
 A fold is decided on the second clock edge after a comparator rises. The packet stays in reset between folds, and the decision edge opens its reset. One clock later the crossbar connects and the bottom plates step for seven clocks, then the packet is isolated for one clock, reset for two and settled for two, so a fold takes thirteen clocks. That allows 1.15 V/us at the output, against the 0.9 V/us of a full-scale 20 kHz sine. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
 
-Autozero stores the input present when az opens as the zero of every later fold level. If you autozero with the sensor away from zero, for example to clear overload, the count then measures the input relative to that level. Apply a zero or known input while az is high. The stamp wraps every 2^24 clocks (0.336 s), so a recording longer than that must be unwrapped, and a gap of more than 0.336 s without folds cannot yet be counted.
+Autozero stores the input present when az opens as the zero of every later fold level. If you autozero with the sensor away from zero, for example to clear overload, the count then measures the input relative to that level. Apply a zero or known input while az is high, or give the reconstruction the input that was present. The stamp wraps every 2^24 clocks (0.336 s). Record each stamp_wrap pulse beside the folds, after any fold of the same clock, and the reconstruction unwraps the stamps however long the gap between folds.
+
+## Rebuilding the signal
+
+`colfold.reconstruct` rebuilds the input from a fold record. A record is a text file that lists the stamp period, the differential input present when az opened, and every fold and stamp wrap in the order they happened.
+
+```
+clock 2e-08
+zero 0.0
+fold 1532 1 up
+fold 1689 2 up
+wrap
+fold 203 1 down
+```
+
+| Line | Meaning |
+|---|---|
+| `clock T` | Stamp period in seconds, 20 ns at 50 MHz |
+| `zero V` | Differential input in volts when az opened, the zero of every level |
+| `fold STAMP COUNT up` or `down` | A fold: its stamp (0 to 2^24 - 1), the count it leaves and its direction |
+| `wrap` | One stamp_wrap pulse, written after any fold of the same clock |
+| `# ...` | A comment |
+
+An up fold that leaves count n marks the input zero + ((n - 1) s + T_up) / G, and a down fold that leaves count n marks zero + ((n + 1) s - T_dn) / G, where s is the fold step and T_up and T_dn the trip levels at the output. With T = s = 0.3 V this is zero + n x 0.3 V / G. A cubic spline through the levels at their unwrapped times gives the input at any time. Rebuild 4096 points of a record at gain 2 with
+
+```
+python3 -m colfold.reconstruct fold.rec --gain 2 --points 4096 --out rebuilt.txt
+```
+
+Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's own values. A record whose counts do not step by one in the direction of each fold, or whose time runs backwards once unwrapped, is refused with the line at fault.
 
 ## Layout of the core
 
