@@ -7,7 +7,7 @@ COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
 PACKAGES := build/requirements.stamp
 
-.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode test signoff pytest lint logic logic-reset flow clean
+.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode test signoff pytest lint logic logic-reset flow offset datasheet-plots clean
 
 all: packages gmid cosim model layout
 
@@ -64,6 +64,17 @@ crossings: all
 # Summing-node common mode over 2000 folds at ss_cold and ff_hot, outside CI
 common-mode: all
 	signoff sim crossings/colfold_crossings.toml long_fold --corner ss_cold,ff_hot --samples 0 --out build/common_mode
+
+# OTA offset before and after autozero, 30 samples, outside CI
+# At ss_cold most samples find no operating point, so the target runs tt and ff_hot.
+offset: all
+	signoff sim crossings/colfold_crossings.toml offset_raw --corner tt,ff_hot --samples 30 --out build/offset
+	$(PYTHON) -m colfold.offset build/offset/spec/offset_raw
+
+# Rebuilt spectrum and SNDR against amplitude on the model at tt
+datasheet-plots: all
+	signoff sim signoff/colfold.toml model_sndr --corner tt --out build/datasheet
+	$(PYTHON) -m colfold.datasheet build/datasheet/spec/model_sndr/tt --out doc
 
 lint:
 	verilator --lint-only -Wall -sv $(RTL)

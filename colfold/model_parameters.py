@@ -19,10 +19,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL_FILES = {"ip/colfold_ota.spice", "ip/colfold_cmfb.spice", "ip/colfold_modulator.spice",
               "ip/colfold_comparator.spice"}
 
+# ngspice settings of signoff's own runs
+# Without ngbehavior=hsa the same mismatch seed gave another sample, so a deck
+# here must start as the benches that it stands beside do.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
 # Most simulations at a time, a thread each
-# The model benches start late in a sign-off run, when most other runs are done,
-# so four at a time keep the 30 packet samples from setting the run's length.
-WORKERS = 4
+# The model benches run last in a sign-off run, three corners at once, so three
+# each fill the machine's eight cores.
+WORKERS = 3
 
 # Idle of the drift bench, s
 DRIFT_IDLE = 3.2e-3
@@ -37,6 +42,7 @@ PACKET_WAVEFORM = "packet_output.txt"
 SETTLED = 1 - math.exp(-1)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+OVERFLOW = re.compile(r"out of range for \^")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 
 
@@ -52,6 +58,7 @@ class Deck:
     text: str
     figures: list
     files: dict = field(default_factory=dict)
+    rerun: str | None = None
 
 
 def progress(message: str) -> None:
@@ -182,23 +189,36 @@ def parse_figures(log: str) -> dict:
     return figures
 
 
-def run_deck(deck: Deck, folder: Path) -> dict:
-    """Run one deck in its own folder on one thread, and read its figures."""
-    where = folder / deck.name
+def ngspice(name: str, text: str, where: Path) -> tuple[str, list[str]]:
+    """Run one deck text in a folder on one thread; its log and the error lines in it."""
     where.mkdir(parents=True, exist_ok=True)
-    (where / ".spiceinit").write_text("set num_threads=1\n")
-    (where / "run.sp").write_text(deck.text)
+    (where / ".spiceinit").write_text(SPICE_INIT)
+    (where / "run.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    progress(f"{deck.name}: ngspice in {where}")
+    progress(f"{name}: ngspice in {where}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (where / "run.log").write_text(result.stdout)
     if result.returncode != 0:
-        raise DeckError(f"{deck.name}: ngspice exited with {result.returncode}, see {where / 'run.log'}")
-    errors = [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
+        raise DeckError(f"{name}: ngspice exited with {result.returncode}, see {where / 'run.log'}")
+    return result.stdout, [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
+
+
+def run_deck(deck: Deck, folder: Path) -> dict:
+    """Run one deck in its own folder on one thread, and read its figures."""
+    where = folder / deck.name
+    log, errors = ngspice(deck.name, deck.text, where)
+
+    # Rerun an overflowed operating point with source stepping
+    # The kit resistor's voltage coefficient can overflow while gmin stepping
+    # wanders, which voids the run although the same operating point exists.
+    if errors and deck.rerun is not None and any(OVERFLOW.search(line) for line in errors):
+        progress(f"{deck.name}: {errors[0]}, rerun with source stepping")
+        where = folder / f"{deck.name}_source_stepping"
+        log, errors = ngspice(deck.name, deck.rerun, where)
     if errors:
         raise DeckError(f"{deck.name}: ngspice reported an error: {errors[0]}")
-    figures = parse_figures(result.stdout)
+    figures = parse_figures(log)
     missing = [name for name in deck.figures if name not in figures]
     if missing:
         raise DeckError(f"{deck.name}: printed no {', '.join(missing)}, see {where / 'run.log'}")
@@ -251,21 +271,38 @@ def packet_tau(path: Path, gain: int) -> float:
         after = float(np.mean(output[(time >= fold["after"][0]) & (time <= fold["after"][1])]))
         taus.append(settling_tau(time, output, fold["connect"], before, after))
     tau = sum(taus) / len(taus)
-    if not 0 < tau < 140e-9:
-        raise WaveformError(f"range {gain}: settling time constant {tau:.3g} s lies outside the seven-clock connection")
+
+    # Refuse a time constant that the read window cannot measure
+    # The settled level is read from 680 ns after the connect edge, which is three
+    # time constants of 227 ns. A slower output is still short of its level there.
+    window = min(fold["after"][0] - fold["connect"] for fold in PACKET_FOLDS.values())
+    if not 0 < tau < window / 3:
+        raise WaveformError(f"range {gain}: settling time constant {tau:.3g} s, too slow for a step read"
+                            f" {window:.3g} s after the connect edge")
     return tau
+
+
+def source_stepping(text: str) -> str:
+    """The same deck with its operating point started by source stepping."""
+    lines = text.splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip().lower() == ".options noopiter"]
+    if len(marks) != 1:
+        raise DeckError("packet bench changed: it no longer starts its operating point with '.options noopiter'")
+    lines[marks[0]] = ".options noopiter gminsteps=0"
+    return "\n".join(lines) + "\n"
 
 
 def nominal_decks(header: Path, netlist: Path, names: list[str]) -> list[Deck]:
     """The block decks at the corner, as the model needs them."""
+    packet_text = append_control(compose(ROOT / "benches/packet.sp", header, netlist), [
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {PACKET_WAVEFORM} v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)"])
     decks = {
         "gain": Deck("gain", compose(ROOT / "benches/gain.sp", header, netlist), ["g2", "g8"]),
-        "packet": Deck("packet", append_control(compose(ROOT / "benches/packet.sp", header, netlist), [
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {PACKET_WAVEFORM} v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)"]),
+        "packet": Deck("packet", packet_text,
             [f"{name}_g{gain}_mv" for gain in (2, 8)
              for name in ("step_up", "step_down", "threshold_up", "threshold_down")],
-            {"waveform": PACKET_WAVEFORM}),
+            {"waveform": PACKET_WAVEFORM}, source_stepping(packet_text)),
         "comparator": Deck("comparator", compose(ROOT / "benches/comparator.sp", header, netlist), ["delay_ns"]),
         "noise": Deck("noise", compose(ROOT / "benches/noise.sp", header, netlist),
                       ["noise_estimate_g2_uv", "noise_estimate_g8_uv"]),
@@ -281,8 +318,10 @@ def mismatch_decks(header: Path, netlist: Path, folder: Path, seeds) -> list[Dec
     decks = []
     for seed in seeds:
         sample = sample_header(header, seed, folder)
-        decks.append(Deck(f"packet_g2_seed{seed}", compose(ROOT / "benches/packet.sp", sample, netlist, body),
-                          ["step_up_g2_mv", "step_down_g2_mv", "threshold_up_g2_mv", "threshold_down_g2_mv"]))
+        text = compose(ROOT / "benches/packet.sp", sample, netlist, body)
+        decks.append(Deck(f"packet_g2_seed{seed}", text,
+                          ["step_up_g2_mv", "step_down_g2_mv", "threshold_up_g2_mv", "threshold_down_g2_mv"],
+                          rerun=source_stepping(text)))
     return decks
 
 

@@ -46,7 +46,8 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - The sine starts 100 ns after az opens, its PWL runs to T + 0.4 us,
        and folds stamped up to T + 0.25 us are counted.
      - ``function_folds`` and ``function_span`` at tt on transistors (sine
-       bench). The count on the model is later work.
+       bench). The model is not held to this count. Its 16-period record
+       at 5 kHz in ``model_sndr`` prints its fold count.
    * - 4
      - With gm_aux = gm_main / 4 and A1 = 100 the autozero residue is
        0.42 mV at 3 sigma, an up/down mismatch of 0.46 % against 0.3 %.
@@ -87,14 +88,16 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - minor
      - The row's figure removes offset only. The fitted figure is printed
        beside it.
-     - ``model_sndr`` bench, not built yet (pending).
+     - ``model_sndr`` prints ``sndr_db`` with offset removed and
+       ``sndr_drift_fit_db`` beside it, at every corner.
    * - 9
      - Unequal threshold and step turn the window into hysteresis, a third
        harmonic at -57 dBc for 25 mV.
      - minor
      - An up fold marks (n - 1) s + T_up and a down fold (n + 1) s - T_dn.
-     - Reconstruction tests with T different from s, with the model (not
-       built yet, pending).
+     - Reconstruction tests with T different from s (tests of
+       ``colfold.reconstruct``), and ``sndr_calibrated_db`` of
+       ``model_sndr``, which rebuilds with the corner's own T and s.
    * - R1
      - The offset rows left out the comparators. With the up comparator
        5 mV high and the down one 5 mV low at gain 2, every fold level is
@@ -117,8 +120,8 @@ covers it. Where the covering part is not built yet, the case stands on the list
        row, and the residue Vres is cut at its largest source, the random
        charge of the autozero hold switches (see C1).
      - Project rows ``match_g2`` and ``match_g8`` (packet bench, 30 samples
-       at three corners). ``model_sndr`` with the worst mismatch sample is
-       not built yet (pending).
+       at three corners), and ``model_sndr`` with its own worst mismatch
+       sample at every corner. Both miss and stand on the pending list.
    * - R3
      - 200 kOhm and 50 fF give 10 ns and rst lasts 40 ns, so 16 mV stays
        on the bottom plates and every fold after the first is 2 to 5 %
@@ -138,15 +141,19 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - Fold levels are relative to the differential input when az opens.
        The user guide says so, and the reconstruction is to take that
        input as an argument.
-     - The README states the rule. The reconstruction argument and a bench with one autozero at a
-       nonzero input are later work (pending).
+     - The README states the rule, the reconstruction takes the input at
+       az as the ``zero`` of its record, and the ``autozero_live`` bench
+       (project row ``autozero_live_input``, every corner) autozeros at
+       +0.4 V and reads the folds back through it.
    * - R5
      - The 24-bit stamp wraps after 0.336 s, and time taken as stamp x
        20 ns then runs backwards.
      - minor
      - The stamp counts modulo 2^24. The reconstruction unwraps it and a
        rollover event keeps long gaps countable.
-     - Unwrapping and the rollover output are later work (pending).
+     - The sequencer's ``stamp_wrap`` output, checked by the logic bench,
+       and the reconstruction's unwrapping, with tests of a record that
+       crosses a wrap and one that misses it.
    * - C1
      - Over 16 periods (1536 folds) the 0.060 % up/down match of the first
        channel drifts the rebuilt level by 69 mV at the input, so SNDR with
@@ -159,7 +166,8 @@ covers it. Where the covering part is not built yet, the case stands on the list
        gone. Slower crossbar gate edges were tried and made it worse.
      - Project rows ``match_g2`` and ``match_g8`` at 0.02 % (packet bench,
        30 samples at three corners); the bench prints the injected charge
-       of a fold (``injection_g2_ac``). ``model_sndr`` is not built yet.
+       of a fold (``injection_g2_ac``). ``model_sndr`` runs the worst of its
+       own 30 samples at every corner.
    * - C2
      - With the comparator plates at vthr = 0.80 V and vcm during az, the
        gates fall 0.14 V when az opens and the pair keeps 0.18 V of Vsd at

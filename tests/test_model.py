@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from colfold.model_parameters import DeckError, parse_figures, range2_packet, sample_header, settling_tau
+from colfold.model_parameters import (DeckError, parse_figures, range2_packet, sample_header, settling_tau,
+                                      source_stepping)
 from colfold.model_run import EdgeError, read_edges, step_from_edges
 from colfold.model_sndr import signed_model, worst_errors
 
@@ -94,3 +95,15 @@ def test_worst_errors_and_their_signs():
     assert (model["step_up"] + model["step_down"]) / 2 == pytest.approx(0.299)
     assert model["trip_up"] - model["trip_down"] == pytest.approx(-3e-3)
     assert model["gain2"] == 2.0
+
+
+def test_source_stepping_rewrites_the_one_option_line():
+    text = "title\n.options klu\n.options noopiter\n.end\n"
+    assert source_stepping(text) == "title\n.options klu\n.options noopiter gminsteps=0\n.end\n"
+
+
+def test_source_stepping_refuses_a_changed_deck():
+    with pytest.raises(DeckError):
+        source_stepping("title\n.options klu\n.end\n")
+    with pytest.raises(DeckError):
+        source_stepping("title\n.options noopiter\n.options noopiter\n.end\n")

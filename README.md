@@ -92,11 +92,13 @@ You need these tools on your PATH, at these versions or later.
 | Tool | Version | Use |
 |---|---|---|
 | ngspice | 45, with Verilator co-simulation (d_cosim) | Every bench |
-| Verilator | 5.046 | The sequencer inside ngspice, and lint |
+| Verilator | 5.046 | The sequencer inside ngspice, the model, the logic bench and lint |
+| Icarus Verilog | 13.0 | The sequencer's reset test |
+| OpenROAD and Yosys, with OpenROAD-flow-scripts in `$FLOW_HOME` | 26Q2, 0.69 | The sequencer through the kit's stock flow on sky130hd |
 | Magic | 8.3.629 | Device generators for the layout, extraction |
 | Netgen | 1.5.321 | LVS |
 | KLayout | 0.30.8 | DRC and the layout picture |
-| Python | 3.11 | Layout script, measurements, tests |
+| Python | 3.11, with NumPy, SciPy and Matplotlib | Layout script, measurements, reconstruction, tests |
 | sky130A kit | under `$PDK_ROOT` | Devices, models and rules |
 | signoff | the project's sign-off tool | Judges every row |
 
@@ -125,6 +127,9 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | `make crossings` | The shortest bench of each block at nine corner crossings: slow and hot, fast and hot at low supply, fast and cold at high supply, the skewed processes at both ends, and passives against transistors |
 | `make common-mode` | 2000 folds at ss_cold and ff_hot, reading the summing-node common mode |
 | `make layout-plot` | The picture of the drawn core in doc/layout.png |
+| `make offset` | The OTA's offset before and after autozero, 30 samples at tt and ff_hot |
+| `make datasheet-plots` | model_sndr at tt, then the rebuilt spectrum and SNDR against amplitude in doc/ |
+| `make logic`, `make logic-reset`, `make flow` | The sequencer's logic bench, reset test and stock flow on their own |
 
 ## Using the channel
 
@@ -205,10 +210,12 @@ Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's ow
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and `colfold_channel.spice`, which joins them with the kit cells that drive the switches |
 | `rtl/` | The fold sequencer in SystemVerilog and its co-simulation wrapper |
+| `model/` | The real-number model of the channel and the Verilator harness that runs it with the sequencer |
+| `flow/` | The script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | `layout/` | The layout script of the core and its picture script |
-| `benches/` | ngspice decks for every transistor row, and their shared fixture |
-| `colfold/` | Python: gm/ID tables, the sine stimulus, the bench measurements and plots |
+| `benches/` | ngspice decks for every transistor row, their shared fixture, and the logic bench and reset test in `benches/logic/` |
+| `colfold/` | Python: gm/ID tables, the sine stimulus, the bench measurements, the model benches, the reconstruction and plots |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configuration of the corner crossings, outside CI |
-| `doc/` | The design review table, the design notes and the crossings record |
+| `doc/` | The datasheet, the design review table, the design notes and the crossings record |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

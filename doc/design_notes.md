@@ -134,3 +134,21 @@ In the first clean-clone CI run, 5 of the packet bench's 93 runs printed an ngsp
 
 ## Drift bench skipped in CI
 The drift bench ran in CI only as a listed bench, and signoff runs no bench that no row uses, so the first clean-clone run skipped it. Two project rows now hold the window-centre drift over the 3.2 ms idle to 1 mV in each range, a third of the offset budget, and the bench runs at every corner.
+
+## SNDR on the model set by the up/down match
+The first model_sndr run at tt gave 44.8 dB against 48 dB. Its worst sample, |mean| + 3 sigma of 30 range-2 packet samples, has an up/down match of 0.044 %, and over the 1536 folds of the 16-period record the difference adds up to a straight line in the rebuilt signal. With a fitted line removed the same run gives 70.1 dB, and the corner's own trip levels and step in the reconstruction change nothing (44.8 dB), so neither the trip levels nor the step error set it. The sixteen sign choices of the four errors span only 44.8 to 45.0 dB. The row follows the match row and stays on the pending list with it.
+
+## Fold settling stopped at isolation in the model
+The first model stopped a fold's settling when the packet was isolated. On the extracted core the range-8 output still has about 45 mV to go at that moment and ends at the full step, because the charge is already on Cf and the amplifier is still answering it. The model lost about a fifth of each range-8 step. A fold's exponential now starts on the connect-and-step edge and runs on after isolation, and the settling time constant is read from the packet deck as the time from the connect edge to 1 - 1/e of the step (about 52 ns in range 2 and 91 ns in range 8 at tt, against the 10 ns of the bottom-plate network alone).
+
+## Comparator delay rounded in Verilator
+A delayed nonblocking assignment rounds its delay to the time unit in Verilator, so every comparator edge of the model came on a whole nanosecond. Each change now waits in its own forked process at the 1 ps precision, and the crossing time is interpolated inside the 1 ns step. `$realtime` inside an expression is also rounded to the unit, so the harness reads it into a variable first.
+
+## Stamp rollover too slow around the model
+The logic bench first ran the stamp rollover around the model, which steps every nanosecond. 2^24 clocks then took 145 s. The rollover part now runs the sequencer alone with the comparator lines driven by the bench, in 15 to 22 s, and the rest of the bench runs around the model.
+
+## Ideal fold train at exactly full scale
+The plan's budget gives 75 to 78 dB for an ideal fold train of a full-scale sine. At exactly 3.6 V the peak of the gain-2 output lands on a trip level, so a fold falls on every peak, the spline passes through the peaks and the ideal train gives 86.7 dB. With the peak 1 ppm lower it gives 77.6 dB. model_sndr drives exactly 3.6 V and prints the ideal figure of its own input, so `ideal_sndr_db` reads near 87 dB.
+
+## False operating points in the OTA offset bench
+The offset bench holds the OTA in unity feedback through 1 GOhm and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and the bench printed no figure for them. The first is the CMFB's own mismatch against a 50 mV check, the second the kit resistor's false solution. At ss_cold 25 of 30 samples ended with the outputs at the supply once the inputs were freed, so the bench gives no offset figure at ss_cold. It stays outside CI, and the datasheet gives its figures at tt and ff_hot only.
