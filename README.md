@@ -16,7 +16,7 @@ Each comparator stores its own offset on input capacitors while az is high and t
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit d5e6ca4 on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. Nothing comes from the model, because the model is not built yet. The verdict of that run is SIGNOFF OPEN: every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners.
+Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 28b146a on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner. The verdict of that run is SIGNOFF OPEN: every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,14 +44,14 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Folds in one period of a 20 kHz, 7.0 Vpp sine, gain 2 | at least 92, at most 92 | 92 | folds | tt | 92 | 92 | met on the schematic |
 | Highest less lowest fold count in that period | at least 46, at most 46 | 46 | folds | tt | 46 | 46 | met on the schematic |
 | Analog supply power while folding, bias currents included | at most 500 | 134.43 | uW | tt | 134.43 | 134.43 | met on the schematic |
-| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 |  | dB |  |  |  | not measured |
-| SNDR on the model, stretch goal | at least 56 |  | dB |  |  |  | not measured (stretch) |
-| Model mean fold step against the transistors' step from comparator edge times | at most 1 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| Output bits still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 31.179 | dB | ff_hot | 31.179 | 43.392 | missed on the schematic |
+| SNDR on the model, stretch goal | at least 56 | 31.179 | dB | ff_hot | 31.179 | 43.392 | missed on the schematic (stretch) |
+| Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.096967 | % | ff_hot | -0.12375 | -0.096967 | met on the schematic |
+| Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners | at least 0 | 8.0364 | ns | tt | 8.0364 | 8.0364 | met |
+| Worst hold slack at the slow and fast corners | at least 0 | 0.1595 | ns | tt | 0.1595 | 0.1595 | met |
 | Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.21 | mV | ss_cold, 3sigma of 30 samples | 302.97 | 307.21 | met on the schematic |
 | Change of the input-referred window centre over a 3.2 ms idle after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | 0.46781 | mV | ff_hot | 0.00060077 | 0.46781 | met on the schematic |
 | Change of the input-referred window centre over a 3.2 ms idle after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.13539 | mV | ff_hot | -4.5325e-05 | 0.13539 | met on the schematic |
@@ -70,14 +70,16 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Comparator delay from the crossing of its trip level to the first kit inverter's edge, input ramping at 0.16 V/us | at most 15 | 12.575 | ns | ff_hot | 11.74 | 12.575 | met on the schematic |
 | Time after az falls until the comparator output stays low, with zero differential input | at most 40 | 3.6882 | ns | ff_hot | 2.2933 | 3.6882 | met on the schematic |
 | Change of one comparator's trip level over a 3.2 ms idle after autozero, with static controls and gmin lowered, read twice on the same 0.001 V/us ramp | at least -2, at most 2 | -0.4961 | mV | ff_hot | -0.4961 | 0 | met on the schematic |
+| Mean error of the rebuilt fold levels against the input at each fold's decision, range 2, after an autozero at +0.4 V | at least -3, at most 3 | 1.7443 | mV | ff_hot | 0.00028643 | 1.7443 | met on the schematic |
+| Model mean fold step from the up comparator's edge times on the rising ramp, range 2 | at least 297, at most 303 | 302 | mV | ff_hot | 299.92 | 302 | met on the schematic |
 
-Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted. The up/down match misses the project's 0.02 % for the 16-period record in both ranges and stays on the pending list, with its attempts in doc/design_notes.md. The offset stretch rows miss at ss_cold and ff_hot and gate nothing.
+Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted. The up/down match misses the project's 0.02 % for the 16-period record in both ranges, and the model's SNDR misses 48 dB at every corner (43.4 dB at tt, 35.7 dB at ss_cold, 31.2 dB at ff_hot) because the worst sample's up/down mismatch accumulates over the record. Both stay on the pending list, with their attempts in doc/design_notes.md. With a fitted straight line removed, the same runs give 66.7 to 69.4 dB, and the ideal fold train through the same code gives 86.7 dB. The offset stretch rows miss at ss_cold and ff_hot and gate nothing.
 
 ![Folded output and count over one period of the sine](doc/sine_tt.png)
 
-The plot shows the sine row's run at tt from an earlier run on the schematic. It has not been redrawn from the extracted run.
+The plot is the sine bench at tt from `make sine` on the extracted core, run on this tree before the CI run. It gave the same 92 folds, span of 46 and 134.4 uW.
 
-The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
+The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer holds 538 cells (5056 um2) on a die of 11904 um2. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
 
 | Block row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -118,7 +120,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 49 minutes on 8 cores on 2026-12-21 (make test 2952 s), against an aim of 30 and a limit of 120. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, about 3 minutes each on the extracted core) take most of it. The three longest single runs were the sine at tt (11.4 minutes), which signoff starts last because its rows come late in the locked limits, and the drift bench at ff_hot and ss_cold (7.6 and 7.5 minutes).
+`.ci/run` took 84 minutes on 8 cores on 2026-12-21 (make test 5021 s), against an aim of 30 and a limit of 120, so a machine more than 1.4 times slower would not finish it within the limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, 2 to 4 minutes each on the extracted core) and the three model_sndr runs take most of it. Each model_sndr run simulates its own 30 range-2 packet samples and five block decks at its corner, three at a time, and was the longest single run (34 to 36 minutes). Signoff starts the model benches and the sine (26.5 minutes) only after the packet bench's runs, because their rows come later in the locked limits, so these set the end of the run.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Two longer runs stay outside CI, and doc/crossings.md records their results.
 

@@ -136,7 +136,7 @@ In the first clean-clone CI run, 5 of the packet bench's 93 runs printed an ngsp
 The drift bench ran in CI only as a listed bench, and signoff runs no bench that no row uses, so the first clean-clone run skipped it. Two project rows now hold the window-centre drift over the 3.2 ms idle to 1 mV in each range, a third of the offset budget, and the bench runs at every corner.
 
 ## SNDR on the model set by the up/down match
-The first model_sndr run at tt gave 44.8 dB against 48 dB. Its worst sample, |mean| + 3 sigma of 30 range-2 packet samples, has an up/down match of 0.044 %, and over the 1536 folds of the 16-period record the difference adds up to a straight line in the rebuilt signal. With a fitted line removed the same run gives 70.1 dB, and the corner's own trip levels and step in the reconstruction change nothing (44.8 dB), so neither the trip levels nor the step error set it. The sixteen sign choices of the four errors span only 44.8 to 45.0 dB. The row follows the match row and stays on the pending list with it.
+The first model_sndr run at tt gave 44.8 dB against 48 dB. Its worst sample, |mean| + 3 sigma of 30 range-2 packet samples, has an up/down match of 0.044 %, and over the 1536 folds of the 16-period record the difference adds up to a straight line in the rebuilt signal. With a fitted line removed the same run gives 70.1 dB, and the corner's own trip levels and step in the reconstruction change nothing (44.8 dB), so neither the trip levels nor the step error set it. The sixteen sign choices of the four errors span only 44.8 to 45.0 dB. In the CI run on signoff's ngspice settings (see below) the worst samples give 43.4, 35.7 and 31.2 dB at tt, ss_cold and ff_hot, with up/down matches of 0.053, 0.128 and 0.215 %. The row follows the match row and stays on the pending list with it.
 
 ## Fold settling stopped at isolation in the model
 The first model stopped a fold's settling when the packet was isolated. On the extracted core the range-8 output still has about 45 mV to go at that moment and ends at the full step, because the charge is already on Cf and the amplifier is still answering it. The model lost about a fifth of each range-8 step. A fold's exponential now starts on the connect-and-step edge and runs on after isolation, and the settling time constant is read from the packet deck as the time from the connect edge to 1 - 1/e of the step (about 52 ns in range 2 and 91 ns in range 8 at tt, against the 10 ns of the bottom-plate network alone).
@@ -152,3 +152,12 @@ The plan's budget gives 75 to 78 dB for an ideal fold train of a full-scale sine
 
 ## False operating points in the OTA offset bench
 The offset bench holds the OTA in unity feedback through 1 GOhm and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and the bench printed no figure for them. The first is the CMFB's own mismatch against a 50 mV check, the second the kit resistor's false solution. At ss_cold 25 of 30 samples ended with the outputs at the supply once the inputs were freed, so the bench gives no offset figure at ss_cold. It stays outside CI, and the datasheet gives its figures at tt and ff_hot only.
+
+## Model decks drew other mismatch samples
+The model's own decks first ran ngspice with only one thread set, while signoff's runs also set `ngbehavior=hsa` and three more options. Nominal figures agreed within 0.1 mV, but the same mismatch seed gave another sample: one range-2 packet sample at ss_cold read an up/down match of +0.0095 % without the setting and -0.0199 % with it. The model's decks now start with signoff's settings.
+
+## Kit resistor overflow in the model's packet samples
+Two of the model's 30 range-2 packet samples at ss_cold stopped with an overflow in the voltage coefficient of a res_xhigh_po segment of the CMFB while dynamic gmin stepping searched for the operating point, and the error voided model_sndr at that corner. The same deck with the operating point started by source stepping (`.options noopiter gminsteps=0`) ran cleanly and gave the same step within 0.001 mV and the same match within 0.0001 %. The model's packet decks now rerun with source stepping when, and only when, that overflow appears, and the log says so.
+
+## Planted packet fault not caught at ss_cold
+The first CI run with the planted packet-resistor fault did not count it as caught. The model failed the model_step_g2 row at tt, but at ss_cold the parameter script refused a range-8 settling time constant of 141 ns as longer than the seven-clock connection, so the corner gave no value. The model keeps settling after isolation, so a long time constant is a figure to model, not an error. The script now refuses only a time constant too slow to read, longer than a third of the 680 ns from the connect edge to the read window, and the fault gives 171 mV against 297 to 303 mV at ss_cold.
