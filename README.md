@@ -120,7 +120,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 84 minutes on 8 cores on 2026-12-21 (make test 5021 s), against an aim of 30 and a limit of 120, so a machine more than 1.4 times slower would not finish it within the limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, 2 to 4 minutes each on the extracted core) and the three model_sndr runs take most of it. Each model_sndr run simulates its own 30 range-2 packet samples and five block decks at its corner, three at a time, and was the longest single run (34 to 36 minutes). Signoff starts the model benches and the sine (26.5 minutes) only after the packet bench's runs, because their rows come later in the locked limits, so these set the end of the run.
+`.ci/run` took 84 minutes on 8 cores on 2026-12-21 (make test 5021 s), against an aim of 30 and a limit of 120, so a machine more than 1.4 times slower would not finish it within the limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, 2 to 4 minutes each on the extracted core) and the three model_sndr runs take most of it. Each model_sndr run simulates its own 30 range-2 packet samples and five block decks at its corner, three at a time, and its runs were the three longest of the CI run: 35.8 minutes at ss_cold, 34.4 at tt and 33.7 at ff_hot. Signoff starts the model benches and the sine (26.5 minutes) only after the packet bench's runs, because their rows come later in the locked limits, so these set the end of the run.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Two longer runs stay outside CI, and doc/crossings.md records their results.
 
@@ -161,7 +161,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | stamp[23:0] | out | Clock count at the last decision, modulo 2^24 |
 | stamp_wrap | out | One clock high each time the clock count wraps to zero, every 2^24 clocks |
 
-A fold is decided on the second clock edge after a comparator rises. The packet stays in reset between folds, and the decision edge opens its reset. One clock later the crossbar connects and the bottom plates step for seven clocks, then the packet is isolated for one clock, reset for two and settled for two, so a fold takes thirteen clocks. That allows 1.15 V/us at the output, against the 0.9 V/us of a full-scale 20 kHz sine. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
+A fold is decided on the second clock edge after a comparator rises. The packet stays in reset between folds, and the decision edge opens its reset. One clock later the crossbar connects and the bottom plates step for seven clocks, then the packet is isolated for one clock, reset for two and settled for two, so a fold takes thirteen clocks. By this timing alone, not by a simulation, that allows 1.15 V/us at the output, against the 0.9 V/us of a full-scale 20 kHz sine. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
 
 Autozero stores the input present when az opens as the zero of every later fold level. If you autozero with the sensor away from zero, for example to clear overload, the count then measures the input relative to that level. Apply a zero or known input while az is high, or give the reconstruction the input that was present. The stamp wraps every 2^24 clocks (0.336 s). Record each stamp_wrap pulse beside the folds, after any fold of the same clock, and the reconstruction unwraps the stamps however long the gap between folds.
 
@@ -203,6 +203,8 @@ Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's ow
 | colfold_ota | 169.3 um x 233.2 um | 39471 um2 |
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
+
+The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of 28b146a.
 
 ![The drawn modulator, OTA and CMFB, left to right](doc/layout.png)
 

@@ -26,7 +26,7 @@ You select the range with rng_in while az_in is high. The range is latched at au
 | Folds in a full-scale period | 96 | 96 |
 | Fastest input slope the folds follow (0.3 V in thirteen clocks, over the gain) | 0.58 V/us | 0.14 V/us |
 
-A fold takes thirteen clocks, so the output can move 0.3 V every 260 ns, 1.15 V/us. A full-scale 20 kHz sine needs 0.9 V/us at the output. A faster input raises overload.
+A fold takes thirteen clocks, so by the sequencer's timing alone the output can move 0.3 V every 260 ns, 1.15 V/us. A full-scale 20 kHz sine needs 0.9 V/us at the output. A faster input raises overload.
 
 ## Performance on transistors
 
@@ -98,6 +98,8 @@ The plot is the sine bench at tt from `make sine` (signoff sim on the extracted 
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
 | colfold_sequencer, routed on sky130_fd_sc_hd | 538 cells, 5056 um2 on a die of 11904 um2 | |
+
+The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run.
 
 The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 8.04 ns of setup slack and 0.16 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run.
 
