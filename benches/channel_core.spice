@@ -4,7 +4,7 @@
 * come in before the 1 kOhm pad resistors, and vinp, vinn are the pins after
 * the pads. Node 0 is both grounds.
 .subckt channel_core input_p input_n vinp vinn outp outn
-+ az_hold az conp conn stp rst rng cmp_up cmp_dn vdda vddd
++ az_hold cmp_hold az conp conn stp rst rng cmp_up cmp_dn vdda vddd
 
 * Pads
 rpad_p input_p vinp 1k
@@ -32,5 +32,5 @@ idn ibias_dn 0 2u
 
 * Channel, with its kit switch drivers and both comparators
 xchannel vinp vinn outp outn vcm vthp vthn vpkh vpkl ibias_ota ibias_cmfb ibias_up ibias_dn
-+ az_hold az conp conn stp rst rng cmp_up cmp_dn vdda 0 vddd 0 colfold_channel
++ az_hold cmp_hold az conp conn stp rst rng cmp_up cmp_dn vdda 0 vddd 0 colfold_channel
 .ends channel_core

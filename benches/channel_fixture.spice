@@ -19,21 +19,29 @@ aclock clock_control d_clk clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5
 + init_phase=0 rise_delay=0.6n fall_delay=0.6n)
 
-* Reset and range pin
+* Reset, range pin and calibration
+* Every channel bench runs with the calibration off. cal_limit selects the
+* longest calibration, 2^14 pairs here.
 vrst_n rst_n 0 pwl(0 0 50n 0 51n {vdd})
 vrng_in rng_in 0 {range8*vdd}
+vcal_in cal_in 0 0
+vcal_limit1 cal_limit1 0 0
+vcal_limit0 cal_limit0 0 {vdd}
 
 * Sequencer in Verilator co-simulation
-alogic_in [rst_n az_in rng_in cmp_up cmp_dn]
-+ [d_rst_n d_az_in d_rng_in d_cmp_up d_cmp_dn] logic_in
+alogic_in [rst_n az_in rng_in cal_in cal_limit1 cal_limit0 cmp_up cmp_dn]
++ [d_rst_n d_az_in d_rng_in d_cal_in d_cal_limit1 d_cal_limit0 d_cmp_up d_cmp_dn] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
-asequencer [d_clk d_rst_n d_az_in d_rng_in d_cmp_up d_cmp_dn]
-+ [d_az_hold d_az d_conp d_conn d_stp d_rst d_rng d_fold_valid d_fold_up d_overload
+asequencer [d_clk d_rst_n d_az_in d_rng_in d_cal_in d_cal_limit1 d_cal_limit0 d_cmp_up d_cmp_dn]
++ [d_az_hold d_cmp_hold d_az d_conp d_conn d_stp d_rst d_rng d_fold_valid d_fold_up d_overload
++ d_cal_busy d_cal_valid d_cal_void d_cal_up
 + d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8
 + d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/colfold_cosim.so"
-alogic_out [d_az_hold d_az d_conp d_conn d_stp d_rst d_rng d_fold_valid d_fold_up d_overload]
-+ [az_hold az conp conn stp rst rng fold_valid fold_up overload] logic_out
+alogic_out [d_az_hold d_cmp_hold d_az d_conp d_conn d_stp d_rst d_rng d_fold_valid d_fold_up d_overload
++ d_cal_busy d_cal_valid d_cal_void d_cal_up]
++ [az_hold cmp_hold az conp conn stp rst rng fold_valid fold_up overload
++ cal_busy cal_valid cal_void cal_up] logic_out
 acount_out [d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8
 + d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + [count15 count14 count13 count12 count11 count10 count9 count8
@@ -41,7 +49,7 @@ acount_out [d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 
 * Channel with pads, references and bias
-xcore inp_src inn_src vinp vinn outp outn az_hold az conp conn stp rst rng cmp_up cmp_dn
+xcore inp_src inn_src vinp vinn outp outn az_hold cmp_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vddd channel_core
 
 * Solve with KLU, which is faster on the extracted core

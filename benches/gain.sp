@@ -36,9 +36,9 @@ Vconn conn 0 0
 Vstp stp 0 0
 
 * Range 2 and range 8
-Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az conp conn stp rst range2
+Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az_hold az conp conn stp rst range2
 + g2_cmp_up g2_cmp_down vdda vddd channel_core
-Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp rst range8
+Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp conn stp rst range8
 + g8_cmp_up g8_cmp_down vdda vddd channel_core
 
 * Tighten reltol

@@ -34,7 +34,7 @@ Vstp stp 0 pulse(0 {vdd} {start + clock} 1n 1n {8 * clock - 1n} {fold})
 Vrst rst 0 pulse({vdd} 0 {start} 1n 1n {9 * clock - 1n} {fold})
 
 * Channel
-Xcore input_p input_n vinp vinn outp outn az_hold az conp conn stp rst range
+Xcore input_p input_n vinp vinn outp outn az_hold az_hold az conp conn stp rst range
 + cmp_up cmp_down vdda vddd channel_core
 
 * Hold the CMFB sense node for the operating point

@@ -71,9 +71,9 @@ Vrst rst 0 pwl(0 {vdd} {fold1} {vdd} {fold1 + edge} 0 {step_off(fold1)} 0 {step_
 + {fold4} {vdd} {fold4 + edge} 0 {step_off(fold4)} 0 {step_off(fold4) + edge} {vdd})
 
 * Range 2 and range 8
-Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az conp conn stp rst range2
+Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az_hold az conp conn stp rst range2
 + g2_cmp_up g2_cmp_down vdda vddd channel_core
-Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az conp conn stp rst range8
+Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp conn stp rst range8
 + g8_cmp_up g8_cmp_down vdda vddd channel_core
 
 * Hold the CMFB sense node for the operating point

@@ -19,8 +19,10 @@ module colfold_harness;
     real         vin = 0.0;
     real         vout;
     logic        cmp_up, cmp_dn;
-    logic        az_hold, az, conp, conn, stp, rst, rng;
+    logic        az_hold, cmp_hold, az, conp, conn, stp, rst, rng;
     logic        fold_valid, fold_up, overload, stamp_wrap;
+    logic        cal_busy, cal_valid, cal_void, cal_up;
+    logic [16:0] cal_count;
     logic [15:0] count;
     logic [23:0] stamp;
 
@@ -57,9 +59,12 @@ module colfold_harness;
         .rst_n      (rst_n),
         .az_in      (az_in),
         .rng_in     (rng_in),
+        .cal_in     (1'b0),
+        .cal_limit  (2'd1),
         .cmp_up     (cmp_up),
         .cmp_dn     (cmp_dn),
         .az_hold    (az_hold),
+        .cmp_hold   (cmp_hold),
         .az         (az),
         .conp       (conp),
         .conn       (conn),
@@ -71,7 +76,12 @@ module colfold_harness;
         .overload   (overload),
         .count      (count),
         .stamp      (stamp),
-        .stamp_wrap (stamp_wrap)
+        .stamp_wrap (stamp_wrap),
+        .cal_busy   (cal_busy),
+        .cal_valid  (cal_valid),
+        .cal_void   (cal_void),
+        .cal_up     (cal_up),
+        .cal_count  (cal_count)
     );
 
     colfold_model model (

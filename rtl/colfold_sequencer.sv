@@ -5,9 +5,12 @@ module colfold_sequencer (
     input  logic        rst_n,
     input  logic        az_in,
     input  logic        rng_in,
+    input  logic        cal_in,
+    input  logic [1:0]  cal_limit,
     input  logic        cmp_up,
     input  logic        cmp_dn,
     output logic        az_hold,
+    output logic        cmp_hold,
     output logic        az,
     output logic        conp,
     output logic        conn,
@@ -19,7 +22,12 @@ module colfold_sequencer (
     output logic        overload,
     output logic [15:0] count,
     output logic [23:0] stamp,
-    output logic        stamp_wrap
+    output logic        stamp_wrap,
+    output logic        cal_busy,
+    output logic        cal_valid,
+    output logic        cal_void,
+    output logic        cal_up,
+    output logic [16:0] cal_count
 );
 
     // Phase of a fold, counted in clocks after the decision edge
@@ -58,6 +66,14 @@ module colfold_sequencer (
             az_sync <= {az_sync[0], az_in};
         end
     end
+
+    // Calibration not built yet: the comparators hold with the OTA
+    assign cmp_hold  = az_hold;
+    assign cal_busy  = 1'b0;
+    assign cal_valid = 1'b0;
+    assign cal_void  = 1'b0;
+    assign cal_up    = 1'b0;
+    assign cal_count = '0;
 
     assign up_now = up_sync;
     assign dn_now = dn_sync;

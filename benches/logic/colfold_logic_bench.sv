@@ -19,6 +19,8 @@ module colfold_logic_bench #(
     logic        rst_n = 1'b0;
     logic        az_in = 1'b0;
     logic        rng_in = 1'b0;
+    logic        cal_in = 1'b0;
+    logic [1:0]  cal_limit = 2'd1;
     logic        cmp_up, cmp_dn;
     logic        model_up, model_dn;
     logic        override = 1'b1;
@@ -28,19 +30,22 @@ module colfold_logic_bench #(
     real         vout;
 
     // Sequencer outputs
-    logic        az_hold, az, conp, conn, stp, rst, rng;
+    logic        az_hold, cmp_hold, az, conp, conn, stp, rst, rng;
     logic        fold_valid, fold_up, overload, stamp_wrap;
     logic [15:0] count;
     logic [23:0] stamp;
+    logic        cal_busy, cal_valid, cal_void, cal_up;
+    logic [16:0] cal_count;
 
     // Comparator lines, from the model unless the bench overrides them
     assign cmp_up = override ? override_up : model_up;
     assign cmp_dn = override ? override_dn : model_dn;
 
     colfold_sequencer sequencer (
-        .clk, .rst_n, .az_in, .rng_in, .cmp_up, .cmp_dn,
-        .az_hold, .az, .conp, .conn, .stp, .rst, .rng,
-        .fold_valid, .fold_up, .overload, .count, .stamp, .stamp_wrap
+        .clk, .rst_n, .az_in, .rng_in, .cal_in, .cal_limit, .cmp_up, .cmp_dn,
+        .az_hold, .cmp_hold, .az, .conp, .conn, .stp, .rst, .rng,
+        .fold_valid, .fold_up, .overload, .count, .stamp, .stamp_wrap,
+        .cal_busy, .cal_valid, .cal_void, .cal_up, .cal_count
     );
 
     if (ROLLOVER_PART) begin : no_model

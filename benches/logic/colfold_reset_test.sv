@@ -8,14 +8,18 @@ module colfold_reset_test;
     logic        rst_n = 1'b0;
     logic        az_in = 1'b0;
     logic        rng_in = 1'b0;
+    logic        cal_in = 1'b0;
+    logic [1:0]  cal_limit = 2'd0;
     logic        cmp_up = 1'b0;
     logic        cmp_dn = 1'b0;
-    logic        az_hold, az, conp, conn, stp, rst, rng;
+    logic        az_hold, cmp_hold, az, conp, conn, stp, rst, rng;
     logic        fold_valid, fold_up, overload, stamp_wrap;
     logic [15:0] count;
     logic [23:0] stamp;
+    logic        cal_busy, cal_valid, cal_void, cal_up;
+    logic [16:0] cal_count;
 
-    localparam int OUTPUT_BITS = 10 + $bits(count) + $bits(stamp) + 1;
+    localparam int OUTPUT_BITS = 11 + $bits(count) + $bits(stamp) + 1 + 4 + $bits(cal_count);
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_bits = '0;
@@ -23,8 +27,9 @@ module colfold_reset_test;
 
     colfold_sequencer sequencer (.*);
 
-    assign outputs = {az_hold, az, conp, conn, stp, rst, rng, fold_valid, fold_up,
-                      overload, count, stamp, stamp_wrap};
+    assign outputs = {az_hold, cmp_hold, az, conp, conn, stp, rst, rng, fold_valid, fold_up,
+                      overload, count, stamp, stamp_wrap, cal_busy, cal_valid, cal_void, cal_up,
+                      cal_count};
 
     always #10 clk = !clk;
 
