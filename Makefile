@@ -7,7 +7,7 @@ COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
 PACKAGES := build/requirements.stamp
 
-.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode test signoff pytest lint logic logic-reset flow offset datasheet-plots clean
+.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode calibration test signoff pytest lint logic logic-reset flow offset datasheet-plots clean
 
 all: packages gmid cosim model layout
 
@@ -23,12 +23,17 @@ gmid: $(GMID)
 $(GMID): colfold/gmid.py colfold/kit.py $(PACKAGES)
 	$(PYTHON) -m colfold.gmid
 
-# Verilator library for d_cosim
-cosim: $(COSIM)
+# Verilator libraries for d_cosim, one with the count and one with the calibration count
+COSIM_CALIBRATION := build/cosim/colfold_cosim_calibration.so
+cosim: $(COSIM) $(COSIM_CALIBRATION)
 $(COSIM): rtl/colfold_cosim.v $(RTL)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/colfold_cosim.v ../../rtl/colfold_sequencer.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM)
+$(COSIM_CALIBRATION): rtl/colfold_cosim_calibration.v $(RTL)
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/colfold_cosim_calibration.v ../../rtl/colfold_sequencer.sv > vlnggen_calibration.log 2>&1 || (cat vlnggen_calibration.log; exit 1)
+	test -f $(COSIM_CALIBRATION)
 
 # Real-number model with the sequencer, in Verilator
 MODEL := build/model/colfold_model_harness
@@ -51,8 +56,8 @@ layout-plot: layout
 stimulus:
 	$(PYTHON) -m colfold.stimulus
 
-# Run the sine at tt, print its figures and plot it
-sine: packages cosim
+# Run the sine at tt on the drawn core, print its figures and plot it
+sine: all
 	signoff sim signoff/colfold.toml sine --corner tt
 	$(PYTHON) -m colfold.plot build/signoff/colfold.sim.sine/spec/sine/tt/channel.txt build/sine_tt.png --title "Colfold sine, 20 kHz, 7.0 Vpp, gain 2, tt"
 
@@ -64,6 +69,10 @@ crossings: all
 # Summing-node common mode over 2000 folds at ss_cold and ff_hot, outside CI
 common-mode: all
 	signoff sim crossings/colfold_crossings.toml long_fold --corner ss_cold,ff_hot --samples 0 --out build/common_mode
+
+# Whole calibration on transistors at ff_hot, one mismatch sample, outside CI
+calibration: all
+	signoff sim crossings/colfold_crossings.toml calibration_full --corner ff_hot --samples 0 --out build/calibration
 
 # OTA offset before and after autozero, 30 samples, outside CI
 # At ss_cold most samples find no operating point, so the target runs tt and ff_hot.

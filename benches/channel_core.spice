@@ -33,4 +33,16 @@ idn ibias_dn 0 2u
 * Channel, with its kit switch drivers and both comparators
 xchannel vinp vinn outp outn vcm vthp vthn vpkh vpkl ibias_ota ibias_cmfb ibias_up ibias_dn
 + az_hold cmp_hold az conp conn stp rst rng cmp_up cmp_dn vdda 0 vddd 0 colfold_channel
+
+* Hold the CMFB sense node for the operating point
+* res_xhigh_po admits a false DC solution with the sense node far off, near
+* -1e15 V, which a nodeset does not always prevent. .ic clamps it during a
+* transient's operating point only and frees it at t = 0, before az opens.
+.ic v(xchannel.xcmfb.sense)=0.5
 .ends channel_core
+
+* Start every operating point with gmin stepping
+* In some mismatch samples the first Newton steps from zero overflowed the
+* voltage coefficient of a res_xhigh_po segment, which ngspice reports as an
+* error although gmin stepping then converges.
+.options noopiter

@@ -54,8 +54,3 @@ xcore inp_src inn_src vinp vinn outp outn az_hold cmp_hold az conp conn stp rst 
 
 * Solve with KLU, which is faster on the extracted core
 .options klu
-
-* Hold the CMFB sense node for the operating point
-* res_xhigh_po admits a false DC solution with the sense node far off, which a
-* nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
-.ic v(xcore.xchannel.xcmfb.sense)=0.5

@@ -48,11 +48,6 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp co
 * Solve with KLU, which is faster on the extracted core
 .options klu
 
-* Hold the CMFB sense node for the operating point
-* res_xhigh_po admits a false DC solution with the sense node far off, which a
-* nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
-.ic v(xg2.xchannel.xcmfb.sense)=0.5 v(xg8.xchannel.xcmfb.sense)=0.5
-
 .control
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(g2_vinp) v(g2_vinn) v(g8_vinp) v(g8_vinn)
 * Allow 5 ns steps after the input step

@@ -37,8 +37,6 @@ Vrst rst 0 pulse({vdd} 0 {start} 1n 1n {9 * clock - 1n} {fold})
 Xcore input_p input_n vinp vinn outp outn az_hold az_hold az conp conn stp rst range
 + cmp_up cmp_down vdda vddd channel_core
 
-* Hold the CMFB sense node for the operating point
-.ic v(xcore.xchannel.xcmfb.sense)=0.5
 
 * Solve with KLU
 .options klu

@@ -10,10 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "colfold_logic_bench"
 
-# The bench runs twice, around the model and for the stamp rollover alone
+# The bench runs twice, around the model and for the long walks and the stamp
+# rollover alone. The long part reads the model's source for the bench's
+# reference to its steps, but builds no model.
+SOURCES = ["rtl/colfold_sequencer.sv", "model/colfold_model.sv", "benches/logic/colfold_logic_bench.sv"]
 PARTS = {
-    "main": (["rtl/colfold_sequencer.sv", "model/colfold_model.sv", "benches/logic/colfold_logic_bench.sv"], 0),
-    "rollover": (["rtl/colfold_sequencer.sv", "benches/logic/colfold_logic_bench.sv"], 1),
+    "main": (SOURCES, 0),
+    "long": (SOURCES, 1),
 }
 CHECK = re.compile(r"check (.+): (pass|FAIL.*)$")
 FIGURE = re.compile(r"(checks|failures) = (\d+)$")
@@ -87,13 +90,13 @@ def main() -> int:
     folder = run_folder("logic")
     failed = 0
     try:
-        for part, (names, rollover) in PARTS.items():
+        for part, (names, long_part) in PARTS.items():
             files = sources(names)
             binary = f"{TOP}_{part}"
             print(f"logic: building the {part} part in {folder}", flush=True)
             start = time.monotonic()
             run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-j", "2",
-                 "--top-module", TOP, f"-GROLLOVER_PART={rollover}", "-Mdir", f"obj_{part}", "-o", binary, *files],
+                 "--top-module", TOP, f"-GLONG_PART={long_part}", "-Mdir", f"obj_{part}", "-o", binary, *files],
                 folder, f"build_{part}.log", quiet)
             print(f"logic: built in {time.monotonic() - start:.0f} s", flush=True)
 

@@ -15,6 +15,8 @@ STAMP_BITS = 24
 STAMP_PERIOD = 1 << STAMP_BITS
 COUNT_BITS = 16
 COUNT_LIMIT = 1 << (COUNT_BITS - 1)
+CAL_BITS = 17
+CAL_LIMIT = (1 << CAL_BITS) - 1
 CHUNK = 1 << 18
 OVERSAMPLE = 8
 PATTERNS = {int: re.compile(r"[+-]?\d+"), float: re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")}
@@ -39,12 +41,32 @@ class Wrap:
 
 
 @dataclass
+class Calibration:
+    """The step calibration's result: K pairs a span and the spans' direction, or none."""
+
+    count: int | None = None
+    up: bool = False
+
+    def match(self, step: float) -> float:
+        """d = s_up - s_dn in V: s / K for spans on down trips, -s / K on up trips, 0 for none."""
+        if self.count is None:
+            return 0.0
+        return (-step if self.up else step) / self.count
+
+    def line(self) -> str:
+        if self.count is None:
+            return "cal none"
+        return f"cal {self.count} {'up' if self.up else 'down'}"
+
+
+@dataclass
 class Record:
-    """Stamp period, the input when az opened, and the folds and wraps in order."""
+    """Stamp period, the input when az opened, the calibration line if any, and the folds and wraps in order."""
 
     clock: float
     zero: float
     events: list = field(default_factory=list)
+    calibration: Calibration | None = None
 
     @property
     def folds(self) -> list[Fold]:
@@ -57,6 +79,9 @@ def check_record(record: Record, where: str = "record") -> None:
         raise RecordError(f"{where}: clock {record.clock} is not a positive period")
     if not math.isfinite(record.zero):
         raise RecordError(f"{where}: zero {record.zero} is not a finite voltage")
+    calibration = record.calibration
+    if calibration is not None and calibration.count is not None and not 1 <= calibration.count <= CAL_LIMIT:
+        raise RecordError(f"{where}: calibration count {calibration.count} is outside 1 to {CAL_LIMIT}")
     count = 0
     for index, event in enumerate(record.events):
         if isinstance(event, Wrap):
@@ -82,6 +107,20 @@ def _number(text: str, kind, where: str, name: str):
     return kind(text)
 
 
+def _calibration(fields: list, line: str, where: str) -> Calibration:
+    """Parse a cal line: cal K up, cal K down or cal none."""
+    if fields[1:] == ["none"]:
+        return Calibration()
+    if len(fields) != 3 or fields[2] not in ("up", "down"):
+        raise RecordError(f"{where}: 'cal' takes a count and up or down, or none, found '{line}'")
+    if not re.fullmatch(r"\d+", fields[1]):
+        raise RecordError(f"{where}: calibration count '{fields[1]}' is not a whole number")
+    count = int(fields[1])
+    if not 1 <= count <= CAL_LIMIT:
+        raise RecordError(f"{where}: calibration count {count} is outside 1 to {CAL_LIMIT}")
+    return Calibration(count, fields[2] == "up")
+
+
 def read_record(path) -> Record:
     """Read a fold record in the shared text format."""
     path = Path(path)
@@ -89,6 +128,7 @@ def read_record(path) -> Record:
         raise RecordError(f"{path}: no such record file")
     header = {}
     events = []
+    calibration = None
     count = 0
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         where = f"{path}:{number}"
@@ -97,7 +137,7 @@ def read_record(path) -> Record:
         line = raw.split("#", 1)[0].strip()
         fields = line.split()
         if not fields:
-            raise RecordError(f"{where}: blank line, expected clock, zero, fold or wrap")
+            raise RecordError(f"{where}: blank line, expected clock, zero, cal, fold or wrap")
         keyword = fields[0]
 
         # Read the clock and zero, once each
@@ -109,6 +149,16 @@ def read_record(path) -> Record:
             header[keyword] = _number(fields[1], float, where, keyword)
             if keyword == "clock" and header[keyword] <= 0:
                 raise RecordError(f"{where}: clock {fields[1]} is not a positive period")
+
+        # Read the calibration once, after zero and before the first fold
+        elif keyword == "cal":
+            if calibration is not None:
+                raise RecordError(f"{where}: a second 'cal' line")
+            if "zero" not in header:
+                raise RecordError(f"{where}: a 'cal' line before the zero line")
+            if any(isinstance(event, Fold) for event in events):
+                raise RecordError(f"{where}: a 'cal' line after the first fold")
+            calibration = _calibration(fields, line, where)
 
         # Read a fold after the header
         elif keyword == "fold":
@@ -144,7 +194,7 @@ def read_record(path) -> Record:
     for keyword in ("clock", "zero"):
         if keyword not in header:
             raise RecordError(f"{path}: no '{keyword}' line")
-    return Record(header["clock"], header["zero"], events)
+    return Record(header["clock"], header["zero"], events, calibration)
 
 
 def write_record(record: Record, path) -> None:
@@ -152,6 +202,8 @@ def write_record(record: Record, path) -> None:
     path = Path(path)
     check_record(record, str(path))
     lines = ["# Colfold fold record", f"clock {record.clock!r}", f"zero {record.zero!r}"]
+    if record.calibration is not None:
+        lines.append(record.calibration.line())
     for event in record.events:
         if isinstance(event, Wrap):
             lines.append("wrap")
@@ -180,20 +232,44 @@ def fold_times(record: Record) -> np.ndarray:
     return stamps * record.clock
 
 
-def fold_levels(record: Record, gain: float, step: float = 0.3, trip_up: float = 0.3,
-                trip_down: float = 0.3) -> np.ndarray:
-    """Input level in V that each fold marks."""
-    if not gain > 0:
-        raise ValueError(f"gain {gain} is not positive")
+def record_match(record: Record, step: float = 0.3, ignore_calibration: bool = False) -> float:
+    """d = s_up - s_dn in V from the record's cal line, or 0 without one."""
+    if ignore_calibration or record.calibration is None:
+        return 0.0
+    return record.calibration.match(step)
+
+
+def _folded(record: Record, step: float, match: float) -> tuple:
+    """Folded level at the output before each fold, and after the last one.
+
+    An up fold adds s + d / 2 and a down fold takes off s - d / 2, so after n
+    folds that leave count c the folded level is c s + n d / 2.
+    """
     folds = record.folds
     counts = np.array([fold.count for fold in folds], dtype=float)
     up = np.array([fold.up for fold in folds], dtype=bool)
-    output = np.where(up, (counts - 1) * step + trip_up, (counts + 1) * step - trip_down)
+    before = counts - np.where(up, 1.0, -1.0)
+    index = np.arange(len(folds), dtype=float)
+    last = folds[-1].count * step + len(folds) * match / 2 if folds else 0.0
+    return before * step + index * match / 2, up, last
+
+
+def fold_levels(record: Record, gain: float, step: float = 0.3, trip_up: float = 0.3,
+                trip_down: float = 0.3, ignore_calibration: bool = False) -> np.ndarray:
+    """Input level in V that each fold marks.
+
+    An up fold marks the folded level before it plus trip_up, and a down fold
+    the folded level before it less trip_down, each over the gain.
+    """
+    if not gain > 0:
+        raise ValueError(f"gain {gain} is not positive")
+    folded, up, _ = _folded(record, step, record_match(record, step, ignore_calibration))
+    output = np.where(up, folded + trip_up, folded - trip_down)
     return record.zero + output / gain
 
 
 def rebuild(record: Record, times, gain: float, step: float = 0.3, trip_up: float = 0.3,
-            trip_down: float = 0.3, opened: float | None = None) -> np.ndarray:
+            trip_down: float = 0.3, opened: float | None = None, ignore_calibration: bool = False) -> np.ndarray:
     """Input in V at the given times, by a cubic spline through the fold levels.
 
     The record holds no time for the opening of az, so the point (opened, zero)
@@ -201,12 +277,13 @@ def rebuild(record: Record, times, gain: float, step: float = 0.3, trip_up: floa
     and after the last the spline's end cubics extrapolate, clipped to the
     window that the input cannot have left without a fold: zero less trip_down
     over gain to zero plus trip_up over gain before the first fold, and the
-    window of the last fold's count after it.
+    window of the last fold's folded level after it. The record's cal line
+    sets the up and down steps unless ignore_calibration is given.
     """
     times = np.asarray(times, dtype=float)
     knots = fold_times(record)
-    levels = fold_levels(record, gain, step, trip_up, trip_down)
-    folds = record.folds
+    levels = fold_levels(record, gain, step, trip_up, trip_down, ignore_calibration)
+    _, _, last = _folded(record, step, record_match(record, step, ignore_calibration))
 
     # Add the opening of az
     if opened is not None:
@@ -224,7 +301,6 @@ def rebuild(record: Record, times, gain: float, step: float = 0.3, trip_up: floa
     result = CubicSpline(knots, levels, bc_type="not-a-knot", extrapolate=True)(times)
     before = times < knots[0]
     result[before] = np.clip(result[before], record.zero - trip_down / gain, record.zero + trip_up / gain)
-    last = folds[-1].count * step
     after = times > knots[-1]
     result[after] = np.clip(result[after], record.zero + (last - trip_down) / gain,
                             record.zero + (last + trip_up) / gain)
@@ -292,12 +368,13 @@ def _evaluate(signal, when: np.ndarray) -> np.ndarray:
 
 def ideal_record(signal, duration: float, gain: float, step: float = 0.3, trip_up: float = 0.3,
                  trip_down: float = 0.3, clock: float = 20e-9, zero: float = 0.0,
-                 oversample: int = OVERSAMPLE) -> Record:
+                 oversample: int = OVERSAMPLE, match: float = 0.0) -> Record:
     """The ideal fold train of a callable differential input over 0 to duration.
 
-    The output gain x (vin - zero) less count x step folds when it reaches
-    +trip_up or -trip_down and steps back at once. Each fold is stamped on the
-    clock edge after its crossing, found by linear interpolation on a grid of
+    The output gain x (vin - zero) less the folded level folds when it reaches
+    +trip_up or -trip_down and steps back at once, by step + match / 2 on an up
+    fold and step - match / 2 on a down fold. Each fold is stamped on the clock
+    edge after its crossing, found by linear interpolation on a grid of
     oversample points a clock period.
     """
     if not (duration > 0 and clock > 0 and gain > 0 and step > 0 and trip_up > 0 and trip_down > 0):
@@ -308,6 +385,7 @@ def ideal_record(signal, duration: float, gain: float, step: float = 0.3, trip_u
     points = int(np.floor(duration / spacing)) + 1
     events = []
     count = 0
+    folds = 0
     wraps = 0
     previous_time = 0.0
     previous_value = None
@@ -320,8 +398,9 @@ def ideal_record(signal, duration: float, gain: float, step: float = 0.3, trip_u
             previous_value = output[0]
         position = 0
         while position < grid.size:
-            upper = count * step + trip_up
-            lower = count * step - trip_down
+            folded = count * step + folds * match / 2
+            upper = folded + trip_up
+            lower = folded - trip_down
             beyond = np.nonzero((output[position:] >= upper) | (output[position:] <= lower))[0]
             if beyond.size == 0:
                 break
@@ -347,11 +426,13 @@ def ideal_record(signal, duration: float, gain: float, step: float = 0.3, trip_u
                 events.append(Wrap())
                 wraps += 1
             count += 1 if up else -1
+            folds += 1
             events.append(Fold(stamp % STAMP_PERIOD, count, bool(up)))
 
             # A fold that leaves the output still beyond a trip folds again
-            upper = count * step + trip_up
-            lower = count * step - trip_down
+            folded = count * step + folds * match / 2
+            upper = folded + trip_up
+            lower = folded - trip_down
             if lower < output[index] < upper:
                 position = index + 1
             else:
@@ -378,6 +459,8 @@ def main(argv=None) -> int:
     parser.add_argument("--stop", type=float, help="last sample time, s (default: the last fold)")
     parser.add_argument("--points", type=int, default=4096, help="number of uniform samples")
     parser.add_argument("--opened", type=float, help="time at which az opened, s, in the stamp's time base")
+    parser.add_argument("--ignore-cal", action="store_true",
+                        help="rebuild with equal up and down steps, ignoring the record's cal line")
     parser.add_argument("--out", required=True, help="output file of time and input, one sample a line")
     args = parser.parse_args(argv)
     try:
@@ -386,6 +469,9 @@ def main(argv=None) -> int:
         knots = fold_times(record)
         print(f"reconstruct: {knots.size} folds, {sum(isinstance(e, Wrap) for e in record.events)} wraps,"
               f" zero {record.zero:.6g} V", file=sys.stderr)
+        if record.calibration is not None:
+            use = "ignored" if args.ignore_cal else f"d {1e3 * record.calibration.match(args.step):+.6g} mV"
+            print(f"reconstruct: {record.calibration.line()}, {use}", file=sys.stderr)
         if knots.size == 0:
             raise RecordError(f"{args.record}: the record holds no fold")
         start = knots[0] if args.start is None else args.start
@@ -394,7 +480,8 @@ def main(argv=None) -> int:
             raise RecordError(f"need at least 2 points and a stop after the start, got {args.points} points"
                               f" from {start:.9g} s to {stop:.9g} s")
         times = np.linspace(start, stop, args.points)
-        samples = rebuild(record, times, args.gain, args.step, args.trip_up, args.trip_down, args.opened)
+        samples = rebuild(record, times, args.gain, args.step, args.trip_up, args.trip_down, args.opened,
+                          args.ignore_cal)
     except (RecordError, ValueError) as error:
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1

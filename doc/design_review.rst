@@ -4,8 +4,9 @@ Colfold design review
 The plan was read by reviewers who had no part in it, with only the
 specification, the limits and the plan. Each finding below came with a
 failing case worked by hand. A second reading of the plan added the cases
-numbered R1 to R5, and the review of the comparator offset storage (Revision 2
-of the plan) added C1 to C5. The table gives the fix and the test or run that
+numbered R1 to R5, the review of the comparator offset storage (Revision 2
+of the plan) added C1 to C5, and the review of the step calibration after
+autozero (Revision 3) added K1 to K5. The table gives the fix and the test or run that
 covers it. Where the covering part is not built yet, the case stands on the list in
 ``signoff/pending`` and the covering work is named.
 
@@ -201,3 +202,63 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - minor
      - Restated for 2.0 mV sigma a comparator.
      - The project row ``threshold_g2`` (30 samples at three corners).
+   * - K1
+     - A nominal die has d near 0, so a calibration in every channel bench
+       would walk to K_max (2^14 pairs of 26 clocks, 8.5 ms), days of
+       co-simulation for each ramp and the sine, or the ramp would fall
+       inside the pairs and the fold rows would fail.
+     - critical
+     - A calibration enable, latched with rng at autozero, is off in every
+       transistor channel bench. The full calibration runs on the model in
+       CI and once on transistors outside CI.
+     - The re-centre bench's rows ``recentre_offset_g2``,
+       ``recentre_offset_g8`` and ``recentre_trip`` at every corner, the
+       ramp and sine rows unchanged, ``model_sndr`` with the calibration,
+       and ``make calibration`` on transistors (doc/crossings.md).
+   * - K2
+     - Signal folds isolate near 0 V from both sides, so their level terms
+       cancel, while a walk of pairs from 0 V isolates between 0 and
+       -0.6 V for one sign of d. The long common-mode run walked 0.002 to
+       0.004 % a pair at zero mismatch, the whole budget of the walk's
+       error.
+     - major
+     - The walk keeps the output at the start of each pair in 0 to +T (the
+       down comparator is read between the packets, the up comparator after
+       the pair, and one extra packet follows each trip), so the packets
+       isolate over -T to +T for either sign of d.
+     - Project rows ``cal_error_g2`` and ``cal_error_g8`` at 0.004 % (packet
+       bench: pairs at several output levels beside its folds, 30 samples at
+       three corners).
+   * - K3
+     - The walk takes up to 17 ms at d = s / K_max, and with the record that
+       is 20 ms after az_hold opened, while the drift rows covered 3.2 ms.
+       The comparators' trip drift would extrapolate to about -5 mV.
+     - major
+     - K_max bounds the whole calibration. The comparators get their own
+       hold line (``cmp_hold``) and store again at the re-centre. The drift
+       bench's idle covers the longest calibration and the record, with a
+       forced pair at each end.
+     - ``drift_offset_g2`` and ``drift_offset_g8`` over the longer idle, and
+       project rows ``match_drift_g2`` and ``match_drift_g8`` on the drift of
+       d.
+   * - K4
+     - A moving input or an overload during a span changes the count
+       silently, and an autozero clears overload, so an overload during the
+       walk left no trace.
+     - major
+     - An overload, a trip of the other comparator after a full span, two
+       spans that disagree, or an az_in request voids the calibration with a
+       flag (``cal_void``) held to the next autozero. The input must stay at
+       its autozero level while ``cal_busy`` is high. A walk that turns back
+       before its first full span ends with no result and no flag.
+     - Logic bench cases for each void cause, the turn-back and a reset
+       during the walk; a reconstruction test of a ``cal none`` record.
+   * - K5
+     - Count and arithmetic slips: the resolution is 1 / K of d (0.0009 %
+       at 0.3 %), 2^16 needs 17 bits, the plan did not say what K_max
+       bounds, kT/C alone needs about 2.5 pF a side for 0.02 %, and the
+       packet noise walk leaves about 69 to 71 dB with offset removed.
+     - minor
+     - Corrected in the plan. The count has 17 bits and K_max bounds the
+       whole walk.
+     - None needed.

@@ -16,9 +16,11 @@ set_load 0.02 [all_outputs]
 # Budget the inputs
 # cmp_up, cmp_dn and az_in are asynchronous. Each feeds only the first stage of
 # a synchroniser, so its delay bounds the wire to that stage and nothing more.
-# rng_in is static while az is high. rst_n may fall at any time, and its release
-# is timed as if it came from a register on clk.
-set inputs [list [get_ports az_in] [get_ports rng_in] [get_ports cmp_up] [get_ports cmp_dn] [get_ports rst_n]]
+# rng_in, cal_in and cal_limit are static while az is high. rst_n may fall at
+# any time. It reaches only the reset synchroniser, and its release is timed as
+# if it came from a register on clk.
+set inputs [list [get_ports az_in] [get_ports rng_in] [get_ports cal_in] [get_ports cal_limit*] \
+                 [get_ports cmp_up] [get_ports cmp_dn] [get_ports rst_n]]
 set_input_delay -clock clk -max 4.0 $inputs
 set_input_delay -clock clk -min 1.0 $inputs
 

@@ -41,6 +41,33 @@ module colfold_sequencer (
     localparam logic [3:0] PHASE_SETTLE  = 4'(4 + CONNECT);
     localparam logic [3:0] PHASE_READY   = 4'(6 + CONNECT);
 
+    // Calibration modes
+    localparam logic [1:0] MODE_FOLD     = 2'd0;
+    localparam logic [1:0] MODE_WALK     = 2'd1;
+    localparam logic [1:0] MODE_RECENTRE = 2'd2;
+
+    // Walk packet that ends at the next decision point
+    localparam logic [1:0] WALK_START = 2'd0;
+    localparam logic [1:0] WALK_UP    = 2'd1;
+    localparam logic [1:0] WALK_DOWN  = 2'd2;
+    localparam logic [1:0] WALK_EXTRA = 2'd3;
+
+    // Spans of the walk counted so far
+    localparam logic [1:0] SPAN_NONE    = 2'd0;
+    localparam logic [1:0] SPAN_PARTIAL = 2'd1;
+    localparam logic [1:0] SPAN_FIRST   = 2'd2;
+
+    // Ways a walk ends
+    localparam logic [1:0] END_NONE   = 2'd0;
+    localparam logic [1:0] END_RESULT = 2'd1;
+    localparam logic [1:0] END_VOID   = 2'd2;
+    localparam logic [1:0] END_EMPTY  = 2'd3;
+
+    // Clocks that cmp_hold stays high in the re-centre
+    localparam logic [5:0] RECENTRE_CLOCKS = 6'd50;
+
+    logic [1:0]  reset_sync;
+    logic        reset_n;
     logic        up_sync;
     logic        dn_sync;
     logic [1:0]  az_sync;
@@ -51,12 +78,42 @@ module colfold_sequencer (
     logic        decide;
     logic        up_now;
     logic        dn_now;
+    logic        packet_up;
+    logic        cal_on;
+    logic [1:0]  limit;
+    logic [1:0]  mode;
+    logic [1:0]  walk_packet;
+    logic [1:0]  span_state;
+    logic        span_up;
+    logic        down_trip;
+    logic [16:0] pairs;
+    logic [16:0] span;
+    logic [16:0] first_span;
+    logic [16:0] pair_limit;
+    logic [16:0] tolerance;
+    logic [5:0]  recentre_clock;
+    logic        read_between;
+    logic        read_after;
+    logic        walk_overload;
+    logic        trip;
+    logic        trip_up;
+    logic        spans_agree;
+    logic        new_pair;
+    logic [1:0]  walk_end;
+
+    // Synchronise the reset release
+    // rst_n asserts at once and is released on the second clock edge after it rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
 
     // Synchronise the comparators and the autozero request.
     // The fold registers (conp, conn, stp, count) are the second stage of the
     // comparator synchronisers, so a fold starts on the second clock edge.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             up_sync <= 1'b0;
             dn_sync <= 1'b0;
             az_sync <= 2'b00;
@@ -67,24 +124,55 @@ module colfold_sequencer (
         end
     end
 
-    // Calibration not built yet: the comparators hold with the OTA
-    assign cmp_hold  = az_hold;
-    assign cal_busy  = 1'b0;
-    assign cal_valid = 1'b0;
-    assign cal_void  = 1'b0;
-    assign cal_up    = 1'b0;
-    assign cal_count = '0;
-
     assign up_now = up_sync;
     assign dn_now = dn_sync;
     assign decide = (phase == PHASE_IDLE) || (phase == PHASE_READY);
+
+    // Bound the walk and the spans' agreement
+    // Two spans of one die differ by a count, as s / |d| falls between whole
+    // numbers. A trip level error e moves the end of a span by e / |d| pairs, a
+    // fraction e / s of K, and the comparator trip drift row allows 2 mV against
+    // the 0.3 V step, K / 150. The spans may therefore differ by 1 + K / 128.
+    assign pair_limit  = 17'd1 << (5'd13 + 5'(limit));
+    assign tolerance   = 17'd1 + (first_span >> 7);
+    assign spans_agree = (span <= first_span + tolerance) && (first_span <= span + tolerance);
+
+    // Read the comparators at a walk decision
+    // The down comparator is read between the packets of a pair and the up
+    // comparator after the pair, unless the down comparator tripped in it.
+    assign read_between  = walk_packet == WALK_UP;
+    assign read_after    = walk_packet == WALK_DOWN;
+    assign walk_overload = (read_between || read_after) && up_now && dn_now;
+    assign trip_up       = read_after && !down_trip && up_now;
+    assign trip          = (read_between && dn_now) || trip_up;
+    assign new_pair      = walk_packet == WALK_START || walk_packet == WALK_EXTRA
+                        || (read_after && !down_trip && !trip_up);
+
+    // Decide whether the walk ends here, and how
+    // A turn before the first full span ends it with no result and no flag. A
+    // second span already longer than the first by the tolerance cannot agree,
+    // and at K_max a walk keeps its first span if it has one.
+    always_comb begin
+        walk_end = END_NONE;
+        if (walk_overload) begin
+            walk_end = END_VOID;
+        end else if (trip && span_state == SPAN_PARTIAL && trip_up != span_up) begin
+            walk_end = END_EMPTY;
+        end else if (trip && span_state == SPAN_FIRST) begin
+            walk_end = (trip_up == span_up && spans_agree) ? END_RESULT : END_VOID;
+        end else if (new_pair && span_state == SPAN_FIRST && span >= first_span + tolerance) begin
+            walk_end = END_VOID;
+        end else if (new_pair && pairs == pair_limit) begin
+            walk_end = (span_state == SPAN_FIRST) ? END_RESULT : END_EMPTY;
+        end
+    end
 
     // Count clocks for the fold stamp, modulo 2^24
     // stamp_wrap is high for the one clock in which the timer reads zero again. A
     // fold decided on the edge that wraps the timer carries the last stamp before
     // the wrap, so a record lists that fold ahead of the wrap.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             timer      <= '0;
             stamp_wrap <= 1'b0;
         end else begin
@@ -93,27 +181,46 @@ module colfold_sequencer (
         end
     end
 
-    // Run autozero and the fold phases
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            az_hold     <= 1'b0;
-            az          <= 1'b0;
-            conp        <= 1'b0;
-            conn        <= 1'b0;
-            stp         <= 1'b0;
-            rst         <= 1'b1;
-            rng         <= 1'b0;
-            fold_valid  <= 1'b0;
-            fold_up     <= 1'b0;
-            overload    <= 1'b0;
-            count       <= '0;
-            stamp       <= '0;
-            phase       <= PHASE_IDLE;
-            repeat_seen <= 1'b0;
-            from_fold   <= 1'b0;
-        end else if (az_sync[1] || az_hold || az) begin
+    // Run autozero, the fold phases and the calibration
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            az_hold        <= 1'b0;
+            cmp_hold       <= 1'b0;
+            az             <= 1'b0;
+            conp           <= 1'b0;
+            conn           <= 1'b0;
+            stp            <= 1'b0;
+            rst            <= 1'b1;
+            rng            <= 1'b0;
+            fold_valid     <= 1'b0;
+            fold_up        <= 1'b0;
+            overload       <= 1'b0;
+            count          <= '0;
+            stamp          <= '0;
+            phase          <= PHASE_IDLE;
+            repeat_seen    <= 1'b0;
+            from_fold      <= 1'b0;
+            packet_up      <= 1'b0;
+            cal_on         <= 1'b0;
+            limit          <= 2'd0;
+            cal_busy       <= 1'b0;
+            cal_valid      <= 1'b0;
+            cal_void       <= 1'b0;
+            cal_up         <= 1'b0;
+            cal_count      <= '0;
+            mode           <= MODE_FOLD;
+            walk_packet    <= WALK_START;
+            span_state     <= SPAN_NONE;
+            span_up        <= 1'b0;
+            down_trip      <= 1'b0;
+            pairs          <= '0;
+            span           <= '0;
+            first_span     <= '0;
+            recentre_clock <= '0;
+        end else if (az_sync[1] || az_hold || (az && mode != MODE_RECENTRE)) begin
             // Hold the offset loop closed, and open az one clock after az_hold
             az_hold     <= az_sync[1];
+            cmp_hold    <= az_sync[1];
             az          <= az_sync[1] || az_hold;
             rst         <= 1'b1;
             rng         <= az_sync[1] ? rng_in : rng;
@@ -126,6 +233,85 @@ module colfold_sequencer (
             phase       <= PHASE_SETTLE;
             repeat_seen <= 1'b0;
             from_fold   <= 1'b0;
+
+            // Latch the calibration with the range, and walk once az opens
+            cal_on         <= az_sync[1] ? cal_in : cal_on;
+            limit          <= az_sync[1] ? cal_limit : limit;
+            cal_busy       <= az_sync[1] ? cal_in : cal_on;
+            mode           <= (az_sync[1] || az_hold || !cal_on) ? MODE_FOLD : MODE_WALK;
+            walk_packet    <= WALK_START;
+            span_state     <= SPAN_NONE;
+            span_up        <= 1'b0;
+            down_trip      <= 1'b0;
+            pairs          <= '0;
+            span           <= '0;
+            first_span     <= '0;
+            recentre_clock <= '0;
+
+            // Void a busy calibration, or clear the last result as autozero starts
+            if (mode != MODE_FOLD) begin
+                cal_valid <= 1'b0;
+                cal_void  <= 1'b1;
+                cal_up    <= 1'b0;
+                cal_count <= '0;
+            end else if (!az_hold && !az) begin
+                cal_valid <= 1'b0;
+                cal_void  <= 1'b0;
+                cal_up    <= 1'b0;
+                cal_count <= '0;
+            end
+        end else if (mode == MODE_RECENTRE) begin
+            // Return the output to zero with the OTA's offset store left open
+            recentre_clock <= recentre_clock + 6'd1;
+            if (recentre_clock == RECENTRE_CLOCKS - 6'd1) cmp_hold <= 1'b0;
+            if (recentre_clock == RECENTRE_CLOCKS) begin
+                az          <= 1'b0;
+                cal_busy    <= 1'b0;
+                mode        <= MODE_FOLD;
+                count       <= '0;
+                phase       <= PHASE_SETTLE;
+                repeat_seen <= 1'b0;
+                from_fold   <= 1'b0;
+            end
+        end else if (decide && mode == MODE_WALK) begin
+            fold_valid <= 1'b0;
+            if (walk_end != END_NONE) begin
+                // End the walk and close az and cmp_hold, the packet still in reset
+                mode           <= MODE_RECENTRE;
+                az             <= 1'b1;
+                cmp_hold       <= 1'b1;
+                recentre_clock <= '0;
+                cal_valid      <= walk_end == END_RESULT;
+                cal_void       <= walk_end == END_VOID;
+                cal_up         <= walk_end == END_RESULT && span_up;
+                cal_count      <= walk_end == END_RESULT ? first_span : '0;
+            end else begin
+                // Count a trip: the first ends the partial span, the second the first full span
+                if (trip) begin
+                    span       <= '0;
+                    span_up    <= trip_up;
+                    span_state <= (span_state == SPAN_NONE) ? SPAN_PARTIAL : SPAN_FIRST;
+                    if (span_state == SPAN_PARTIAL) first_span <= span;
+                end
+
+                // Start the next packet: the pair's down packet, a new pair or one after a trip
+                rst   <= 1'b0;
+                phase <= PHASE_CONNECT;
+                if (read_between) begin
+                    packet_up   <= 1'b0;
+                    walk_packet <= WALK_DOWN;
+                    down_trip   <= trip;
+                end else if (new_pair) begin
+                    packet_up   <= 1'b1;
+                    walk_packet <= WALK_UP;
+                    down_trip   <= 1'b0;
+                    pairs       <= pairs + 17'd1;
+                    span        <= span + 17'd1;
+                end else begin
+                    packet_up   <= trip_up;
+                    walk_packet <= WALK_EXTRA;
+                end
+            end
         end else if (decide) begin
             fold_valid <= 1'b0;
             if (up_now && dn_now) begin
@@ -136,6 +322,7 @@ module colfold_sequencer (
                 rst        <= 1'b0;
                 fold_valid <= 1'b1;
                 fold_up    <= up_now;
+                packet_up  <= up_now;
                 count      <= up_now ? count + 16'd1 : count - 16'd1;
                 stamp      <= timer;
                 phase      <= PHASE_CONNECT;
@@ -157,8 +344,8 @@ module colfold_sequencer (
             phase      <= phase + 4'd1;
             case (phase)
                 PHASE_CONNECT: begin
-                    conp <= fold_up;
-                    conn <= !fold_up;
+                    conp <= packet_up;
+                    conn <= !packet_up;
                     stp  <= 1'b1;
                 end
                 PHASE_ISOLATE: begin

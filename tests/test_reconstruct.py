@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from colfold.reconstruct import (STAMP_PERIOD, Fold, Record, RecordError, Wrap, fold_levels, fold_times,
-                                 ideal_record, main, read_record, rebuild, sndr_db, sndr_drift_fit_db,
+from colfold.reconstruct import (STAMP_PERIOD, Calibration, Fold, Record, RecordError, Wrap, fold_levels,
+                                 fold_times, ideal_record, main, read_record, rebuild, sndr_db, sndr_drift_fit_db,
                                  write_record)
 
 CASES = Path(__file__).parent / "cases"
@@ -221,6 +221,94 @@ def test_sndr_refuses_bad_samples():
         sndr_db(np.ones(POINTS), RATE)
     with pytest.raises(ValueError, match="not finite"):
         sndr_db(np.full(POINTS, np.nan), RATE)
+
+
+# Step calibration
+
+@pytest.mark.parametrize("name, calibration, up_step, down_step", [
+    ("record_cal_down.txt", Calibration(50, False), 0.303, 0.297),
+    ("record_cal_up.txt", Calibration(40, True), 0.29625, 0.30375),
+])
+def test_cal_line_sets_the_up_and_down_steps(name, calibration, up_step, down_step):
+    record = read_record(CASES / name)
+    assert record.calibration == calibration
+    expected = 0.125 + np.array([0.3, up_step + 0.3, 2 * up_step - 0.3, 2 * up_step - down_step - 0.3]) / 2
+    assert fold_levels(record, 2) == pytest.approx(expected, abs=1e-12)
+    nominal = 0.125 + np.array([0.3, 0.6, 0.3, 0.0]) / 2
+    assert fold_levels(record, 2, ignore_calibration=True) == pytest.approx(nominal, abs=1e-12)
+
+
+def test_cal_none_keeps_equal_steps():
+    record = read_record(CASES / "record_cal_none.txt")
+    assert record.calibration == Calibration(None)
+    assert fold_levels(record, 2) == pytest.approx(0.125 + np.array([0.3, 0.6, 0.3, 0.0]) / 2, abs=1e-12)
+
+
+def test_equal_trips_and_steps_give_count_times_step():
+    record = read_record(CASES / "record_cal_none.txt")
+    counts = np.array([fold.count for fold in record.folds])
+    levels = fold_levels(record, 8, step=0.29, trip_up=0.29, trip_down=0.29)
+    assert levels == pytest.approx(0.125 + counts * 0.29 / 8, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs, up", [(400, False), (400, True)])
+def test_train_with_unequal_steps_is_rebuilt_with_its_cal_line(pairs, up):
+    # d = s / K for spans on down trips, -s / K on up trips
+    amplitude = FULL_SCALE * (1 - 1e-6)
+    calibration = Calibration(pairs, up)
+    match = calibration.match(0.3)
+    record = train(amplitude, match=match)
+    record.calibration = calibration
+    times = fold_times(record)
+    error = fold_levels(record, 2) - sine(amplitude)(times)
+    assert np.all(np.abs(error) <= 2 * np.pi * FREQUENCY * amplitude * 20e-9)
+    right = rms_error_mv(rebuild(record, TIMES, 2), amplitude)
+    wrong = rms_error_mv(rebuild(record, TIMES, 2, ignore_calibration=True), amplitude)
+    figure = sndr_db(rebuild(record, TIMES, 2), RATE)
+    print(f"{calibration.line()}, d {1e3 * match:+.3f} mV: rms error {right:.3f} mV with the cal line,"
+          f" {wrong:.1f} mV without it, SNDR {figure:.2f} dB")
+    assert right < 2
+    assert figure > 72
+    assert wrong > 100 * right
+
+
+def test_cal_line_survives_writing_and_reading(tmp_path):
+    record = read_record(CASES / "record_cal_up.txt")
+    path = tmp_path / "record.txt"
+    write_record(record, path)
+    again = read_record(path)
+    assert again.calibration == Calibration(40, True)
+    assert again.events == record.events
+
+
+@pytest.mark.parametrize("name, message", [
+    ("record_cal_garbled.txt", r"record_cal_garbled.txt:3: calibration count '4l2' is not a whole number"),
+    ("record_cal_direction.txt", r"record_cal_direction.txt:3: 'cal' takes a count and up or down, or none"),
+    ("record_cal_range.txt", r"record_cal_range.txt:3: calibration count 131072 is outside 1 to 131071"),
+    ("record_cal_zero_count.txt", r"record_cal_zero_count.txt:3: calibration count 0 is outside 1 to 131071"),
+    ("record_cal_after_fold.txt", r"record_cal_after_fold.txt:4: a 'cal' line after the first fold"),
+    ("record_cal_second.txt", r"record_cal_second.txt:4: a second 'cal' line"),
+    ("record_cal_before_zero.txt", r"record_cal_before_zero.txt:2: a 'cal' line before the zero line"),
+])
+def test_bad_cal_line_fails_with_file_line_and_reason(name, message):
+    with pytest.raises(RecordError, match=message):
+        read_record(CASES / name)
+
+
+def test_command_line_takes_or_ignores_the_cal_line(tmp_path, capsys):
+    out = tmp_path / "rebuilt.txt"
+    assert main([str(CASES / "record_cal_down.txt"), "--gain", "2", "--points", "4", "--out", str(out)]) == 0
+    assert np.loadtxt(out)[-1, 1] == pytest.approx(0.125 + 0.009 / 2, abs=1e-12)
+    assert "cal 50 down, d +6 mV" in capsys.readouterr().err
+    assert main([str(CASES / "record_cal_down.txt"), "--gain", "2", "--points", "4", "--ignore-cal",
+                 "--out", str(out)]) == 0
+    assert np.loadtxt(out)[-1, 1] == pytest.approx(0.125, abs=1e-12)
+    assert "cal 50 down, ignored" in capsys.readouterr().err
+
+    failed = tmp_path / "failed.txt"
+    assert main([str(CASES / "record_cal_after_fold.txt"), "--gain", "2", "--out", str(failed)]) == 1
+    assert "record_cal_after_fold.txt:4" in capsys.readouterr().err
+    assert not failed.exists()
 
 
 # Record files

@@ -3,9 +3,10 @@
 `timescale 1ns/1ps
 
 module colfold_logic_bench #(
-    // Run only the stamp rollover, without the model, so that its 2^24 clocks
-    // do not carry the model's nanosecond steps
-    parameter bit ROLLOVER_PART = 1'b0
+    // Run only the long parts without the model, the calibration walks to each
+    // K_max and the stamp rollover, so that their millions of clocks do not
+    // carry the model's nanosecond steps
+    parameter bit LONG_PART = 1'b0
 );
 
     localparam int      HALF_CLOCK_NS = 10;
@@ -13,6 +14,13 @@ module colfold_logic_bench #(
     localparam real     STEP_VOLTS = 0.3;
     localparam int      FOLD_CLOCKS = 13;
     localparam int      AUTOZERO_CLOCKS = 100;
+    localparam int      RECENTRE_CLOCKS = 50;
+    localparam int      RESET_SYNC_EDGES = 2;
+
+    // Trips that a scripted walk forces in a pair
+    localparam int      TRIP_DOWN = 1;
+    localparam int      TRIP_UP = 2;
+    localparam int      TRIP_BOTH = 3;
 
     // Bench signals
     logic        clk = 1'b0;
@@ -48,26 +56,57 @@ module colfold_logic_bench #(
         .cal_busy, .cal_valid, .cal_void, .cal_up, .cal_count
     );
 
-    if (ROLLOVER_PART) begin : no_model
+    // The model's fold steps that the bench asks for, applied at each request
+    real         step_up_wanted = STEP_VOLTS;
+    real         step_down_wanted = STEP_VOLTS;
+    int          step_requests = 0;
+
+    task automatic set_steps(input real up, input real down);
+        if (LONG_PART) $fatal(1, "bench: the long part has no model to step %g and %g V", up, down);
+        step_up_wanted = up;
+        step_down_wanted = down;
+        step_requests++;
+        #0;
+    endtask
+
+    // The model, or none in the long part
+    if (LONG_PART) begin : no_model
         assign model_up = 1'b0;
         assign model_dn = 1'b0;
         assign vout = 0.0;
     end else begin : with_model
         colfold_model channel (
             .vin, .az_hold, .az, .conp, .conn, .stp, .rst, .rng,
+            .calibrating (cal_busy),
             .cmp_up (model_up),
             .cmp_dn (model_dn),
             .vout
         );
+
+        always @(step_requests) begin
+            channel.step_up = step_up_wanted;
+            channel.step_down = step_down_wanted;
+        end
     end
 
     always #HALF_CLOCK_NS clk = !clk;
 
-    // Count clock edges since reset release
-    // After edge n the timer reads n modulo 2^24, so a fold decided on edge n
-    // carries stamp n - 1.
+    // Count clock edges since the sequencer left reset
+    // The sequencer's synchroniser releases its logic on the second edge after
+    // rst_n rises. After edge n of this count the timer reads n modulo 2^24, so
+    // a fold decided on edge n carries stamp n - 1.
     longint edges = 0;
-    always @(posedge clk) if (rst_n) edges <= edges + 1;
+    int     release_edges = 0;
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges <= 0;
+            release_edges <= 0;
+        end else if (release_edges < RESET_SYNC_EDGES) begin
+            release_edges <= release_edges + 1;
+        end else begin
+            edges <= edges + 1;
+        end
+    end
 
     // Results
     int checks = 0;
@@ -107,7 +146,13 @@ module colfold_logic_bench #(
     int          wraps_seen = 0;
     longint      wrap_edge = -1;
 
-    always @(negedge clk) if (rst_n) begin
+    always @(negedge clk) if (!rst_n) begin
+        last_count = count;
+        last_stamp = stamp;
+        last_fold_valid = fold_valid;
+        last_overload = overload;
+        last_stamp_wrap = stamp_wrap;
+    end else begin
         if (fold_valid) begin
             folds_seen++;
             if (fold_up) up_folds++;
@@ -133,6 +178,76 @@ module colfold_logic_bench #(
         last_fold_valid = fold_valid;
         last_overload = overload;
         last_stamp_wrap = stamp_wrap;
+    end
+
+    // Watch the calibration at every clock
+    // A walk starts as az opens with cal_busy high and ends as az closes again
+    // for the re-centre. Its packets follow each other every 13 clocks, the
+    // first three clocks after az opens, each with the fold phases.
+    int          busy_clocks = 0;
+    int          calibration_outputs = 0;
+    int          hold_faults = 0;
+    int          walk_faults = 0;
+    int          shape_faults = 0;
+    int          spacing_faults = 0;
+    int          walk_up_packets = 0;
+    int          walk_down_packets = 0;
+    int          packet_clock = -1;
+    logic        walking = 1'b0;
+    logic        last_az = 1'b0;
+    logic        last_rst = 1'b1;
+    longint      walk_start_edge = 0;
+    longint      last_packet_edge = -1;
+    real         walk_high = 0.0;
+    real         walk_low = 0.0;
+
+    always @(negedge clk) if (!rst_n) begin
+        walking = 1'b0;
+        packet_clock = -1;
+        last_az = az;
+        last_rst = rst;
+    end else begin
+        if (cal_busy) busy_clocks++;
+        if (cal_valid || cal_void || cal_up || cal_count != 0) calibration_outputs++;
+        if (cmp_hold != az_hold && !(cal_busy && az && !az_hold)) hold_faults++;
+
+        // Start and end a walk
+        if (last_az && !az && cal_busy) begin
+            walking = 1'b1;
+            walk_start_edge = edges;
+            last_packet_edge = -1;
+            walk_up_packets = 0;
+            walk_down_packets = 0;
+            walk_high = vout;
+            walk_low = vout;
+        end else if (walking && (az || az_hold || !cal_busy)) begin
+            walking = 1'b0;
+        end
+
+        // Check each packet's spacing and phases
+        if (walking) begin
+            if (last_rst && !rst) begin
+                if (edges - (last_packet_edge < 0 ? walk_start_edge : last_packet_edge)
+                        != (last_packet_edge < 0 ? 64'd3 : 64'(FOLD_CLOCKS))) spacing_faults++;
+                last_packet_edge = edges;
+                packet_clock = 0;
+            end
+            if (packet_clock >= 0 && packet_clock < FOLD_CLOCKS) begin
+                if (rst != (packet_clock >= 9) || stp != (packet_clock >= 1 && packet_clock <= 8)
+                        || (conp || conn) != (packet_clock >= 1 && packet_clock <= 7) || (conp && conn))
+                    shape_faults++;
+                if (packet_clock == 1 && conp) walk_up_packets++;
+                if (packet_clock == 1 && conn) walk_down_packets++;
+            end
+            if (packet_clock >= 0) packet_clock++;
+            if (fold_valid || count != 16'd0) walk_faults++;
+            if (vout > walk_high) walk_high = vout;
+            if (vout < walk_low) walk_low = vout;
+        end else begin
+            packet_clock = -1;
+        end
+        last_az = az;
+        last_rst = rst;
     end
 
     // Step to the middle of the next clock, or of the nth
@@ -533,6 +648,369 @@ module colfold_logic_bench #(
         conclude("stamp rollover: stamp_wrap pulses once, for one clock, as the timer wraps");
     endtask
 
+    // Run an autozero with the calibration on and wait until the walk starts
+    // cal_in stays high until az opens, since the sequencer latches it while
+    // az is high, and falls after it, which the walk must ignore.
+    task automatic calibrate(input logic range, input logic [1:0] limit, input logic use_model);
+        int waited = 0;
+        rng_in = range;
+        cal_in = 1'b1;
+        cal_limit = limit;
+        az_in = 1'b1;
+        clocks(10);
+        override = !use_model;
+        if (!cal_busy) mismatch("cal_busy low in an autozero with cal_in high");
+        clocks(AUTOZERO_CLOCKS - 10);
+        az_in = 1'b0;
+        while ((az_hold || az) && waited < 20) begin
+            clocks(1);
+            waited++;
+        end
+        cal_in = 1'b0;
+        cal_limit = ~limit;
+        if (az_hold || az) mismatch("az still high 20 clocks after az_in fell");
+        if (!cal_busy) mismatch("cal_busy low as the walk starts");
+    endtask
+
+    // Wait for the walk to end and check the re-centre clock by clock
+    // az and cmp_hold close on one edge with the packet in reset and az_hold
+    // low. cmp_hold opens 50 clocks later and az one clock after it, with
+    // cal_busy.
+    task automatic finish_walk(input string label, input int limit);
+        int   waited = 0;
+        logic rst_before = rst;
+        logic expect_az, expect_hold;
+        while (!az && waited < limit) begin
+            rst_before = rst;
+            clocks(1);
+            waited++;
+        end
+        if (!az) begin
+            mismatch($sformatf("the walk did not end within %0d clocks", limit));
+            conclude($sformatf("%s: re-centre phases", label));
+            return;
+        end
+        $display("bench: %s: the walk took %0d clocks, %0d up and %0d down packets",
+                 label, edges - walk_start_edge, walk_up_packets, walk_down_packets);
+        if (!rst_before || !rst) mismatch("the packet was not in reset as az closed");
+        if (!cmp_hold || az_hold || !cal_busy || conp || conn || stp)
+            mismatch($sformatf("as az closed: cmp_hold %b az_hold %b cal_busy %b conp %b conn %b stp %b",
+                               cmp_hold, az_hold, cal_busy, conp, conn, stp));
+        for (int k = 1; k <= RECENTRE_CLOCKS + 1; k++) begin
+            clocks(1);
+            expect_az = k <= RECENTRE_CLOCKS;
+            expect_hold = k < RECENTRE_CLOCKS;
+            if (az != expect_az || cmp_hold != expect_hold || cal_busy != expect_az || az_hold || !rst
+                    || count != 16'd0)
+                mismatch($sformatf("clock %0d of the re-centre: az %b cmp_hold %b cal_busy %b az_hold %b rst %b count %0d",
+                                   k, az, cmp_hold, cal_busy, az_hold, rst, count));
+        end
+        conclude($sformatf("%s: re-centre phases, az_hold low, count zero and busy low after", label));
+    endtask
+
+    // Check the outcome that a walk left
+    task automatic expect_outcome(input string label, input logic valid, input logic void_flag,
+                                  input logic up, input int least, input int most);
+        if (cal_busy) mismatch("cal_busy still high");
+        if (cal_valid != valid || cal_void != void_flag)
+            mismatch($sformatf("cal_valid %b cal_void %b, expected %b and %b", cal_valid, cal_void, valid, void_flag));
+        if (valid && (cal_up != up || cal_count < 17'(least) || cal_count > 17'(most)))
+            mismatch($sformatf("cal_up %b cal_count %0d, expected %b and %0d to %0d", cal_up, cal_count, up, least, most));
+        if (!valid && (cal_up || cal_count != 0)) mismatch($sformatf("no result, yet cal_up %b cal_count %0d", cal_up, cal_count));
+        conclude(label);
+    endtask
+
+    // Drive a walk through the comparator overrides and follow its packets
+    // script maps a pair to the trip forced in it: the down comparator at the
+    // read between its packets, the up comparator at the read after it, or
+    // both between them. The task expects an extra down packet after each
+    // down trip and an extra up packet after each up trip, checks each
+    // packet's direction against that, and counts the pairs until the walk ends.
+    task automatic scripted_walk(input int script[int], output int pairs);
+        int   waited;
+        int   action = 0;
+        int   wrong = 0;
+        int   next = 0;
+        logic extra_up = 1'b0;
+        logic raise_up, raise_dn;
+        pairs = 0;
+        forever begin
+            waited = 0;
+            while (!(conp || conn) && !az && waited < 20) begin
+                clocks(1);
+                waited++;
+            end
+            if (az) break;
+            if (!(conp || conn)) begin
+                mismatch("no walk packet and no re-centre");
+                break;
+            end
+
+            // Check the packet, and choose the comparator to raise for its read
+            raise_up = 1'b0;
+            raise_dn = 1'b0;
+            case (next)
+                0: begin
+                    if (!conp) wrong++;
+                    pairs++;
+                    action = script.exists(pairs) ? script[pairs] : 0;
+                    raise_dn = action == TRIP_DOWN || action == TRIP_BOTH;
+                    raise_up = action == TRIP_BOTH;
+                    next = 1;
+                end
+                1: begin
+                    if (!conn) wrong++;
+                    raise_up = action == TRIP_UP;
+                    extra_up = action == TRIP_UP;
+                    next = (action == TRIP_DOWN || action == TRIP_UP) ? 2 : 0;
+                end
+                default: begin
+                    if (conp != extra_up) wrong++;
+                    next = 0;
+                end
+            endcase
+            clocks(10);
+            override_up = raise_up;
+            override_dn = raise_dn;
+            clocks(2);
+            override_up = 1'b0;
+            override_dn = 1'b0;
+        end
+        if (wrong != 0) mismatch($sformatf("%0d walk packets in the wrong direction", wrong));
+    endtask
+
+    // Check a scripted walk's outcome and length
+    task automatic scripted_case(input string label, input int script[int], input logic [1:0] limit,
+                                 input logic valid, input logic void_flag, input logic up, input int result,
+                                 input int expected_pairs);
+        int pairs;
+        calibrate(1'b0, limit, 1'b0);
+        scripted_walk(script, pairs);
+        finish_walk(label, 20);
+        if (pairs != expected_pairs) mismatch($sformatf("%0d pairs, expected %0d", pairs, expected_pairs));
+        expect_outcome($sformatf("%s: outcome and pairs", label), valid, void_flag, up, result, result);
+        clocks(10);
+    endtask
+
+    // Walk around the model with unequal steps
+    // With d = s_up - s_dn, K is s / |d| within one count: the spans end on
+    // down trips for d > 0 and on up trips for d < 0. The output stays within
+    // the trip levels and one |d| of them.
+    task automatic model_walk(input logic range, input real up_step, input real down_step);
+        real   d = up_step - down_step;
+        real   size = d < 0.0 ? -d : d;
+        real   expected = STEP_VOLTS / size;
+        real   gain = range ? 8.0 : 2.0;
+        string label = $sformatf("model, gain %0d, d %s%.1f mV", range ? 8 : 2, d < 0.0 ? "-" : "+", 1e3 * size);
+        string trips;
+        set_steps(up_step, down_step);
+        vin = 0.0;
+        calibrate(range, 2'd0, 1'b1);
+        finish_walk(label, 40000);
+        if (d < 0.0) trips = "up";
+        else trips = "down";
+        expect_outcome($sformatf("%s: K is s/|d| = %.1f within one count, spans on %s trips",
+                                 label, expected, trips),
+                       1'b1, 1'b0, d < 0.0, int'($floor(expected - 1.0)), int'($ceil(expected + 1.0)));
+        $display("bench: %s: cal_count %0d, cal_up %b", label, cal_count, cal_up);
+
+        if (walk_high > STEP_VOLTS + size + 1e-3 || walk_low < -(STEP_VOLTS + size + 1e-3))
+            mismatch($sformatf("the output reached %.4f and %.4f V", walk_low, walk_high));
+        if (walk_faults != 0 || shape_faults != 0 || spacing_faults != 0)
+            mismatch($sformatf("%0d fold or count, %0d phase and %0d spacing faults in the walk",
+                               walk_faults, shape_faults, spacing_faults));
+        conclude($sformatf("%s: the walk stays in the window with fold phases and no fold or count", label));
+
+        // Fold normally from count zero after the re-centre
+        clocks(5);
+        ramp(1.5 * STEP_VOLTS / gain, 1500.0);
+        clocks(50);
+        if (count != 16'd1 || cal_valid != 1'b1) mismatch($sformatf("count %0d, cal_valid %b after a 1.5-step ramp", count, cal_valid));
+        conclude($sformatf("%s: the first fold after the re-centre leaves count 1, the result held", label));
+        set_steps(STEP_VOLTS, STEP_VOLTS);
+        override = 1'b1;
+        vin = 0.0;
+        autozero(1'b0);
+        if (cal_valid || cal_void || cal_count != 0) mismatch("the next autozero left the result");
+        conclude($sformatf("%s: the next autozero clears the result", label));
+    endtask
+
+    // Check an az_in request during the walk and during the re-centre
+    task automatic autozero_in_walk();
+        int script[int];
+        int pairs;
+        int waited;
+
+        // Request an autozero in the walk, with cal_in low
+        calibrate(1'b0, 2'd0, 1'b0);
+        clocks(300);
+        az_in = 1'b1;
+        waited = 0;
+        while (!az_hold && waited < 10) begin
+            clocks(1);
+            waited++;
+        end
+        if (waited != 3) mismatch($sformatf("az_hold rose %0d clocks after az_in, not 3", waited));
+        if (!cal_void || cal_valid || cal_busy || !az || !rst || conp || conn || stp)
+            mismatch($sformatf("cal_void %b cal_valid %b cal_busy %b az %b rst %b as az_hold rose",
+                               cal_void, cal_valid, cal_busy, az, rst));
+        clocks(AUTOZERO_CLOCKS);
+        az_in = 1'b0;
+        clocks(20);
+        if (!cal_void || cal_busy) mismatch("cal_void low or cal_busy high after the autozero that the request started");
+        pulse_fold(1'b1);
+        if (!fold_valid || count != 16'd1) mismatch("no fold from count zero after that autozero");
+        clocks(20);
+        if (!cal_void) mismatch("cal_void fell before the next autozero");
+        conclude("void: az_in in the walk starts a normal autozero and holds cal_void until the next one");
+        autozero(1'b0);
+        if (cal_void) mismatch("cal_void still high after the next autozero");
+        conclude("void: the next autozero clears cal_void");
+
+        // Request one in the re-centre
+        script[1] = TRIP_DOWN;
+        script[3] = TRIP_UP;
+        calibrate(1'b0, 2'd0, 1'b0);
+        scripted_walk(script, pairs);
+        clocks(20);
+        az_in = 1'b1;
+        clocks(AUTOZERO_CLOCKS);
+        az_in = 1'b0;
+        clocks(20);
+        if (!cal_void || cal_valid || cal_busy) mismatch($sformatf("cal_void %b cal_valid %b cal_busy %b", cal_void, cal_valid, cal_busy));
+        conclude("void: az_in in the re-centre voids the calibration");
+
+        // Request one in the walk with cal_in high, so a new calibration replaces the void
+        script.delete();
+        script[2] = TRIP_DOWN;
+        script[12] = TRIP_DOWN;
+        script[22] = TRIP_DOWN;
+        calibrate(1'b0, 2'd0, 1'b0);
+        clocks(100);
+        calibrate(1'b0, 2'd0, 1'b0);
+        if (!cal_void) mismatch("cal_void low in the calibration after the request");
+        scripted_walk(script, pairs);
+        finish_walk("void then a new calibration", 20);
+        expect_outcome("void: a calibration that the request started replaces the void with its result",
+                       1'b1, 1'b0, 1'b0, 10, 10);
+        autozero(1'b0);
+    endtask
+
+    // Check a reset asserted in the middle of a walk and its release
+    task automatic reset_in_walk();
+        int edge_index;
+        calibrate(1'b0, 2'd0, 1'b0);
+        clocks(200);
+
+        // Assert rst_n a quarter clock after an edge
+        @(posedge clk);
+        #(HALF_CLOCK_NS / 2);
+        rst_n = 1'b0;
+        #1;
+        if (az_hold || cmp_hold || az || conp || conn || stp || !rst || rng || fold_valid || fold_up || overload
+                || count != 0 || stamp != 0 || stamp_wrap || cal_busy || cal_valid || cal_void || cal_up
+                || cal_count != 0)
+            mismatch("an output not at its reset level 1 ns after rst_n fell between edges");
+        conclude("reset in the walk: rst_n sets every output at once, between clock edges");
+        clocks(3);
+
+        // Release it with a comparator high, and see the fold decided on the fourth edge
+        // The synchroniser holds the logic in reset for two edges, the comparator
+        // synchroniser takes the third and the decision the fourth.
+        rst_n = 1'b1;
+        override_up = 1'b1;
+        edge_index = 0;
+        repeat (5) begin
+            clocks(1);
+            edge_index++;
+            if (fold_valid != (edge_index == 4)) mismatch($sformatf("fold_valid %b after edge %0d of the release", fold_valid, edge_index));
+            if (edge_index == 4 && stamp != 24'd1) mismatch($sformatf("stamp %0d at the first decision, not 1", stamp));
+        end
+        override_up = 1'b0;
+        if (cal_busy || cal_valid || cal_void) mismatch("calibration outputs high after the reset");
+        conclude("reset synchroniser: the logic leaves reset on the second edge after rst_n rises");
+        clocks(20);
+        autozero(1'b0);
+    endtask
+
+    // Run the calibration cases around the model and through the overrides
+    task automatic calibration_cases();
+        int script[int];
+
+        // Check that cal off left everything as it was
+        if (busy_clocks != 0 || calibration_outputs != 0 || hold_faults != 0)
+            mismatch($sformatf("%0d busy clocks, %0d clocks of calibration results and %0d cmp_hold faults with cal off",
+                               busy_clocks, calibration_outputs, hold_faults));
+        conclude("cal off: cal_busy and the results stay low and cmp_hold follows az_hold");
+
+        $display("bench: calibration walks around the model");
+        model_walk(1'b0, STEP_VOLTS + 1.5e-3, STEP_VOLTS - 1.5e-3);
+        model_walk(1'b1, STEP_VOLTS - 1.5e-3, STEP_VOLTS + 1.5e-3);
+
+        $display("bench: calibration walks through the overrides");
+        script[2] = TRIP_DOWN;
+        script[22] = TRIP_DOWN;
+        script[43] = TRIP_DOWN;
+        scripted_case("two down spans of 20 and 21 pairs", script, 2'd0, 1'b1, 1'b0, 1'b0, 20, 43);
+        script.delete();
+        script[3] = TRIP_UP;
+        script[33] = TRIP_UP;
+        script[62] = TRIP_UP;
+        scripted_case("two up spans of 30 and 29 pairs", script, 2'd0, 1'b1, 1'b0, 1'b1, 30, 62);
+        script.delete();
+        script[2] = TRIP_DOWN;
+        script[22] = TRIP_DOWN;
+        script[40] = TRIP_DOWN;
+        scripted_case("void: spans of 20 and 18 pairs disagree", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 40);
+        script[40] = 0;
+        scripted_case("void: a second span past 21 pairs cannot agree with 20", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 43);
+        script[30] = TRIP_UP;
+        scripted_case("void: the up comparator after a full down span", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 30);
+        script.delete();
+        script[2] = TRIP_DOWN;
+        script[5] = TRIP_BOTH;
+        scripted_case("void: both comparators high in the walk", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 5);
+        script.delete();
+        script[2] = TRIP_DOWN;
+        script[10] = TRIP_UP;
+        scripted_case("a walk that turns back before its first full span gives no result and no flag",
+                      script, 2'd0, 1'b0, 1'b0, 1'b0, 0, 10);
+
+        $display("bench: autozero requests and reset in the calibration");
+        autozero_in_walk();
+        reset_in_walk();
+
+        errors = walk_faults;
+        conclude("walk packets raise no fold_valid and leave count at zero");
+        errors = shape_faults;
+        conclude("walk packets keep the fold phases");
+        errors = spacing_faults;
+        conclude("walk packets follow each other every 13 clocks, the first 3 clocks after az opens");
+        errors = hold_faults;
+        conclude("cmp_hold differs from az_hold only in a re-centre");
+    endtask
+
+    // Walk to each K_max through the overrides
+    // With no trip the walk ends after K_max pairs with no result. A first
+    // span of 5000 pairs at K_max 8192 leaves no room for a second, so its
+    // count is the result; one of 40000 at 65536 shows the count's width.
+    task automatic walk_limits();
+        int script[int];
+        for (int limit = 0; limit < 4; limit++) begin
+            scripted_case($sformatf("K_max %0d reached before a full span", 1 << (13 + limit)), script,
+                          2'(limit), 1'b0, 1'b0, 1'b0, 0, 1 << (13 + limit));
+        end
+        script[3] = TRIP_DOWN;
+        script[5003] = TRIP_DOWN;
+        scripted_case("K_max 8192 reached with no room for a second span", script, 2'd0, 1'b1, 1'b0, 1'b0, 5000, 8192);
+        script.delete();
+        script[1] = TRIP_UP;
+        script[40001] = TRIP_UP;
+        scripted_case("K_max 65536 reached after a span of 40000", script, 2'd3, 1'b1, 1'b0, 1'b1, 40000, 65536);
+        errors = shape_faults + spacing_faults + walk_faults;
+        conclude("the long walks keep the fold phases, spacing, no fold and count zero");
+    endtask
+
     // Check the rules watched at every clock
     task automatic watched_rules();
         errors = count_faults;
@@ -550,7 +1028,7 @@ module colfold_logic_bench #(
 
     // Bound the run by clocks
     initial begin
-        wait (edges > (ROLLOVER_PART ? TIMER_CLOCKS + 10000 : 1000000));
+        wait (edges > (LONG_PART ? TIMER_CLOCKS + 10000 : 2000000));
         $display("bench: stopped after %0d clocks without finishing", edges);
         $fatal(1, "bench did not finish");
     end
@@ -564,7 +1042,10 @@ module colfold_logic_bench #(
         clocks(4);
         conclude("reset leaves the packet in reset and the count at zero");
 
-        if (ROLLOVER_PART) begin
+        if (LONG_PART) begin
+            $display("bench: calibration walks to each K_max");
+            walk_limits();
+            $display("bench: stamp rollover");
             stamp_rollover();
         end else begin
             $display("bench: autozero and range latch");
@@ -598,6 +1079,8 @@ module colfold_logic_bench #(
             count_wrap();
             if (wraps_seen != 0) mismatch("stamp_wrap rose before the timer wrapped");
             conclude("stamp_wrap stays low before the timer wraps");
+
+            calibration_cases();
         end
 
         watched_rules();
