@@ -75,9 +75,8 @@ calibration: all
 	signoff sim crossings/colfold_crossings.toml calibration_full --corner ff_hot --samples 0 --out build/calibration
 
 # OTA offset before and after autozero, 30 samples, outside CI
-# At ss_cold most samples find no operating point, so the target runs tt and ff_hot.
 offset: all
-	signoff sim crossings/colfold_crossings.toml offset_raw --corner tt,ff_hot --samples 30 --out build/offset
+	signoff sim crossings/colfold_crossings.toml offset_raw --corner tt,ss_cold,ff_hot --samples 30 --out build/offset
 	$(PYTHON) -m colfold.offset build/offset/spec/offset_raw
 
 # Rebuilt spectrum and SNDR against amplitude on the model at tt

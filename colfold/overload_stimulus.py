@@ -53,8 +53,8 @@ def stimulus_text() -> str:
         f" in {RAMP_TIME * 1e6:g} us from {RAMP_START * 1e6:g} us",
         autozero_source(),
         "vinput_cm input_cm 0 {vsensor/2}",
-        pwl_source("vinp_src", "inp_src", "input_cm", points, 0.5),
-        pwl_source("vinn_src", "inn_src", "input_cm", points, -0.5),
+        pwl_source("binp_src", "inp_src", "input_cm", points, 0.5),
+        pwl_source("binn_src", "inn_src", "input_cm", points, -0.5),
     ])
 
 

@@ -31,11 +31,18 @@ def sine_points(start: float = START, frequency: float = FREQUENCY, amplitude: f
 
 
 def pwl_source(name: str, plus: str, minus: str, points, scale: float) -> str:
-    """One PWL source line, wrapped in continuation lines."""
-    fields = [f"{t * 1e9:.3f}n {scale * v:.6f}" for t, v in points]
-    lines = [f"{name} {plus} {minus} pwl("]
+    """One behavioural source that interpolates the points, wrapped in continuation lines.
+
+    A PWL voltage source puts a breakpoint at every point, and ngspice restarts
+    with a small step after each, which made the sine's points every 50 ns set
+    its run time. The pwl() function of a B source interpolates the same points
+    without breakpoints.
+    """
+    fields = [f"{t * 1e9:.3f}n, {scale * v:.6f}" for t, v in points]
+    lines = [f"{name} {plus} {minus} v = pwl(time,"]
     for index in range(0, len(fields), 6):
-        lines.append("+ " + " ".join(fields[index:index + 6]))
+        last = index + 6 >= len(fields)
+        lines.append("+ " + ", ".join(fields[index:index + 6]) + ("" if last else ","))
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -49,8 +56,8 @@ def write_sine(path: Path) -> None:
         f"* {FREQUENCY / 1e3:g} kHz, {2 * AMPLITUDE:g} Vpp differential, from {START * 1e6:g} us,"
         f" points every {POINT_SPACING * 1e9:g} ns",
         "vinput_cm input_cm 0 {vsensor/2}",
-        pwl_source("vinp_src", "inp_src", "input_cm", points, 0.5),
-        pwl_source("vinn_src", "inn_src", "input_cm", points, -0.5),
+        pwl_source("binp_src", "inp_src", "input_cm", points, 0.5),
+        pwl_source("binn_src", "inn_src", "input_cm", points, -0.5),
         "",
     ]
     path.write_text("\n".join(text))

@@ -143,27 +143,57 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | outp, outn | out | 0.5 V common mode, +-0.3 V differential | Folded output |
 | vcm, vthp, vthn, vpkh, vpkl | in | 0.50, 0.65, 0.35, 1.20, 0.30 V, each through 1 kOhm | References |
 | ibias_ota, ibias_cmfb, ibias_up, ibias_dn | in | 2 uA drawn out of each | Bias, taken from vdda by a diode-connected PMOS |
-| az_hold, az, conp, conn, stp, rst, rng | in | vddd logic | Switch phases from the sequencer |
+| az_hold, cmp_hold, az, conp, conn, stp, rst, rng | in | vddd logic | Switch phases from the sequencer. az_hold holds the OTA's offset store and cmp_hold the comparators' |
 | cmp_up, cmp_dn | out | vddd logic | Comparator decisions to the sequencer |
 | vdda, vssa, vddd, vssd | supply | 1.62 to 1.98 V | Analog and digital supplies |
 
 | Port of colfold_sequencer | Direction | Use |
 |---|---|---|
-| clk, rst_n | in | 50 MHz clock, and a reset that asserts at once and must be released in step with clk (the sequencer has no reset synchroniser of its own) |
+| clk, rst_n | in | 50 MHz clock, and a reset that asserts at once and is released on the second clock edge after rst_n rises, through the sequencer's own synchroniser |
 | az_in | in | Autozero request, synchronised inside |
 | rng_in | in | Range: 0 for gain 2, 1 for gain 8, taken while az is high |
+| cal_in | in | Calibration enable, taken while az is high |
+| cal_limit[1:0] | in | Longest calibration K_max = 2^(13 + cal_limit) pairs, taken while az is high |
 | cmp_up, cmp_dn | in | Comparator decisions |
-| az_hold, az, conp, conn, stp, rst, rng | out | Switch phases |
+| az_hold, cmp_hold, az, conp, conn, stp, rst, rng | out | Switch phases |
 | fold_valid | out | One clock high at each fold's decision |
 | fold_up | out | Direction of the last fold |
 | overload | out | Both comparators high, or the input outrunning the folds; held until the next autozero |
 | count[15:0] | out | Up folds less down folds since autozero, two's complement |
 | stamp[23:0] | out | Clock count at the last decision, modulo 2^24 |
 | stamp_wrap | out | One clock high each time the clock count wraps to zero, every 2^24 clocks |
+| cal_busy | out | High from an autozero with the calibration on until the calibration has ended. Hold the input at its autozero level until it falls |
+| cal_valid | out | A calibration result is held, until the next autozero |
+| cal_void | out | The calibration was voided, held until the next autozero |
+| cal_up | out | Direction of the result: 1 when the walk rose (d < 0), 0 when it fell (d > 0) |
+| cal_count[16:0] | out | K, the pairs of one full span |
 
 A fold is decided on the second clock edge after a comparator rises. The packet stays in reset between folds, and the decision edge opens its reset. One clock later the crossbar connects and the bottom plates step for seven clocks, then the packet is isolated for one clock, reset for two and settled for two, so a fold takes thirteen clocks. By this timing alone, not by a simulation, that allows 1.15 V/us at the output, against the 0.9 V/us of a full-scale 20 kHz sine. An up fold leaving count n marks the input level n x 0.3 V / G when threshold and step are both 0.3 V.
 
 Autozero stores the input present when az opens as the zero of every later fold level. If you autozero with the sensor away from zero, for example to clear overload, the count then measures the input relative to that level. Apply a zero or known input while az is high, or give the reconstruction the input that was present. The stamp wraps every 2^24 clocks (0.336 s). Record each stamp_wrap pulse beside the folds, after any fold of the same clock, and the reconstruction unwraps the stamps however long the gap between folds.
+
+### Step calibration
+
+Every fold adds the same error charge, whatever its direction, so the up step s_up and the down step s_dn differ by a small d, and over the 1536 folds of a 16-period record that difference piles up in the rebuilt signal. Part of d is the kT/C that the OTA's hold capacitors sample at every autozero, so no fixed trim holds it. The sequencer therefore measures d after every autozero when you set cal_in high while az_in is high.
+
+Hold the input at its autozero level until cal_busy falls. After az opens, the sequencer forces pairs of packets, an up packet then a down packet, with the normal fold phases. Each pair moves the output by -d. The down comparator is read between the two packets and the up comparator after the pair, and each trip adds one packet of its own direction, so the output at the start of a pair stays between 0 and +0.3 V. The number of pairs K between two trips of the same comparator gives d = s / K. The first, partial span is not counted, and where K_max leaves room a second span must agree with the first within 1 + K/128 pairs. Then az closes again for 51 clocks with the OTA's az_hold low, so the output returns to zero while the stored offset, and with it d, stays as measured. The comparators store their own offsets again in that time (cmp_hold), because their hold starts afresh there. cal_busy falls as az opens, and the channel folds from count 0.
+
+| Outcome | cal_valid | cal_void | Cause |
+|---|---|---|---|
+| Result | 1 | 0 | One or two full spans that agree |
+| No result | 0 | 0 | d below the level terms (the walk turned back before its first full span), or no full span within K_max pairs |
+| Void | 0 | 1 | Overload, a trip of the other comparator after a full span, two spans that disagree, or an az_in request during the walk |
+
+A walk of P pairs with X extra packets takes 3 + 13 (2P + X) clocks. A result needs the partial span and up to two full spans, about 3K pairs or 78K clocks. A die whose |d| is under about 2 s / K_max gets no result and keeps that d. The table gives the longest calibration at each setting.
+
+| cal_limit | K_max | Longest calibration | Smallest |d| with a result |
+|---|---|---|---|
+| 0 | 8192 | 4.3 ms | 0.024 % |
+| 1 | 16384 | 8.5 ms | 0.012 % |
+| 2 | 32768 | 17 ms | 0.006 % |
+| 3 | 65536 | 34 ms | 0.003 % |
+
+Write the result into the record as its cal line, and the reconstruction uses it.
 
 ## Rebuilding the signal
 
@@ -172,6 +202,7 @@ Autozero stores the input present when az opens as the zero of every later fold 
 ```
 clock 2e-08
 zero 0.0
+cal 412 down
 fold 1532 1 up
 fold 1689 2 up
 wrap
@@ -182,17 +213,18 @@ fold 203 1 down
 |---|---|
 | `clock T` | Stamp period in seconds, 20 ns at 50 MHz |
 | `zero V` | Differential input in volts when az opened, the zero of every level |
+| `cal K up`, `cal K down` or `cal none` | The calibration's result, at most one line, before the first fold. `down` gives d = +s / K and `up` gives d = -s / K |
 | `fold STAMP COUNT up` or `down` | A fold: its stamp (0 to 2^24 - 1), the count it leaves and its direction |
 | `wrap` | One stamp_wrap pulse, written after any fold of the same clock |
 | `# ...` | A comment |
 
-An up fold that leaves count n marks the input zero + ((n - 1) s + T_up) / G, and a down fold that leaves count n marks zero + ((n + 1) s - T_dn) / G, where s is the fold step and T_up and T_dn the trip levels at the output. With T = s = 0.3 V this is zero + n x 0.3 V / G. A cubic spline through the levels at their unwrapped times gives the input at any time. Rebuild 4096 points of a record at gain 2 with
+An up fold takes the step s_up = s + d / 2 and a down fold s_dn = s - d / 2, where s is the fold step and d comes from the cal line (zero with `cal none` or without the line). An up fold marks the input at zero + (F + T_up) / G, where F is the sum of the signed steps of the folds before it, and a down fold marks zero + (F - T_dn) / G, where T_up and T_dn are the trip levels at the output. With d = 0 and T = s = 0.3 V an up fold that leaves count n marks zero + n x 0.3 V / G. A cubic spline through the levels at their unwrapped times gives the input at any time. Rebuild 4096 points of a record at gain 2 with
 
 ```
 python3 -m colfold.reconstruct fold.rec --gain 2 --points 4096 --out rebuilt.txt
 ```
 
-Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's own values. A record whose counts do not step by one in the direction of each fold, or whose time runs backwards once unwrapped, is refused with the line at fault.
+Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's own values, and `--ignore-cal` to rebuild without the cal line. A record whose counts do not step by one in the direction of each fold, or whose time runs backwards once unwrapped, is refused with the line at fault.
 
 ## Layout of the core
 
