@@ -48,10 +48,6 @@ acount_out [d_k16 d_k15 d_k14 d_k13 d_k12 d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d
 xcore input_cm input_cm vinp vinn outp outn az_hold cmp_hold az conp conn stp rst rng cmp_up cmp_dn
 + vdda vddd channel_core
 
-* Stop once busy falls
-* busy is low before the autozero too, so the watch opens at 3 us.
-bbusy_watch busy_watch 0 v = (time < 3u) ? {vdd} : v(cal_busy)
-
 * Solve with KLU, which is faster on the extracted core
 .options klu
 
@@ -63,29 +59,34 @@ bbusy_watch busy_watch 0 v = (time < 3u) ? {vdd} : v(cal_busy)
 
 .control
 save v(outp) v(outn) v(cal_busy) v(cal_valid) v(cal_void) v(cal_up) v(overload) v(conp) v(conn) v(vddd)
-+ v(busy_watch) v(cmp_up) v(cmp_dn)
++ v(cmp_up) v(cmp_dn)
 + v(k16) v(k15) v(k14) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8)
 + v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
-stop when v(busy_watch) < 0.5
+
+* Stop once a result is held
+* It is written as the walk ends, 51 clocks before busy falls. A run with no
+* result goes on to the end and reports it.
+stop when v(cal_valid) gt 0.5
 
 * Run up to the longest walk at d = 0.19 %, with 5 ns steps between the edges
-tran 0.2n 1200u 0 5n
+tran 0.2n 900u 0 5n
 
-* Read the result where busy fell
+* Read the result where the run stopped
+* ngspice reads > on a control line as a redirection, so comparisons use gt.
 let last = length(time) - 1
 let half = v(vddd)[last] / 2
-let busy_end_us = 1e6 * time[last]
-let valid = v(cal_valid)[last] > half
-let void = v(cal_void)[last] > half
-let up = v(cal_up)[last] > half
-let overload_seen = v(overload)[last] > half
+let stop_us = 1e6 * time[last]
+let valid = v(cal_valid)[last] gt half
+let void = v(cal_void)[last] gt half
+let up = v(cal_up)[last] gt half
+let overload_seen = v(overload)[last] gt half
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let count = count + weight * (v(k{$bit})[last] > half)
+  let count = count + weight * (v(k{$bit})[last] gt half)
   let weight = 2 * weight
 end
-echo "busy_end_us = $&busy_end_us"
+echo "stop_us = $&stop_us"
 echo "cal_valid = $&valid"
 echo "cal_void = $&void"
 echo "cal_up = $&up"

@@ -41,8 +41,9 @@ xchannel vinp vinn outp outn vcm vthp vthn vpkh vpkl ibias_ota ibias_cmfb ibias_
 .ic v(xchannel.xcmfb.sense)=0.5
 .ends channel_core
 
-* Start every operating point with gmin stepping
-* In some mismatch samples the first Newton steps from zero overflowed the
-* voltage coefficient of a res_xhigh_po segment, which ngspice reports as an
-* error although gmin stepping then converges.
-.options noopiter
+* Start every operating point with source stepping
+* In some mismatch samples the first Newton steps from zero, and in others gmin
+* stepping, overflowed the voltage coefficient of a res_xhigh_po segment, which
+* ngspice reports as an error although the search then converges. Source
+* stepping met no such overflow in the samples that showed it.
+.options noopiter gminsteps=0

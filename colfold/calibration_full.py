@@ -14,7 +14,7 @@ NOMINAL_STEP = 0.3
 # about 530 pairs a span.
 SAMPLE = 18
 
-FIGURES = ["busy_end_us", "cal_valid", "cal_void", "cal_up", "cal_count", "overload"]
+FIGURES = ["stop_us", "cal_valid", "cal_void", "cal_up", "cal_count", "overload"]
 
 
 def sample_header(header: Path, seed: int, folder: Path) -> Path:

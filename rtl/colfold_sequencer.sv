@@ -66,6 +66,9 @@ module colfold_sequencer (
     // Clocks that cmp_hold stays high in the re-centre
     localparam logic [5:0] RECENTRE_CLOCKS = 6'd50;
 
+    // Pairs that a disarmed comparator may read high before the first full span
+    localparam logic [3:0] STUCK_PAIRS = 4'd7;
+
     logic [1:0]  reset_sync;
     logic        reset_n;
     logic        up_sync;
@@ -86,6 +89,16 @@ module colfold_sequencer (
     logic [1:0]  span_state;
     logic        span_up;
     logic        down_trip;
+    logic        up_armed;
+    logic        down_armed;
+    logic [3:0]  up_stuck;
+    logic [3:0]  down_stuck;
+    logic        down_event;
+    logic        up_event;
+    logic        nudge_down;
+    logic        nudge_up;
+    logic        jump_down;
+    logic        jump_up;
     logic [16:0] pairs;
     logic [16:0] span;
     logic [16:0] first_span;
@@ -139,14 +152,34 @@ module colfold_sequencer (
 
     // Read the comparators at a walk decision
     // The down comparator is read between the packets of a pair and the up
-    // comparator after the pair, unless the down comparator tripped in it.
+    // comparator after the pair, unless the down comparator jumped in it. A
+    // comparator trips only once it has read low since the walk began or since
+    // the last trip. Where the step exceeds the trip level, the extra packet
+    // after a trip lands the output past the other comparator's level by up to
+    // twice the difference, and that comparator reads high for a few pairs until
+    // the walk takes it back.
     assign read_between  = walk_packet == WALK_UP;
     assign read_after    = walk_packet == WALK_DOWN;
     assign walk_overload = (read_between || read_after) && up_now && dn_now;
-    assign trip_up       = read_after && !down_trip && up_now;
-    assign trip          = (read_between && dn_now) || trip_up;
-    assign new_pair      = walk_packet == WALK_START || walk_packet == WALK_EXTRA
-                        || (read_after && !down_trip && !trip_up);
+    assign down_event    = read_between && dn_now;
+    assign up_event      = read_after && !down_trip && up_now;
+    assign trip_up       = up_event && up_armed;
+    assign trip          = (down_event && down_armed) || trip_up;
+
+    // Nudge a walk that starts outside its range
+    // The walk starts at zero output. Where the step exceeds the trip level, zero
+    // lies below the range of levels on which neither comparator trips, so the
+    // down comparator trips at once whatever d, and a die whose d walks upwards
+    // then leaves the up comparator high for good. Before the first full span,
+    // a disarmed comparator high at 8 reads running gets one packet of its own
+    // direction, which is not counted, and the partial span starts again. The
+    // nudges alternate and close in on the range from the side that d walks into.
+    assign nudge_down = down_event && !down_armed && span_state != SPAN_FIRST && down_stuck == STUCK_PAIRS;
+    assign nudge_up   = up_event && !up_armed && span_state != SPAN_FIRST && up_stuck == STUCK_PAIRS;
+    assign jump_down  = (down_event && down_armed) || nudge_down;
+    assign jump_up    = trip_up || nudge_up;
+    assign new_pair   = walk_packet == WALK_START || walk_packet == WALK_EXTRA
+                     || (read_after && !down_trip && !jump_up);
 
     // Decide whether the walk ends here, and how
     // A turn before the first full span ends it with no result and no flag. A
@@ -213,6 +246,10 @@ module colfold_sequencer (
             span_state     <= SPAN_NONE;
             span_up        <= 1'b0;
             down_trip      <= 1'b0;
+            up_armed       <= 1'b1;
+            down_armed     <= 1'b1;
+            up_stuck       <= '0;
+            down_stuck     <= '0;
             pairs          <= '0;
             span           <= '0;
             first_span     <= '0;
@@ -243,6 +280,10 @@ module colfold_sequencer (
             span_state     <= SPAN_NONE;
             span_up        <= 1'b0;
             down_trip      <= 1'b0;
+            up_armed       <= 1'b1;
+            down_armed     <= 1'b1;
+            up_stuck       <= '0;
+            down_stuck     <= '0;
             pairs          <= '0;
             span           <= '0;
             first_span     <= '0;
@@ -287,11 +328,31 @@ module colfold_sequencer (
                 cal_count      <= walk_end == END_RESULT ? first_span : '0;
             end else begin
                 // Count a trip: the first ends the partial span, the second the first full span
-                if (trip) begin
+                if (nudge_down || nudge_up) begin
+                    span       <= '0;
+                    span_state <= SPAN_NONE;
+                end else if (trip) begin
                     span       <= '0;
                     span_up    <= trip_up;
                     span_state <= (span_state == SPAN_NONE) ? SPAN_PARTIAL : SPAN_FIRST;
                     if (span_state == SPAN_PARTIAL) first_span <= span;
+                end
+
+                // Disarm both comparators at a trip or a nudge, and arm each as it reads low
+                if (trip || nudge_down || nudge_up) begin
+                    up_armed   <= 1'b0;
+                    down_armed <= 1'b0;
+                    up_stuck   <= '0;
+                    down_stuck <= '0;
+                end else begin
+                    if (read_between) begin
+                        down_armed <= down_armed || !dn_now;
+                        down_stuck <= (dn_now && !down_armed) ? down_stuck + 4'd1 : '0;
+                    end
+                    if (read_after && !down_trip) begin
+                        up_armed <= up_armed || !up_now;
+                        up_stuck <= (up_now && !up_armed) ? up_stuck + 4'd1 : '0;
+                    end
                 end
 
                 // Start the next packet: the pair's down packet, a new pair or one after a trip
@@ -300,7 +361,7 @@ module colfold_sequencer (
                 if (read_between) begin
                     packet_up   <= 1'b0;
                     walk_packet <= WALK_DOWN;
-                    down_trip   <= trip;
+                    down_trip   <= jump_down;
                 end else if (new_pair) begin
                     packet_up   <= 1'b1;
                     walk_packet <= WALK_UP;
@@ -308,7 +369,7 @@ module colfold_sequencer (
                     pairs       <= pairs + 17'd1;
                     span        <= span + 17'd1;
                 end else begin
-                    packet_up   <= trip_up;
+                    packet_up   <= jump_up;
                     walk_packet <= WALK_EXTRA;
                 end
             end

@@ -796,7 +796,8 @@ module colfold_logic_bench #(
     // With d = s_up - s_dn, K is s / |d| within one count: the spans end on
     // down trips for d > 0 and on up trips for d < 0. The output stays within
     // the trip levels and one |d| of them.
-    task automatic model_walk(input logic range, input real up_step, input real down_step);
+    task automatic model_walk(input logic range, input real up_step, input real down_step,
+                              input real allowance = 1e-3);
         real   d = up_step - down_step;
         real   size = d < 0.0 ? -d : d;
         real   expected = STEP_VOLTS / size;
@@ -814,7 +815,8 @@ module colfold_logic_bench #(
                        1'b1, 1'b0, d < 0.0, int'($floor(expected - 1.0)), int'($ceil(expected + 1.0)));
         $display("bench: %s: cal_count %0d, cal_up %b", label, cal_count, cal_up);
 
-        if (walk_high > STEP_VOLTS + size + 1e-3 || walk_low < -(STEP_VOLTS + size + 1e-3))
+        if (walk_high > (up_step > down_step ? up_step : down_step) + size + allowance
+            || walk_low < -((up_step > down_step ? up_step : down_step) + size + allowance))
             mismatch($sformatf("the output reached %.4f and %.4f V", walk_low, walk_high));
         if (walk_faults != 0 || shape_faults != 0 || spacing_faults != 0)
             mismatch($sformatf("%0d fold or count, %0d phase and %0d spacing faults in the walk",
@@ -946,6 +948,12 @@ module colfold_logic_bench #(
         $display("bench: calibration walks around the model");
         model_walk(1'b0, STEP_VOLTS + 1.5e-3, STEP_VOLTS - 1.5e-3);
         model_walk(1'b1, STEP_VOLTS - 1.5e-3, STEP_VOLTS + 1.5e-3);
+
+        // Walk with steps 2 mV above the 0.3 V trip levels, both signs of d
+        // The extra packet after a trip then lands past the other trip level,
+        // and for d < 0 the walk is nudged once for up to 8 pairs past it.
+        model_walk(1'b0, STEP_VOLTS + 3.5e-3, STEP_VOLTS + 0.5e-3, 5e-3);
+        model_walk(1'b0, STEP_VOLTS + 0.5e-3, STEP_VOLTS + 3.5e-3, 5e-3 + 9 * 3e-3);
 
         $display("bench: calibration walks through the overrides");
         script[2] = TRIP_DOWN;

@@ -151,7 +151,7 @@ The logic bench first ran the stamp rollover around the model, which steps every
 The plan's budget gives 75 to 78 dB for an ideal fold train of a full-scale sine. At exactly 3.6 V the peak of the gain-2 output lands on a trip level, so a fold falls on every peak, the spline passes through the peaks and the ideal train gives 86.7 dB. With the peak 1 ppm lower it gives 77.6 dB. model_sndr drives exactly 3.6 V and prints the ideal figure of its own input, so `ideal_sndr_db` reads near 87 dB.
 
 ## False operating points in the OTA offset bench
-The offset bench holds the OTA in unity feedback through 1 GOhm and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and the bench printed no figure for them. The first is the CMFB's own mismatch against a 50 mV check, the second the kit resistor's false solution. At ss_cold 25 of 30 samples ended with the outputs at the supply once the inputs were freed, so the bench gives no offset figure at ss_cold. It stays outside CI, and the datasheet gives its figures at tt and ff_hot only.
+The offset bench holds the OTA in unity feedback and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and at ss_cold 25 of 30 samples ended with both outputs at vdda once the inputs were freed, so the datasheet first gave the offset before autozero at tt and ff_hot only. A release swept step by step showed the loop closing correctly and then jumping to the rail once the ties to vcm fell below the 1 GOhm feedback. The feedback resistors from each output made the inputs' common mode follow the outputs', and that loop has a second solution with the pair cut off. The bench now feeds back only the differential output, keeps the inputs' common mode at vcm as the summing nodes do in the channel, and releases the hold switches and then the feedback in a DC sweep that starts each point from the last. The first point of that sweep still overflowed the kit resistor's voltage coefficient under gmin stepping, so the bench starts its operating points by source stepping. All 7 ss_cold samples that were tried then gave figures.
 
 ## Model decks drew other mismatch samples
 The model's own decks first ran ngspice with only one thread set, while signoff's runs also set `ngbehavior=hsa` and three more options. Nominal figures agreed within 0.1 mV, but the same mismatch seed gave another sample: one range-2 packet sample at ss_cold read an up/down match of +0.0095 % without the setting and -0.0199 % with it. The model's decks now start with signoff's settings.
@@ -161,3 +161,6 @@ Two of the model's 30 range-2 packet samples at ss_cold stopped with an overflow
 
 ## Planted packet fault not caught at ss_cold
 The first CI run with the planted packet-resistor fault did not count it as caught. The model failed the model_step_g2 row at tt, but at ss_cold the parameter script refused a range-8 settling time constant of 141 ns as longer than the seven-clock connection, so the corner gave no value. The model keeps settling after isolation, so a long time constant is a figure to model, not an error. The script now refuses only a time constant too slow to read, longer than a third of the 680 ns from the connect edge to the read window, and the fault gives 171 mV against 297 to 303 mV at ss_cold.
+
+## Sine stimulus set the sine bench's run time
+The sine bench took 26.5 minutes at tt on the extracted core, five times longer a microsecond than a ramp. Its input was a PWL voltage source with a point every 50 ns, and ngspice places a breakpoint at every point and restarts with a small step after each. The stimulus generator now writes the same points into the pwl() function of a behavioural source, which interpolates without breakpoints. The bench then took 8.8 minutes and gave the same 92 folds, span of 46 and 134.4 uW. The overload bench's sine uses the same generator.
