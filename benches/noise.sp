@@ -20,6 +20,11 @@ Colfold noise estimate: input-referred noise in 20 kHz in both ranges
 *   The fold levels walk by sqrt(N) x 34 uV at the input in range 2 (8.5 uV in
 *   range 8) after N folds, about 1.3 mV after the 1536 folds of a record in
 *   range 2. The bottom plates' own sampled noise adds about as much again.
+*
+* The comparators read the output at every crossing, so noise above the band
+* moves the fold levels too. Between folds each range also integrates its
+* output noise in the band and from 312.5 Hz to 1 GHz, where the closed loop has
+* long rolled off. The model sizes its noise spectrum from the two.
 
 .include $ROOT/ip/colfold_ota.spice
 .include $ROOT/ip/colfold_cmfb.spice
@@ -187,18 +192,36 @@ foreach connected 0 1
     end
   end
 
-  * Integrate each range from 312.5 Hz to 20 kHz
+  * Integrate each range from 312.5 Hz to 20 kHz, and between folds to 1 GHz
   noise v(g2_outp, g2_outn) vdiff2 dec 20 312.5 20k
   let microvolts = 1e6 * inoise_total
   echo "noise_{$state}_g2_uv = $&microvolts"
   if $&microvolts > $worst_g2_value
     set worst_g2_value = "$&microvolts"
   end
+  if $connected = 0
+    if $operating_ok_value > 0
+      let microvolts = 1e6 * onoise_total
+      echo "noise_output_band_g2_uv = $&microvolts"
+      noise v(g2_outp, g2_outn) vdiff2 dec 10 312.5 1g
+      let microvolts = 1e6 * onoise_total
+      echo "noise_output_wide_g2_uv = $&microvolts"
+    end
+  end
   noise v(g8_outp, g8_outn) vdiff8 dec 20 312.5 20k
   let microvolts = 1e6 * inoise_total
   echo "noise_{$state}_g8_uv = $&microvolts"
   if $&microvolts > $worst_g8_value
     set worst_g8_value = "$&microvolts"
+  end
+  if $connected = 0
+    if $operating_ok_value > 0
+      let microvolts = 1e6 * onoise_total
+      echo "noise_output_band_g8_uv = $&microvolts"
+      noise v(g8_outp, g8_outn) vdiff8 dec 10 312.5 1g
+      let microvolts = 1e6 * onoise_total
+      echo "noise_output_wide_g8_uv = $&microvolts"
+    end
   end
 end
 

@@ -13,8 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import reconstruct  # noqa: E402
-from .model_parameters import parse_figures  # noqa: E402
-from .model_sndr import AMPLITUDE, FREQUENCY, GAIN, PERIODS, POINTS  # noqa: E402
+from .model_parameters import DeckError  # noqa: E402
+from .model_run import ModelRun, load_run  # noqa: E402
+from .model_sndr import AMPLITUDE, ideal, rebuilt  # noqa: E402
 
 # Input levels of the sweep, dB below 7.2 Vpp
 # Below about -22 dBFS the output of gain 2 never reaches a trip level, so there
@@ -30,54 +31,29 @@ def progress(text: str) -> None:
     print(f"datasheet: {text}", flush=True)
 
 
-def timing_of(folder: Path) -> dict:
-    """Timing figures that the harness printed for one model run."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RunError(f"{log}: no harness log")
-    timing = parse_figures(log.read_text())
-    for key in ("stamp_origin_s", "start_s", "az_open_s", "stop_s", "overload"):
-        if key not in timing:
-            raise RunError(f"{log}: no {key}")
-    if timing["overload"] != 0:
-        raise RunError(f"{log}: the sequencer raised overload")
-    return timing
+def model_run(folder: Path) -> ModelRun:
+    """One harness run of a model_sndr run folder, refused if the sequencer raised overload."""
+    try:
+        run = load_run(folder)
+    except DeckError as error:
+        raise RunError(str(error)) from None
+    if run.timing["overload"] != 0:
+        raise RunError(f"{folder}: the sequencer raised overload")
+    return run
 
 
-def rebuilt_signal(folder: Path) -> tuple[np.ndarray, float]:
-    """The 4096 rebuilt points of one model run, with nominal T, s and G."""
-    timing = timing_of(folder)
-    record = reconstruct.read_record(folder / "fold.rec")
-    origin = timing["stamp_origin_s"]
-    rate = POINTS / (PERIODS / FREQUENCY)
-    times = timing["start_s"] - origin + np.arange(POINTS) / rate
-    return reconstruct.rebuild(record, times, GAIN, opened=timing["az_open_s"] - origin), rate
-
-
-def ideal_signal(amplitude: float, start: float, opened: float) -> tuple[np.ndarray, float]:
-    """The 4096 rebuilt points of an ideal fold train of the same sine."""
-    rate = POINTS / (PERIODS / FREQUENCY)
-
-    def signal(when):
-        when = np.asarray(when, dtype=float)
-        return np.where(when >= start, amplitude * np.sin(2 * np.pi * FREQUENCY * (when - start)), 0.0)
-
-    record = reconstruct.ideal_record(signal, start + PERIODS / FREQUENCY + 1e-6, GAIN)
-    times = start + np.arange(POINTS) / rate
-    return reconstruct.rebuild(record, times, GAIN, opened=opened), rate
-
-
-def worst_run(run: Path) -> Path:
-    """The model run of the sign choice with the lowest SNDR."""
-    folders = sorted(path.parent for path in run.glob("model_sine_*/fold.rec"))
+def worst_run(folder: Path) -> ModelRun:
+    """The run of the model_sndr bench with the lowest calibrated SNDR."""
+    folders = sorted(path.parent for path in folder.glob("model_sine_*/fold.rec"))
     if not folders:
-        raise RunError(f"{run}: no model_sine runs, give the folder of a model_sndr run")
+        raise RunError(f"{folder}: no model_sine runs, give the folder of a model_sndr run")
     scores = {}
-    for folder in folders:
-        samples, rate = rebuilt_signal(folder)
-        scores[folder] = reconstruct.sndr_db(samples, rate)
-        progress(f"{folder.name}: sndr_db {scores[folder]:.2f}")
-    return min(scores, key=scores.get)
+    for path in folders:
+        run = model_run(path)
+        samples, rate = rebuilt(run)
+        scores[path] = (reconstruct.sndr_db(samples, rate), run)
+        progress(f"{path.name}: sndr_db {scores[path][0]:.2f}")
+    return min(scores.values(), key=lambda score: score[0])[1]
 
 
 def spectrum_db(samples: np.ndarray) -> np.ndarray:
@@ -86,12 +62,13 @@ def spectrum_db(samples: np.ndarray) -> np.ndarray:
     return 20 * np.log10(np.maximum(spectrum, 1e-12) / AMPLITUDE)
 
 
-def plot_spectrum(model: np.ndarray, ideal: np.ndarray, rate: float, target: Path, title: str) -> None:
+def plot_spectrum(model: np.ndarray, train: np.ndarray, rate: float, target: Path, title: str) -> None:
     frequency = np.fft.rfftfreq(len(model), 1 / rate) / 1e3
     shown = frequency <= 40
     figure, axis = plt.subplots(figsize=(8, 4), dpi=90)
-    axis.plot(frequency[shown], spectrum_db(ideal)[shown], linewidth=0.7, color="grey", label="ideal fold train")
-    axis.plot(frequency[shown], spectrum_db(model)[shown], linewidth=0.8, label="model, worst sample")
+    axis.plot(frequency[shown], spectrum_db(train)[shown], linewidth=0.7, color="grey", label="ideal fold train")
+    axis.plot(frequency[shown], spectrum_db(model)[shown], linewidth=0.8,
+              label="model, worst run, with its calibration")
     axis.axvline(20, color="black", linewidth=0.5, linestyle="--")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dB full scale")
@@ -103,11 +80,11 @@ def plot_spectrum(model: np.ndarray, ideal: np.ndarray, rate: float, target: Pat
     plt.close(figure)
 
 
-def rerun(worst: Path, amplitude: float, folder: Path) -> Path:
-    """Run the harness again with the worst run's parameters at another amplitude."""
-    command = (worst / "command.txt").read_text().split()
+def rerun(worst: ModelRun, amplitude: float, folder: Path) -> ModelRun:
+    """Run the harness again with the worst run's parameters, calibration included, at another amplitude."""
+    command = (worst.folder / "command.txt").read_text().split()
     if not command or not Path(command[0]).is_file():
-        raise RunError(f"{worst / 'command.txt'}: no harness to run")
+        raise RunError(f"{worst.folder / 'command.txt'}: no harness to run")
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [word for word in command if not word.startswith(("+amplitude=", "+record=", "+edges="))]
     arguments += [f"+amplitude={amplitude:.9g}", f"+record={folder / 'fold.rec'}", f"+edges={folder / 'edges.txt'}"]
@@ -115,13 +92,13 @@ def rerun(worst: Path, amplitude: float, folder: Path) -> Path:
     (folder / "run.log").write_text(result.stdout)
     if result.returncode != 0:
         raise RunError(f"harness exited with {result.returncode}, see {folder / 'run.log'}")
-    return folder
+    return model_run(folder)
 
 
-def plot_amplitude(levels: list, model: list, ideal: list, target: Path, title: str) -> None:
+def plot_amplitude(levels: list, model: list, train: list, target: Path, title: str) -> None:
     figure, axis = plt.subplots(figsize=(8, 4), dpi=90)
-    axis.plot(levels, ideal, marker="o", color="grey", label="ideal fold train")
-    axis.plot(levels, model, marker="o", label="model, worst sample")
+    axis.plot(levels, train, marker="o", color="grey", label="ideal fold train")
+    axis.plot(levels, model, marker="o", label="model, worst run, with its calibration")
     axis.axhline(48, color="black", linewidth=0.5, linestyle="--")
     axis.set_xlabel("input amplitude (dB full scale, 7.2 Vpp)")
     axis.set_ylabel("SNDR in 20 kHz (dB)")
@@ -140,19 +117,16 @@ def main(argv=None) -> int:
     parser.add_argument("--label", default="tt", help="corner named in the titles and file names")
     arguments = parser.parse_args(argv)
     try:
-        # Pick the worst sign choice of the run
+        # Pick the worst run of the bench
         worst = worst_run(arguments.run)
         progress(f"worst run {worst.name}")
-        timing = timing_of(worst)
-        origin = timing["stamp_origin_s"]
-        start, opened = timing["start_s"] - origin, timing["az_open_s"] - origin
 
         # Draw the rebuilt spectrum beside the ideal train's
-        model, rate = rebuilt_signal(worst)
-        ideal, _ = ideal_signal(AMPLITUDE, start, opened)
+        model, rate = rebuilt(worst)
+        train, _ = ideal(worst)
         arguments.out.mkdir(parents=True, exist_ok=True)
         spectrum = arguments.out / f"spectrum_{arguments.label}.png"
-        plot_spectrum(model, ideal, rate, spectrum,
+        plot_spectrum(model, train, rate, spectrum,
                       f"Rebuilt 5 kHz full-scale sine, gain 2, 16 periods, {arguments.label}")
         progress(f"wrote {spectrum}")
 
@@ -160,11 +134,11 @@ def main(argv=None) -> int:
         model_db, ideal_db = [], []
         for level in LEVELS_DB:
             amplitude = AMPLITUDE * 10 ** (level / 20)
-            folder = rerun(worst, amplitude, arguments.work / f"level_{abs(level)}")
-            samples, rate = rebuilt_signal(folder)
+            run = rerun(worst, amplitude, arguments.work / f"level_{abs(level)}")
+            samples, rate = rebuilt(run)
             model_db.append(reconstruct.sndr_db(samples, rate))
-            ideal_samples, _ = ideal_signal(amplitude, start, opened)
-            ideal_db.append(reconstruct.sndr_db(ideal_samples, rate))
+            train, _ = ideal(run, amplitude)
+            ideal_db.append(reconstruct.sndr_db(train, rate))
             progress(f"{level} dBFS: model {model_db[-1]:.2f} dB, ideal {ideal_db[-1]:.2f} dB")
             if not (math.isfinite(model_db[-1]) and math.isfinite(ideal_db[-1])):
                 raise RunError(f"{level} dBFS: SNDR is not a number")

@@ -1,19 +1,19 @@
-"""Model parameters from the block decks at one corner."""
+"""Model parameters from the block decks, the row limits and the extracted packet at one corner."""
 
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from .waveform import WaveformError, column, read_wrdata
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/colfold.toml"
 
 # Cells that $SIGNOFF_NETLIST holds, so a deck's own include of them is dropped
 CELL_FILES = {"ip/colfold_ota.spice", "ip/colfold_cmfb.spice", "ip/colfold_modulator.spice",
@@ -29,25 +29,29 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 # each fill the machine's eight cores.
 WORKERS = 3
 
-# Idle of the drift bench, s
-DRIFT_IDLE = 3.2e-3
+# Bands of the noise bench's figures, Hz
+NOISE_LOW = 312.5
+NOISE_HIGH = 20e3
+NOISE_TOP = 1e9
 
-# Packet bench phases, s: the connect edge of the measured up and down folds
-# and the windows where the output is read before and after each
-PACKET_FOLDS = {
-    "up": {"connect": 2.0005e-6, "before": (1.88e-6, 1.975e-6), "after": (2.68e-6, 2.775e-6)},
-    "down": {"connect": 3.6005e-6, "before": (3.48e-6, 3.575e-6), "after": (4.28e-6, 4.375e-6)},
-}
-PACKET_WAVEFORM = "packet_output.txt"
-SETTLED = 1 - math.exp(-1)
+# The packet: its cell, its top plates and the bench sources of its bottom-plate levels
+PACKET_CELL = "colfold_modulator"
+PACKET_PLATES = ("topa", "topb")
+PACKET_LEVELS = {"vpkh": "vvpkh", "vpkl": "vvpkl"}
+CHANNEL_CORE = ROOT / "benches/channel_core.spice"
+BOLTZMANN = 1.380649e-23
+CAPACITOR_FREQUENCY = 1e6
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
-OVERFLOW = re.compile(r"out of range for \^")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15, "a": 1e-18}
 
 
 class DeckError(RuntimeError):
-    """A deck that cannot be built, run or read."""
+    """A deck, a configuration or a netlist that cannot be built, run or read."""
 
 
 @dataclass
@@ -58,7 +62,6 @@ class Deck:
     text: str
     figures: list
     files: dict = field(default_factory=dict)
-    rerun: str | None = None
 
 
 def progress(message: str) -> None:
@@ -78,6 +81,81 @@ def environment() -> tuple[Path, Path, Path]:
             raise DeckError(f"{path}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
     return header, netlist, folder
+
+
+def corner_temperature() -> float:
+    """Temperature of the corner in degrees C, as signoff sets it."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise DeckError("SIGNOFF_TEMP not set: run this through signoff as a command bench")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DeckError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+    if not -273.15 < value < 300:
+        raise DeckError(f"SIGNOFF_TEMP {value} C is not a temperature a corner can have")
+    return value
+
+
+def read_rows(config: Path = CONFIG) -> dict:
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    rows = {}
+    seen = set()
+
+    def read(path: Path) -> None:
+        path = path.resolve()
+        if path in seen:
+            raise DeckError(f"{path}: included twice")
+        seen.add(path)
+        if not path.is_file():
+            raise DeckError(f"{path}: no such configuration")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DeckError(f"{path}: {error}") from None
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            read(ROOT / include)
+        for row in data.get("spec", []):
+            name = row.get("name")
+            if not isinstance(name, str):
+                raise DeckError(f"{path}: a [[spec]] row has no name")
+            if name in rows:
+                raise DeckError(f"{path}: row {name} is given twice")
+            rows[name] = row
+
+    read(Path(config))
+    return rows
+
+
+def row_limits(rows: dict, units: dict, where: str = "configuration") -> dict:
+    """The (min, max) of each named row, in the unit that the caller expects.
+
+    A side that the row does not bound is None. A missing row, or a row in
+    another unit, fails, because the model would take a limit that is not there.
+    """
+    missing = [name for name in units if name not in rows]
+    if missing:
+        raise DeckError(f"{where}: no row {', '.join(missing)}, so the model has no limit to take")
+    limits = {}
+    for name, unit in units.items():
+        row = rows[name]
+        if row.get("unit", "") != unit:
+            raise DeckError(f"{where}: row {name} is in '{row.get('unit', '')}', the model expects '{unit}'")
+        low, high = row.get("min"), row.get("max")
+        if low is None and high is None:
+            raise DeckError(f"{where}: row {name} has neither min nor max")
+        limits[name] = (low, high)
+    return limits
+
+
+def bound(limits: dict, name: str, sign: int) -> float:
+    """The row's max for a positive sign and its min for a negative one."""
+    low, high = limits[name]
+    value = high if sign > 0 else low
+    if value is None:
+        raise DeckError(f"row {name} has no {'max' if sign > 0 else 'min'}, so it gives no limit on that side")
+    return float(value)
 
 
 def expand(path: Path, depth: int = 0) -> list[str]:
@@ -119,62 +197,6 @@ def append_control(text: str, control: list[str]) -> str:
     return "\n".join(lines[:position] + [".control"] + control + [".endc"] + lines[position:]) + "\n"
 
 
-def statements(lines: list[str]) -> list[list[str]]:
-    """Group lines into statements, each with its + continuation lines."""
-    groups = []
-    for line in lines:
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def range2_packet() -> list[str]:
-    """The packet bench with its range-8 half taken out.
-
-    The deck is derived from the packet bench each time, so the two cannot part.
-    Each cut must find what it expects, or the bench has changed under it.
-    """
-    lines = expand(ROOT / "benches/packet.sp")
-    kept = []
-    removed = set()
-    loops = 0
-    for group in statements(lines):
-        first = group[0].split()[0].lower() if group[0].split() else ""
-        if first in {"vin8_p", "vin8_n", "vrange8", "xg8"}:
-            removed.add(first)
-            continue
-        if first in {".ic", "save"}:
-            tokens = " ".join(part.lstrip("+") for part in group).split()
-            left = [token for token in tokens if "g8_" not in token.lower() and "xg8." not in token.lower()]
-            if len(left) == len(tokens):
-                raise DeckError(f"packet bench: its {first} line names no range-8 node")
-            removed.add(first)
-            group = [" ".join(left)]
-        if group[0].strip() == "foreach g 2 8":
-            loops += 1
-            group = ["foreach g 2"]
-        kept.extend(group)
-    expected = {"vin8_p", "vin8_n", "vrange8", "xg8", ".ic", "save"}
-    if removed != expected or loops != 1:
-        raise DeckError(f"packet bench changed: cut {sorted(removed)} of {sorted(expected)}"
-                        f" and {loops} range loops, so its range-2 part cannot be taken")
-    return kept
-
-
-def sample_header(header: Path, seed: int, folder: Path) -> Path:
-    """A copy of the corner's header with mismatch on and a fixed seed."""
-    text = header.read_text()
-    text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1", text)
-    text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={seed}", text)
-    if switched != 1 or seeded != 1:
-        raise DeckError(f"{header}: expected one MC_MM_SWITCH and one seed line, found {switched} and {seeded}")
-    path = folder / f"header_seed{seed}.spice"
-    path.write_text(text)
-    return path
-
-
 def parse_figures(log: str) -> dict:
     """Every 'name = number' line that ngspice printed."""
     figures = {}
@@ -189,36 +211,22 @@ def parse_figures(log: str) -> dict:
     return figures
 
 
-def ngspice(name: str, text: str, where: Path) -> tuple[str, list[str]]:
-    """Run one deck text in a folder on one thread; its log and the error lines in it."""
-    where.mkdir(parents=True, exist_ok=True)
-    (where / ".spiceinit").write_text(SPICE_INIT)
-    (where / "run.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    progress(f"{name}: ngspice in {where}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (where / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise DeckError(f"{name}: ngspice exited with {result.returncode}, see {where / 'run.log'}")
-    return result.stdout, [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
-
-
 def run_deck(deck: Deck, folder: Path) -> dict:
     """Run one deck in its own folder on one thread, and read its figures."""
     where = folder / deck.name
-    log, errors = ngspice(deck.name, deck.text, where)
-
-    # Rerun an overflowed operating point with source stepping
-    # The kit resistor's voltage coefficient can overflow while gmin stepping
-    # wanders, which voids the run although the same operating point exists.
-    if errors and deck.rerun is not None and any(OVERFLOW.search(line) for line in errors):
-        progress(f"{deck.name}: {errors[0]}, rerun with source stepping")
-        where = folder / f"{deck.name}_source_stepping"
-        log, errors = ngspice(deck.name, deck.rerun, where)
+    where.mkdir(parents=True, exist_ok=True)
+    (where / ".spiceinit").write_text(SPICE_INIT)
+    (where / "run.sp").write_text(deck.text)
+    progress(f"{deck.name}: ngspice in {where}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (where / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise DeckError(f"{deck.name}: ngspice exited with {result.returncode}, see {where / 'run.log'}")
+    errors = [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
     if errors:
         raise DeckError(f"{deck.name}: ngspice reported an error: {errors[0]}")
-    figures = parse_figures(log)
+    figures = parse_figures(result.stdout)
     missing = [name for name in deck.figures if name not in figures]
     if missing:
         raise DeckError(f"{deck.name}: printed no {', '.join(missing)}, see {where / 'run.log'}")
@@ -233,7 +241,7 @@ def run_deck(deck: Deck, folder: Path) -> dict:
 
 
 def run_decks(decks: list[Deck], folder: Path) -> dict:
-    """Run decks two at a time; any failure stops the bench."""
+    """Run decks WORKERS at a time; any failure stops the bench."""
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     futures = {deck.name: pool.submit(run_deck, deck, folder) for deck in decks}
     try:
@@ -243,110 +251,198 @@ def run_decks(decks: list[Deck], folder: Path) -> dict:
     return results
 
 
-def settling_tau(time: np.ndarray, output: np.ndarray, connect: float, before: float, after: float) -> float:
-    """Time from the connect edge until the output has made 1 - 1/e of its step."""
-    level = before + SETTLED * (after - before)
-    falling = after < before
-    late = time >= connect
-    beyond = (output <= level) if falling else (output >= level)
-    index = np.nonzero(late & beyond)[0]
-    if index.size == 0:
-        raise WaveformError(f"the output never reached {level:.4f} V after the connect edge at {connect:.4g} s")
-    index = int(index[0])
-    if index == 0 or not late[index - 1]:
-        raise WaveformError(f"the output was already past {level:.4f} V at the connect edge")
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = output[index - 1], output[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0) - connect)
-
-
-def packet_tau(path: Path, gain: int) -> float:
-    """Step settling time constant of one range, the mean of its up and down fold."""
-    waves = read_wrdata(path)
-    time = column(waves, "time")
-    output = column(waves, f"v(g{gain}_outp)") - column(waves, f"v(g{gain}_outn)")
-    taus = []
-    for fold in PACKET_FOLDS.values():
-        before = float(np.mean(output[(time >= fold["before"][0]) & (time <= fold["before"][1])]))
-        after = float(np.mean(output[(time >= fold["after"][0]) & (time <= fold["after"][1])]))
-        taus.append(settling_tau(time, output, fold["connect"], before, after))
-    tau = sum(taus) / len(taus)
-
-    # Refuse a time constant that the read window cannot measure
-    # The settled level is read from 680 ns after the connect edge, which is three
-    # time constants of 227 ns. A slower output is still short of its level there.
-    window = min(fold["after"][0] - fold["connect"] for fold in PACKET_FOLDS.values())
-    if not 0 < tau < window / 3:
-        raise WaveformError(f"range {gain}: settling time constant {tau:.3g} s, too slow for a step read"
-                            f" {window:.3g} s after the connect edge")
-    return tau
-
-
-def source_stepping(text: str) -> str:
-    """The same deck with its operating point started by source stepping."""
-    lines = text.splitlines()
-    marks = [index for index, line in enumerate(lines) if line.strip().lower() == ".options noopiter"]
-    if len(marks) != 1:
-        raise DeckError("packet bench changed: it no longer starts its operating point with '.options noopiter'")
-    lines[marks[0]] = ".options noopiter gminsteps=0"
-    return "\n".join(lines) + "\n"
-
-
 def nominal_decks(header: Path, netlist: Path, names: list[str]) -> list[Deck]:
     """The block decks at the corner, as the model needs them."""
-    packet_text = append_control(compose(ROOT / "benches/packet.sp", header, netlist), [
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {PACKET_WAVEFORM} v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)"])
     decks = {
         "gain": Deck("gain", compose(ROOT / "benches/gain.sp", header, netlist), ["g2", "g8"]),
-        "packet": Deck("packet", packet_text,
-            [f"{name}_g{gain}_mv" for gain in (2, 8)
-             for name in ("step_up", "step_down", "threshold_up", "threshold_down")],
-            {"waveform": PACKET_WAVEFORM}, source_stepping(packet_text)),
+        "packet": Deck("packet", compose(ROOT / "benches/packet.sp", header, netlist),
+                       [f"{name}_g{gain}_mv" for gain in (2, 8)
+                        for name in ("step_up", "step_down", "threshold_up", "threshold_down")]
+                       + ["tau_g2_ns", "tau_g8_ns"]),
         "comparator": Deck("comparator", compose(ROOT / "benches/comparator.sp", header, netlist), ["delay_ns"]),
         "noise": Deck("noise", compose(ROOT / "benches/noise.sp", header, netlist),
-                      ["noise_estimate_g2_uv", "noise_estimate_g8_uv"]),
-        "drift": Deck("drift", compose(ROOT / "benches/drift.sp", header, netlist),
-                      ["offset_drift_g2_mv", "offset_drift_g8_mv"]),
+                      [f"noise_{name}_g{gain}_uv" for gain in (2, 8)
+                       for name in ("estimate", "output_band", "output_wide")]),
     }
+    unknown = [name for name in names if name not in decks]
+    if unknown:
+        raise DeckError(f"no block deck named {', '.join(unknown)}")
     return [decks[name] for name in names]
 
 
-def mismatch_decks(header: Path, netlist: Path, folder: Path, seeds) -> list[Deck]:
-    """The packet bench's range-2 part, one run a mismatch seed."""
-    body = range2_packet()
-    decks = []
-    for seed in seeds:
-        sample = sample_header(header, seed, folder)
-        text = compose(ROOT / "benches/packet.sp", sample, netlist, body)
-        decks.append(Deck(f"packet_g2_seed{seed}", text,
-                          ["step_up_g2_mv", "step_down_g2_mv", "threshold_up_g2_mv", "threshold_down_g2_mv"],
-                          rerun=source_stepping(text)))
-    return decks
+def settling(figures: dict, gain: int) -> float:
+    """Settling time constant of one range, s, from the packet bench's tau figure."""
+    figure = figures[f"tau_g{gain}_ns"]
+    if not 0 < figure < 1e3:
+        raise DeckError(f"packet: tau_g{gain}_ns = {figure} is not a settling time")
+    return figure * 1e-9
+
+
+def noise_corner(ratio: float, low: float = NOISE_LOW, high: float = NOISE_HIGH, top: float = NOISE_TOP) -> float:
+    """Corner of a first-order spectrum whose rms from low to top is ratio times its rms from low to high.
+
+    S0 / (1 + (f/fc)^2) holds S0 fc (atan(f2/fc) - atan(f1/fc)) from f1 to f2.
+    The power ratio rises with fc from nearly 1 to (top - low) / (high - low).
+    """
+    if not (0 < low < high < top):
+        raise ValueError(f"bands {low}, {high} and {top} Hz do not rise")
+
+    def excess(log_corner: float) -> float:
+        corner = math.exp(log_corner)
+        wide = math.atan(top / corner) - math.atan(low / corner)
+        band = math.atan(high / corner) - math.atan(low / corner)
+        return math.log(wide / band) - 2 * math.log(ratio)
+
+    least, most = math.log(low * 1e-3), math.log(top * 1e3)
+    if not (math.isfinite(ratio) and excess(least) < 0 < excess(most)):
+        raise ValueError(f"a wideband to in-band ratio of {ratio:.4g} fits no first-order spectrum"
+                         f" between {low:g} and {top:g} Hz")
+    return math.exp(brentq(excess, least, most, xtol=1e-9))
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with its scale suffix, 1.5f or 2e-15."""
+    match = SPICE_VALUE.match(text.strip())
+    if not match:
+        raise DeckError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def subcircuit(text: str, name: str) -> list[str]:
+    """Lines of one subcircuit, continuations joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    start = [index for index, line in enumerate(lines)
+             if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(start) != 1:
+        raise DeckError(f"netlist holds {len(start)} subcircuits named {name}, expected one")
+    body = []
+    for line in lines[start[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return body
+        body.append(line)
+    raise DeckError(f"subcircuit {name} has no .ends")
+
+
+def packet_plates(text: str, cell: str = PACKET_CELL, plates=PACKET_PLATES) -> dict:
+    """The packet's capacitors and the parasitics on each top plate, from an extracted netlist.
+
+    Each plate gets its MIM instances, as (model, w, l), and the sum of the
+    extracted C elements with a terminal on it, in F. A C between the two top
+    plates counts on both.
+    """
+    found = {plate: {"capacitors": [], "parasitic": 0.0} for plate in plates}
+    for line in subcircuit(text, cell):
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "c" and len(fields) >= 4:
+            for plate in plates:
+                if plate in (fields[1].lower(), fields[2].lower()):
+                    found[plate]["parasitic"] += spice_value(fields[3])
+        elif kind == "x":
+            nodes = [word for word in fields[1:] if "=" not in word]
+            settings = dict(word.lower().split("=", 1) for word in fields[1:] if "=" in word)
+            if len(nodes) < 3 or "cap_mim" not in nodes[-1].lower():
+                continue
+            for plate in plates:
+                if plate in (node.lower() for node in nodes[:-1]):
+                    if "w" not in settings or "l" not in settings:
+                        raise DeckError(f"{cell}: capacitor '{fields[0]}' on {plate} gives no w and l")
+                    found[plate]["capacitors"].append((nodes[-1], spice_value(settings["w"]),
+                                                       spice_value(settings["l"])))
+    empty = [plate for plate, values in found.items() if not values["capacitors"]]
+    if empty:
+        raise DeckError(f"{cell}: no MIM capacitor on {', '.join(empty)}, so the packet cannot be read")
+    return found
+
+
+def capacitor_deck(header: Path, capacitors: list) -> Deck:
+    """A deck that measures each kit capacitor (model, w, l) at the corner, by AC current."""
+    lines = ["Packet capacitors at the corner", f".include {header}"]
+    control = [f"ac lin 1 {CAPACITOR_FREQUENCY:g} {CAPACITOR_FREQUENCY:g}"]
+    for index, (model, width, length) in enumerate(capacitors):
+        lines += [f"Xcapacitor{index} plate{index} 0 {model} w={width:g} l={length:g}",
+                  f"Vcapacitor{index} plate{index} 0 dc 0 ac 1"]
+        control += [f"let femtofarads = 1e15 * imag(-i(vcapacitor{index})) / (2 * pi * {CAPACITOR_FREQUENCY:g})",
+                    f'echo "capacitor{index}_ff = $&femtofarads"']
+    text = append_control("\n".join(lines + [".end"]) + "\n", control)
+    return Deck("capacitors", text, [f"capacitor{index}_ff" for index in range(len(capacitors))])
+
+
+def packet_swing(path: Path = CHANNEL_CORE) -> float:
+    """Bottom-plate step of the packet, vpkh less vpkl, from the bench's reference sources, V."""
+    levels = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        for level, source in PACKET_LEVELS.items():
+            if len(fields) >= 4 and fields[0].lower() == source:
+                levels[level] = spice_value(fields[3])
+    missing = [level for level in PACKET_LEVELS if level not in levels]
+    if missing:
+        raise DeckError(f"{path}: no source for {', '.join(missing)}")
+    return levels["vpkh"] - levels["vpkl"]
+
+
+def packet_charge_noise(plates: dict, values: dict, temperature: float, swing: float) -> dict:
+    """Sampled charge noise of one packet, as a fraction of its step.
+
+    values gives each capacitor (model, w, l) in F. Two samples on each of the
+    two plates add up. When rst opens, a top plate keeps kT times the whole
+    capacitance of its node, C and the parasitics on it, as charge, and the
+    packet delivers that charge into Cf. When the packet isolates, its bottom
+    plate holds the thermal noise of its ~200 kOhm path, kT over the bottom
+    node, which C turns into C^2 kT / C_bottom, at most kT C. A charge q moves
+    the differential output by q / Cf, and the packet's own charge, swing x C
+    on each side, moves it by one step, so the fraction is independent of Cf.
+    The switches' junction and overlap capacitance is not in the netlist's C
+    elements and is left out.
+    """
+    thermal = BOLTZMANN * (temperature + 273.15)
+    charges = {}
+    delivered = 0.0
+    for plate, found in plates.items():
+        capacitance = sum(values[capacitor] for capacitor in found["capacitors"])
+        charges[f"{plate}_top"] = math.sqrt(thermal * (capacitance + found["parasitic"]))
+        charges[f"{plate}_bottom"] = math.sqrt(thermal * capacitance)
+        delivered += swing * capacitance
+    total = math.sqrt(sum(charge ** 2 for charge in charges.values()))
+    return {"charges": charges, "total": total, "fraction": total / delivered}
 
 
 def parameters(results: dict) -> dict:
-    """Model parameters of each range, in SI units, from the nominal decks."""
+    """Model parameters of each range, in SI units, from the nominal decks that ran."""
     figures = {name: result["figures"] for name, result in results.items()}
     model = {}
     for gain in (2, 8):
-        packet = figures["packet"]
-        values = {
-            "gain2": figures["gain"]["g2"],
-            "gain8": figures["gain"]["g8"],
-            "trip_up": packet[f"threshold_up_g{gain}_mv"] * 1e-3,
-            "trip_down": packet[f"threshold_down_g{gain}_mv"] * 1e-3,
-            "delay": figures["comparator"]["delay_ns"] * 1e-9,
-            "step_up": packet[f"step_up_g{gain}_mv"] * 1e-3,
-            "step_down": packet[f"step_down_g{gain}_mv"] * 1e-3,
-            "tau": packet_tau(results["packet"]["folder"] / PACKET_WAVEFORM, gain),
-            "drift": 0.0,
-            "noise": 0.0,
-        }
-        if "drift" in figures:
-            values["drift"] = figures["drift"][f"offset_drift_g{gain}_mv"] * 1e-3 / DRIFT_IDLE
+        values = {"drift": 0.0, "noise": 0.0, "noise_corner": 0.0, "packet_noise": 0.0, "cal_error": 0.0,
+                  "match_drift": 0.0}
+        if "gain" in figures:
+            values["gain2"] = figures["gain"]["g2"]
+            values["gain8"] = figures["gain"]["g8"]
+        if "packet" in figures:
+            packet = figures["packet"]
+            values["trip_up"] = packet[f"threshold_up_g{gain}_mv"] * 1e-3
+            values["trip_down"] = packet[f"threshold_down_g{gain}_mv"] * 1e-3
+            values["step_up"] = packet[f"step_up_g{gain}_mv"] * 1e-3
+            values["step_down"] = packet[f"step_down_g{gain}_mv"] * 1e-3
+            values["tau"] = settling(packet, gain)
+        if "comparator" in figures:
+            values["delay"] = figures["comparator"]["delay_ns"] * 1e-9
         if "noise" in figures:
-            values["noise"] = figures["noise"][f"noise_estimate_g{gain}_uv"] * 1e-6
+            noise = figures["noise"]
+            values["noise"] = noise[f"noise_estimate_g{gain}_uv"] * 1e-6
+            ratio = noise[f"noise_output_wide_g{gain}_uv"] / noise[f"noise_output_band_g{gain}_uv"]
+            try:
+                values["noise_corner"] = noise_corner(ratio)
+            except ValueError as error:
+                raise DeckError(f"noise, range {gain}: {error}") from None
         model[gain] = values
     return model
 
@@ -363,22 +459,7 @@ def print_parameters(values: dict, suffix: str = "") -> None:
     print(f"model_tau{suffix}_ns = {values['tau'] * 1e9:.6g}")
     print(f"model_drift{suffix}_mv_per_s = {values['drift'] * 1e3:.6g}")
     print(f"model_noise{suffix}_uv = {values['noise'] * 1e6:.6g}")
-
-
-def main(argv=None) -> int:
-    """Run the nominal decks at the corner and print the model parameters of both ranges."""
-    try:
-        header, netlist, folder = environment()
-        results = run_decks(nominal_decks(header, netlist, ["drift", "packet", "comparator", "noise", "gain"]),
-                            folder)
-        model = parameters(results)
-    except (DeckError, WaveformError) as error:
-        print(f"model_parameters: {error}", file=sys.stderr)
-        return 1
-    for gain, values in model.items():
-        print_parameters(values, f"_g{gain}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    print(f"model_noise_corner{suffix}_mhz = {values['noise_corner'] * 1e-6:.6g}")
+    print(f"model_packet_noise{suffix}_uv = {values['packet_noise'] * 1e6:.6g}")
+    print(f"model_cal_error{suffix}_uv = {values['cal_error'] * 1e6:.6g}")
+    print(f"model_match_drift{suffix}_uv_per_s = {values['match_drift'] * 1e6:.6g}")

@@ -11,8 +11,10 @@ import numpy as np
 from .model_parameters import ROOT, WORKERS, DeckError, parse_figures, progress
 
 HARNESS = ROOT / "build/model/colfold_model_harness"
-MODEL_KEYS = ["gain2", "gain8", "trip_up", "trip_down", "delay", "step_up", "step_down", "tau", "drift", "noise"]
-TIMING_KEYS = ["az_open_s", "stamp_origin_s", "start_s", "stop_s", "folds", "overload"]
+MODEL_KEYS = ["gain2", "gain8", "trip_up", "trip_down", "delay", "step_up", "step_down", "tau", "drift", "noise",
+              "noise_corner", "packet_noise", "cal_error", "match_drift"]
+TIMING_KEYS = ["az_release_s", "az_open_s", "stamp_origin_s", "start_s", "stop_s", "folds", "overload", "cal",
+               "cal_valid", "cal_void", "cal_up", "cal_count", "cal_busy_s"]
 
 
 class EdgeError(ValueError):
@@ -66,15 +68,29 @@ def run_model(name: str, folder: Path, model: dict, stimulus: dict) -> ModelRun:
     (where / "run.log").write_text(result.stdout)
     if result.returncode != 0:
         raise DeckError(f"{name}: model harness exited with {result.returncode}, see {where / 'run.log'}")
-    timing = parse_figures(result.stdout)
+    return ModelRun(name, where, read_timing(result.stdout, where / "run.log"))
+
+
+def read_timing(log: str, where) -> dict:
+    """Timing and calibration figures that the harness printed."""
+    timing = parse_figures(log)
     missing = [key for key in TIMING_KEYS if key not in timing]
     if missing:
-        raise DeckError(f"{name}: model harness printed no {', '.join(missing)}, see {where / 'run.log'}")
-    return ModelRun(name, where, timing)
+        raise DeckError(f"{where}: model harness printed no {', '.join(missing)}")
+    return timing
+
+
+def load_run(folder: Path) -> ModelRun:
+    """A harness run from its folder, as run_model left it."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise DeckError(f"{log}: no harness log")
+    return ModelRun(folder.name, folder, read_timing(log.read_text(), log))
 
 
 def run_models(jobs: list[tuple], folder: Path) -> dict:
-    """Run (name, model, stimulus) jobs two at a time."""
+    """Run (name, model, stimulus) jobs WORKERS at a time."""
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     futures = {name: pool.submit(run_model, name, folder, model, stimulus) for name, model, stimulus in jobs}
     try:

@@ -1,15 +1,16 @@
-"""Model SNDR bench: a full-scale 5 kHz sine at gain 2 on the worst mismatch sample."""
+"""Model SNDR bench: a full-scale 5 kHz sine at gain 2, each error at the limit of the row that holds it."""
 
-import itertools
+import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from . import reconstruct
-from .model_parameters import (DeckError, environment, mismatch_decks, nominal_decks, parameters,
-                               print_parameters, progress, run_decks)
-from .model_run import run_models
-from .waveform import WaveformError
+from .model_parameters import (CONFIG, DeckError, bound, capacitor_deck, corner_temperature, environment,
+                               nominal_decks, packet_charge_noise, packet_plates, packet_swing, parameters,
+                               print_parameters, progress, read_rows, row_limits, run_decks)
+from .model_run import ModelRun, run_models
 
 GAIN = 2
 AMPLITUDE = 3.6
@@ -17,130 +18,258 @@ FREQUENCY = 5e3
 PERIODS = 16
 POINTS = 4096
 START_DELAY = 100e-9
-SEEDS = range(1, 31)
 NOMINAL = 0.3
+RECORD = PERIODS / FREQUENCY
 
-# Mismatch errors, each |mean| + 3 sigma over the samples, in mV
-ERRORS = ["match", "step", "backlash", "trip_difference"]
+# Calibration: K_max = 2^(13 + CAL_LIMIT) pairs bound the whole walk
+CAL_LIMIT = 1
+PAIRS = 1 << (13 + CAL_LIMIT)
+
+# Up/down differences of the runs, % of step, each with both signs
+# The first is the specification's limit and the last lies just under the
+# calibration's resolution, 2 s / K_max, where a walk seldom has room for a
+# partial and a full span.
+MIDDLE_MATCHES = [0.1, 0.03]
+UNDER_RESOLUTION = 0.9
+
+# Rows whose limits the model takes, with their units
+ROWS = {
+    "step_match_g2": "%",
+    "step_spread_g2": "mV",
+    "backlash_g2": "mV",
+    "trip_difference_g2": "mV",
+    "cal_error_g2": "%",
+    "match_drift_g2": "%",
+    "drift_offset_g2": "mV",
+    "noise_g2": "uV",
+    "comparator_delay": "ns",
+}
 
 
-def sample_errors(figures: dict) -> dict:
-    """The four errors of one packet sample, in mV."""
-    up, down = figures["step_up_g2_mv"], figures["step_down_g2_mv"]
-    trip_up, trip_down = figures["threshold_up_g2_mv"], figures["threshold_down_g2_mv"]
-    step = (up + down) / 2
+def matches(limits: dict) -> list[float]:
+    """Up/down differences of the runs, % of step, both signs of each."""
+    values = [bound(limits, "step_match_g2", 1), bound(limits, "step_match_g2", -1)]
+    for magnitude in MIDDLE_MATCHES + [UNDER_RESOLUTION * 100 * 2 / PAIRS]:
+        values += [magnitude, -magnitude]
+    return values
+
+
+def choose_signs(match: float) -> dict:
+    """The sign of every other error that hurts most beside an up/down difference.
+
+    After the calibration the record keeps the residual d(t) - d_cal. The walk
+    measures d + cal_error over its span, and d then drifts until the record
+    ends, so the residual grows as match_drift x (t - t_walk) - cal_error:
+    the drift of d and cal_error hurt most with opposite signs. The walk's K
+    is s / |d| for the die's step s, while the reconstruction takes d = 0.3 V / K,
+    so a step above 300 mV leaves a part of d of its own sign uncorrected, and
+    that part adds to the residual when the residual takes the sign of d. With
+    no result the whole d stays, which again has the sign of d. A residual r
+    moves the rebuilt level by -r / 2G at every fold and a window drift w moves
+    it by -w t, so w takes the residual's sign too. Backlash and trip difference
+    give distortion of either sign alike, so each keeps one sign.
+    """
+    residual = 1 if match > 0 else -1
     return {
-        "match": up - down,
-        "step": step - 1e3 * NOMINAL,
-        "backlash": (trip_up + trip_down) / 2 - step,
-        "trip_difference": trip_up - trip_down,
+        "step_match_g2": residual,
+        "step_spread_g2": 1,
+        "match_drift_g2": residual,
+        "cal_error_g2": -residual,
+        "drift_offset_g2": residual,
+        "backlash_g2": 1,
+        "trip_difference_g2": 1,
     }
 
 
-def worst_errors(samples: list[dict]) -> dict:
-    """|mean| + 3 sigma of each error over the samples, sigma with one degree of freedom taken."""
-    if len(samples) < 2:
-        raise DeckError(f"{len(samples)} mismatch samples, too few for a sigma")
-    worst = {}
-    for name in ERRORS:
-        values = np.array([sample[name] for sample in samples])
-        worst[name] = float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
-    return worst
+def die_errors(limits: dict, match: float) -> dict:
+    """Every error of one run in its row's unit, each at its row's limit with its chosen sign."""
+    signs = choose_signs(match)
+    errors = {name: bound(limits, name, sign) for name, sign in signs.items() if name != "step_match_g2"}
+    errors["step_match_g2"] = match
+    return errors
 
 
-def signed_model(base: dict, worst: dict, signs: dict) -> dict:
-    """Model parameters with each worst error put in with its sign, in V."""
-    step = NOMINAL + signs["step"] * worst["step"] * 1e-3
-    trip = step + signs["backlash"] * worst["backlash"] * 1e-3
+def die_model(base: dict, errors: dict, limits: dict, packet_fraction: float) -> dict:
+    """Model parameters of one run in SI units.
+
+    The drifts are linear from the release of az_hold. Each row bounds its
+    change over an idle that covers the calibration and the record, so a rate
+    of its limit over the record alone is at least the rate that the row allows.
+    The in-band noise also sits at its row's limit, so that a die that meets the
+    noise row meets this one, and the noise bench sets only the corner of its
+    spectrum and so the noise above the band.
+    """
+    step = errors["step_spread_g2"] * 1e-3
+    match = errors["step_match_g2"] / 100 * step
+    trip = step + errors["backlash_g2"] * 1e-3
     model = dict(base)
-    model["step_up"] = step + signs["match"] * worst["match"] * 0.5e-3
-    model["step_down"] = step - signs["match"] * worst["match"] * 0.5e-3
-    model["trip_up"] = trip + signs["trip_difference"] * worst["trip_difference"] * 0.5e-3
-    model["trip_down"] = trip - signs["trip_difference"] * worst["trip_difference"] * 0.5e-3
+    model.update({
+        "step_up": step + match / 2,
+        "step_down": step - match / 2,
+        "trip_up": trip + errors["trip_difference_g2"] * 0.5e-3,
+        "trip_down": trip - errors["trip_difference_g2"] * 0.5e-3,
+        "delay": bound(limits, "comparator_delay", 1) * 1e-9,
+        "noise": bound(limits, "noise_g2", 1) * 1e-6,
+        "packet_noise": packet_fraction * step,
+        "cal_error": errors["cal_error_g2"] / 100 * step,
+        "match_drift": errors["match_drift_g2"] / 100 * step / RECORD,
+        "drift": errors["drift_offset_g2"] * 1e-3 / RECORD,
+    })
     return model
 
 
-def figures_of(run, model: dict) -> dict:
-    """SNDR figures of one model run, rebuilt on 4096 points over the 16 periods."""
+def run_name(match: float) -> str:
+    """Folder name of the run with this up/down difference, % of step."""
+    return f"model_sine_{'p' if match > 0 else 'm'}{abs(match):.4f}".replace(".", "_")
+
+
+def sample_times(run: ModelRun) -> tuple[np.ndarray, float, float]:
+    """The 4096 sample times over the 16 periods, their rate, and az's opening, in the stamp's time base."""
+    origin = run.timing["stamp_origin_s"]
+    rate = POINTS / RECORD
+    times = run.timing["start_s"] - origin + np.arange(POINTS) / rate
+    return times, rate, run.timing["az_open_s"] - origin
+
+
+def rebuilt(run: ModelRun, calibrated: bool = True) -> tuple[np.ndarray, float]:
+    """The rebuilt input of one run with nominal s, T and G, and the record's cal line unless told not to."""
     record = reconstruct.read_record(run.record)
-    origin = run.timing["stamp_origin_s"]
-    start = run.timing["start_s"] - origin
-    opened = run.timing["az_open_s"] - origin
-    length = PERIODS / FREQUENCY
-    rate = POINTS / length
-    times = start + np.arange(POINTS) / rate
-    rebuilt = reconstruct.rebuild(record, times, GAIN, opened=opened)
-    calibrated = reconstruct.rebuild(record, times, GAIN, step=(model["step_up"] + model["step_down"]) / 2,
-                                     trip_up=model["trip_up"], trip_down=model["trip_down"], opened=opened)
-    return {
-        "sndr_db": reconstruct.sndr_db(rebuilt, rate),
-        "sndr_drift_fit_db": reconstruct.sndr_drift_fit_db(rebuilt, rate),
-        "sndr_calibrated_db": reconstruct.sndr_db(calibrated, rate),
-    }
+    if record.calibration is None:
+        raise reconstruct.RecordError(f"{run.record}: no cal line")
+    times, rate, opened = sample_times(run)
+    samples = reconstruct.rebuild(record, times, GAIN, step=NOMINAL, opened=opened,
+                                  ignore_calibration=not calibrated)
+    return samples, rate
 
 
-def ideal_sndr_db(run) -> float:
-    """SNDR of the ideal fold train of the same input, through the same code."""
+def ideal(run: ModelRun, amplitude: float = AMPLITUDE) -> tuple[np.ndarray, float]:
+    """The rebuilt ideal fold train of the run's sine, through the same code."""
     origin = run.timing["stamp_origin_s"]
     start = run.timing["start_s"] - origin
-    opened = run.timing["az_open_s"] - origin
-    length = PERIODS / FREQUENCY
-    rate = POINTS / length
+    times, rate, opened = sample_times(run)
 
     def signal(when):
         when = np.asarray(when, dtype=float)
-        return np.where(when >= start, AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (when - start)), 0.0)
+        return np.where(when >= start, amplitude * np.sin(2 * np.pi * FREQUENCY * (when - start)), 0.0)
 
     record = reconstruct.ideal_record(signal, run.timing["stop_s"] - origin, GAIN)
-    times = start + np.arange(POINTS) / rate
-    return reconstruct.sndr_db(reconstruct.rebuild(record, times, GAIN, opened=opened), rate)
+    return reconstruct.rebuild(record, times, GAIN, opened=opened), rate
+
+
+def figures_of(run: ModelRun) -> dict:
+    """SNDR figures of one run: calibrated, without calibration, and with a fitted line removed."""
+    samples, rate = rebuilt(run)
+    uncalibrated, _ = rebuilt(run, calibrated=False)
+    return {
+        "sndr_db": reconstruct.sndr_db(samples, rate),
+        "sndr_uncalibrated_db": reconstruct.sndr_db(uncalibrated, rate),
+        "sndr_drift_fit_db": reconstruct.sndr_drift_fit_db(samples, rate),
+    }
+
+
+def ideal_sndr_db(run: ModelRun) -> float:
+    """SNDR of the ideal fold train of the run's sine."""
+    samples, rate = ideal(run)
+    return reconstruct.sndr_db(samples, rate)
+
+
+def match_residual(run: ModelRun, model: dict) -> float:
+    """d less the d that the calibration found, at the start or end of the record, whichever is larger, % of step.
+
+    The signal's d drifts linearly from the release of az_hold.
+    """
+    record = reconstruct.read_record(run.record)
+    found = reconstruct.record_match(record, NOMINAL)
+    residuals = []
+    for when in (run.timing["az_open_s"], run.timing["stop_s"]):
+        since = when - run.timing["az_release_s"]
+        match = model["step_up"] - model["step_down"] + model["match_drift"] * since
+        residuals.append(100 * (match - found) / NOMINAL)
+    return max(residuals, key=abs)
+
+
+def packet_noise_fraction(header: Path, netlist: Path, folder: Path) -> tuple[float, dict]:
+    """Sampled charge noise of one packet as a fraction of its step, from the extracted packet."""
+    plates = packet_plates(netlist.read_text())
+    capacitors = sorted({capacitor for found in plates.values() for capacitor in found["capacitors"]})
+    figures = run_decks([capacitor_deck(header, capacitors)], folder)["capacitors"]["figures"]
+    values = {capacitor: figures[f"capacitor{index}_ff"] * 1e-15 for index, capacitor in enumerate(capacitors)}
+    noise = packet_charge_noise(plates, values, corner_temperature(), packet_swing())
+    for plate, found in plates.items():
+        capacitance = sum(values[capacitor] for capacitor in found["capacitors"])
+        progress(f"packet {plate}: {1e15 * capacitance:.3f} fF and {1e15 * found['parasitic']:.3f} fF on the top"
+                 f" plate, {1e18 * noise['charges'][plate + '_top']:.2f} aC top and"
+                 f" {1e18 * noise['charges'][plate + '_bottom']:.2f} aC bottom")
+    return noise["fraction"], {"charge": noise["total"], "capacitance": values}
 
 
 def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m colfold.model_sndr", description=__doc__)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="configuration whose rows give the limits")
+    arguments = parser.parse_args(argv)
     try:
+        # Read the limits and run the block decks
+        limits = row_limits(read_rows(arguments.config), ROWS, str(arguments.config))
         header, netlist, folder = environment()
-
-        # Run the block decks and the range-2 packet samples, the long drift first
-        decks = nominal_decks(header, netlist, ["drift", "packet", "noise", "comparator", "gain"])
-        decks += mismatch_decks(header, netlist, folder, SEEDS)
-        results = run_decks(decks, folder)
+        fraction, packet = packet_noise_fraction(header, netlist, folder)
+        results = run_decks(nominal_decks(header, netlist, ["packet", "noise", "gain"]), folder)
         base = parameters(results)[GAIN]
-        samples = [sample_errors(results[f"packet_g2_seed{seed}"]["figures"]) for seed in SEEDS]
-        worst = worst_errors(samples)
-        for name in ERRORS:
-            progress(f"{name}: |mean| + 3 sigma {worst[name]:.4f} mV")
+        base = {key: base[key] for key in ("gain2", "gain8", "tau", "noise_corner")}
+        progress(f"packet charge noise {1e18 * packet['charge']:.2f} aC a fold, {100 * fraction:.4f} % of a step;"
+                 f" noise corner {base['noise_corner'] * 1e-6:.3f} MHz")
 
-        # Run the model at both signs of every error
+        # Run the model at each up/down difference with the other errors' worst signs
         stimulus = {"range": GAIN, "amplitude": AMPLITUDE, "frequency": FREQUENCY, "periods": PERIODS,
-                    "start_delay": START_DELAY}
-        choices = [dict(zip(ERRORS, signs)) for signs in itertools.product((1, -1), repeat=len(ERRORS))]
-        jobs = [("model_sine_" + "".join("p" if choice[name] > 0 else "m" for name in ERRORS),
-                 signed_model(base, worst, choice), stimulus) for choice in choices]
+                    "start_delay": START_DELAY, "cal": 1, "cal_limit": CAL_LIMIT}
+        jobs, dies = [], {}
+        for seed, match in enumerate(matches(limits), 1):
+            errors = die_errors(limits, match)
+            model = die_model(base, errors, limits, fraction)
+            model["seed"] = seed
+            jobs.append((run_name(match), model, stimulus))
+            dies[run_name(match)] = (errors, model)
         runs = run_models(jobs, folder)
 
-        # Keep the worst
-        results_by_job = {}
-        for (name, model, _), choice in zip(jobs, choices):
-            run = runs[name]
+        # Rebuild each run, keep the worst
+        scores = {}
+        for name, run in runs.items():
             if run.timing["overload"] != 0:
                 raise DeckError(f"{name}: the sequencer raised overload")
-            results_by_job[name] = (figures_of(run, model), model, choice, run)
-            progress(f"{name}: sndr_db {results_by_job[name][0]['sndr_db']:.3f}")
-        name = min(results_by_job, key=lambda key: results_by_job[key][0]["sndr_db"])
-        figures, model, choice, run = results_by_job[name]
-        ideal = ideal_sndr_db(run)
-    except (DeckError, WaveformError, reconstruct.RecordError, ValueError) as error:
+            errors, model = dies[name]
+            scores[name] = figures_of(run)
+            scores[name]["match_residual_pct"] = match_residual(run, model)
+            timing = run.timing
+            outcome = (f"cal {int(timing['cal_count'])} {'up' if timing['cal_up'] else 'down'}" if timing["cal_valid"]
+                       else ("void" if timing["cal_void"] else "no result"))
+            progress(f"{name}: d {errors['step_match_g2']:+.4f} %, {outcome} after"
+                     f" {1e3 * timing['cal_busy_s']:.3f} ms, residual {scores[name]['match_residual_pct']:+.5f} %,"
+                     f" sndr_db {scores[name]['sndr_db']:.2f}, uncalibrated {scores[name]['sndr_uncalibrated_db']:.2f},"
+                     f" drift fit {scores[name]['sndr_drift_fit_db']:.2f}")
+        worst = min(scores, key=lambda key: scores[key]["sndr_db"])
+        residual = max((score["match_residual_pct"] for score in scores.values()), key=abs)
+        run = runs[worst]
+        errors, model = dies[worst]
+        ideal_db = ideal_sndr_db(run)
+    except (DeckError, reconstruct.RecordError, ValueError) as error:
         print(f"model_sndr: {error}", file=sys.stderr)
         return 1
 
-    # Print the figures, the errors with their signs and the parameters
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    print(f"ideal_sndr_db = {ideal:.6g}")
+    # Print the worst run's figures, the residual, the errors and the parameters
+    for key in ("sndr_db", "sndr_uncalibrated_db", "sndr_drift_fit_db"):
+        print(f"{key} = {scores[worst][key]:.6g}")
+    print(f"ideal_sndr_db = {ideal_db:.6g}")
+    print(f"match_residual_pct = {residual:.6g}")
+    print(f"worst_match_pct = {errors['step_match_g2']:.6g}")
+    print(f"runs = {len(runs)}")
     print(f"folds = {int(run.timing['folds'])}")
-    for key in ERRORS:
-        print(f"mismatch_{key}_mv = {worst[key]:.6g}")
-        print(f"mismatch_{key}_sign = {choice[key]}")
+    for key in ("cal_valid", "cal_void", "cal_up", "cal_count"):
+        print(f"{key} = {int(run.timing[key])}")
+    print(f"cal_busy_us = {1e6 * run.timing['cal_busy_s']:.6g}")
+    print(f"cal_pairs_limit = {PAIRS}")
+    for name, value in errors.items():
+        print(f"limit_{name} = {value:.6g}")
+    print(f"packet_charge_ac = {1e18 * packet['charge']:.6g}")
+    print(f"packet_noise_pct = {100 * fraction:.6g}")
     print_parameters(model)
     return 0
 

@@ -10,12 +10,16 @@ module colfold_harness;
     localparam real AZ_LENGTH_NS = 2000.0;
     localparam real SINE_TAIL_NS = 20000.0;
     localparam real RAMP_TAIL_NS = 1000.0;
+    localparam real PAIR_CLOCKS = 26.0;
+    localparam real RECENTRE_MARGIN_CLOCKS = 1000.0;
     localparam real PI = 3.14159265358979323846;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        az_in = 1'b0;
     logic        rng_in = 1'b0;
+    logic        cal_in = 1'b0;
+    logic [1:0]  cal_limit_in = 2'd0;
     real         vin = 0.0;
     real         vout;
     logic        cmp_up, cmp_dn;
@@ -27,8 +31,9 @@ module colfold_harness;
     logic [23:0] stamp;
 
     // Stimulus, SI units, read from plusargs
-    // The start is +start_delay after az opens, because +delay is the model's
-    // comparator delay.
+    // The start is +start_delay after az opens, or after the calibration ends
+    // when +cal=1, because +delay is the model's comparator delay. The input
+    // stays at +hold_volts until then.
     real   amplitude = 0.0;
     real   frequency = 0.0;
     real   periods = 0.0;
@@ -37,6 +42,8 @@ module colfold_harness;
     real   ramp_time = 0.0;
     real   hold_volts = 0.0;
     int    range_gain = 2;
+    int    cal = 0;
+    int    cal_limit = 0;
     string record_path = "";
     string edges_path = "";
     int    record_file = 0;
@@ -45,7 +52,11 @@ module colfold_harness;
     logic  ramp = 1'b0;
 
     // Timing read as the run goes
+    real   az_release_ns = -1.0;
     real   az_open_ns = -1.0;
+    real   busy_rise_ns = -1.0;
+    real   busy_fall_ns = -1.0;
+    real   busy_limit_ns = 0.0;
     real   origin_ns = -1.0;
     real   start_ns = -1.0;
     real   stop_ns = 0.0;
@@ -59,8 +70,8 @@ module colfold_harness;
         .rst_n      (rst_n),
         .az_in      (az_in),
         .rng_in     (rng_in),
-        .cal_in     (1'b0),
-        .cal_limit  (2'd1),
+        .cal_in     (cal_in),
+        .cal_limit  (cal_limit_in),
         .cmp_up     (cmp_up),
         .cmp_dn     (cmp_dn),
         .az_hold    (az_hold),
@@ -93,6 +104,7 @@ module colfold_harness;
         .stp     (stp),
         .rst     (rst),
         .rng     (rng),
+        .calibrating (cal_busy),
         .cmp_up  (cmp_up),
         .cmp_dn  (cmp_dn),
         .vout    (vout)
@@ -110,6 +122,8 @@ module colfold_harness;
         void'($value$plusargs("range=%d", range_gain));
         void'($value$plusargs("record=%s", record_path));
         void'($value$plusargs("edges=%s", edges_path));
+        void'($value$plusargs("cal=%d", cal));
+        void'($value$plusargs("cal_limit=%d", cal_limit));
         sine = frequency > 0.0;
         ramp = ramp_time > 0.0;
         if (sine && ramp)
@@ -120,7 +134,14 @@ module colfold_harness;
             $fatal(1, "colfold_harness: +range must be 2 or 8, not %0d", range_gain);
         if (start_delay < 0.0)
             $fatal(1, "colfold_harness: +start_delay must not be negative");
+        if ((cal != 0 && cal != 1) || cal_limit < 0 || cal_limit > 3)
+            $fatal(1, "colfold_harness: +cal must be 0 or 1 and +cal_limit 0 to 3, not %0d and %0d", cal, cal_limit);
         rng_in = range_gain == 8;
+        cal_in = cal == 1;
+        cal_limit_in = 2'(cal_limit);
+
+        // Bound the calibration by its pairs, with room for the re-centre
+        busy_limit_ns = (real'(1 << (13 + cal_limit)) * PAIR_CLOCKS + RECENTRE_MARGIN_CLOCKS) * CLOCK_NS;
         vin = hold_volts;
 
         // Open the record and the edge list
@@ -135,8 +156,8 @@ module colfold_harness;
             if (edges_file == 0) $fatal(1, "colfold_harness: cannot write %s", edges_path);
             $fdisplay(edges_file, "# comparator rising edges: up|down, time in s");
         end
-        $display("colfold_harness: %s, range %0d, hold %g V", sine ? "sine" : (ramp ? "ramp" : "hold"),
-                 range_gain, hold_volts);
+        $display("colfold_harness: %0s, range %0d, hold %g V, calibration %0d, K_max %0d",
+                 sine ? "sine" : (ramp ? "ramp" : "hold"), range_gain, hold_volts, cal, 1 << (13 + cal_limit));
     end
 
     // Clock at 50 MHz, rising edges at 10 ns and every 20 ns after
@@ -155,24 +176,68 @@ module colfold_harness;
         #(AZ_LENGTH_NS) az_in = 1'b0;
     end
 
-    // Take the stamp origin: the first edge after reset, where the timer leaves zero
-    always @(posedge clk) begin
-        if (rst_n && origin_ns < 0.0) origin_ns = $realtime;
+    // Take the stamp origin: the edge where the timer leaves zero
+    // A fold decided on an edge k clocks after it carries stamp k.
+    always @(sequencer.timer) begin
+        if (origin_ns < 0.0 && sequencer.timer == 24'd1) origin_ns = $realtime;
     end
 
-    // Take the zero as az opens, and place the stimulus
+    // Take the zero as az first opens
     always @(negedge az) begin
-        if (az_open_ns < 0.0) begin
-            az_open_ns = $realtime;
-            start_ns = az_open_ns + start_delay * 1.0e9;
-            if (sine)      stop_ns = start_ns + periods / frequency * 1.0e9 + SINE_TAIL_NS;
-            else if (ramp) stop_ns = start_ns + ramp_time * 1.0e9 + RAMP_TAIL_NS;
-            else           stop_ns = start_ns + RAMP_TAIL_NS;
+        if (az_release_ns < 0.0) begin
+            az_release_ns = $realtime;
             if (record_file != 0) $fdisplay(record_file, "zero %.9e", vin);
-            $display("colfold_harness: az opened at %.3f ns with vin %.9e V, stimulus from %.3f ns to %.3f ns",
-                     az_open_ns, vin, start_ns, stop_ns);
+            $display("colfold_harness: az opened at %.3f ns with vin %.9e V", az_release_ns, vin);
+            if (!cal_in) begin
+                begin_record();
+            end else begin
+                #1.0;
+                if (!cal_busy)
+                    $fatal(1, "colfold_harness: calibration requested, but cal_busy was low when az opened");
+            end
         end
     end
+
+    // Time the calibration, and begin the record as it ends
+    always @(posedge cal_busy) begin
+        if (busy_rise_ns < 0.0) busy_rise_ns = $realtime;
+    end
+    always @(negedge cal_busy) begin
+        if (cal_in && busy_fall_ns < 0.0 && busy_rise_ns >= 0.0) begin
+            busy_fall_ns = $realtime;
+            begin_record();
+        end
+    end
+
+    // Fail a calibration that outlasts its bound
+    initial begin
+        wait (busy_rise_ns >= 0.0);
+        /* verilator lint_off ZERODLY */
+        #(busy_limit_ns);
+        /* verilator lint_on ZERODLY */
+        if (busy_fall_ns < 0.0)
+            $fatal(1, "colfold_harness: cal_busy still high %.0f ns after it rose", busy_limit_ns);
+    end
+
+    // Place the stimulus after az opens for the record, and write the cal line
+    // The calibration's outputs settle on the clock edge on which az falls, so
+    // they are read a nanosecond later.
+    task automatic begin_record();
+        az_open_ns = $realtime;
+        start_ns = az_open_ns + start_delay * 1.0e9;
+        if (sine)      stop_ns = start_ns + periods / frequency * 1.0e9 + SINE_TAIL_NS;
+        else if (ramp) stop_ns = start_ns + ramp_time * 1.0e9 + RAMP_TAIL_NS;
+        else           stop_ns = start_ns + RAMP_TAIL_NS;
+        #1.0;
+        if (record_file != 0 && cal_valid && cal_up)
+            $fdisplay(record_file, "cal %0d up", cal_count);
+        if (record_file != 0 && cal_valid && !cal_up)
+            $fdisplay(record_file, "cal %0d down", cal_count);
+        if (record_file != 0 && !cal_valid)
+            $fdisplay(record_file, "cal none");
+        $display("colfold_harness: record from az opening at %.3f ns, stimulus from %.3f ns to %.3f ns",
+                 az_open_ns, start_ns, stop_ns);
+    endtask
 
     // Drive the input every nanosecond, a quarter nanosecond before the model reads it
     initial begin
@@ -244,7 +309,14 @@ module colfold_harness;
         end
         if (record_file != 0) $fclose(record_file);
         if (edges_file != 0) $fclose(edges_file);
+        $display("az_release_s = %.12e", az_release_ns * 1.0e-9);
         $display("az_open_s = %.12e", az_open_ns * 1.0e-9);
+        $display("cal = %0d", cal);
+        $display("cal_valid = %0d", cal_valid);
+        $display("cal_void = %0d", cal_void);
+        $display("cal_up = %0d", cal_up);
+        $display("cal_count = %0d", cal_count);
+        $display("cal_busy_s = %.12e", cal_in ? (busy_fall_ns - busy_rise_ns) * 1.0e-9 : 0.0);
         $display("stamp_origin_s = %.12e", origin_ns * 1.0e-9);
         $display("start_s = %.12e", start_ns * 1.0e-9);
         $display("stop_s = %.12e", stop_ns * 1.0e-9);

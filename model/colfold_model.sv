@@ -5,6 +5,7 @@
 module colfold_model (
     input  real  vin,
     input  logic az_hold, az, conp, conn, stp, rst, rng,
+    input  logic calibrating,
     output logic cmp_up, cmp_dn,
     output real  vout
 );
@@ -13,14 +14,12 @@ module colfold_model (
     // and also at every change of the phases, so a fold starts on its edge.
     localparam real STEP_NS = 1.0;
 
-    // Noise bandwidth
-    // The noise bench gives the input-referred density only from 312.5 Hz to
-    // 20 kHz. The model keeps that density flat up to a first-order corner at
-    // 1 MHz. The comparators read the output at every crossing, so noise above
-    // the band moves the fold times too, and the amplifier's closed loop reaches
-    // several MHz. The corner is an assumption and not a simulated figure. The
-    // total rms is then 8.9 times the in-band value.
-    localparam real NOISE_CORNER_HZ = 1.0e6;
+    // Noise band
+    // The noise is a first-order spectrum with its corner at +noise_corner,
+    // sized so that its rms from 312.5 Hz to 20 kHz equals +noise. The model
+    // benches fit the corner to the noise bench's output noise in the band and
+    // up to 1 GHz. The comparators read the output at every crossing, so the
+    // noise above the band moves the fold times too.
     localparam real BAND_LOW_HZ = 312.5;
     localparam real BAND_HIGH_HZ = 20.0e3;
     localparam real PI = 3.14159265358979323846;
@@ -36,11 +35,16 @@ module colfold_model (
     real tau = 10.0e-9;
     real drift = 0.0;
     real noise = 0.0;
+    real noise_corner = 0.0;
+    real packet_noise = 0.0;
+    real cal_error = 0.0;
+    real match_drift = 0.0;
     int  seed = 1;
 
     // State
     real         zero = 0.0;
-    real         az_opened_ns = 0.0;
+    real         released_ns = 0.0;
+    real         match_now = 0.0;
     real         folded = 0.0;
     real         target = 0.0;
     real         last_ns = 0.0;
@@ -53,6 +57,7 @@ module colfold_model (
     logic        down_level = 1'b0;
     logic        delivering = 1'b0;
     logic        holding = 1'b1;
+    logic        storing = 1'b1;
     logic        tick = 1'b0;
     logic        last_tick = 1'b0;
     logic [63:0] random_state;
@@ -86,22 +91,33 @@ module colfold_model (
         void'($value$plusargs("tau=%f", tau));
         void'($value$plusargs("drift=%f", drift));
         void'($value$plusargs("noise=%f", noise));
+        void'($value$plusargs("noise_corner=%f", noise_corner));
+        void'($value$plusargs("packet_noise=%f", packet_noise));
+        void'($value$plusargs("cal_error=%f", cal_error));
+        void'($value$plusargs("match_drift=%f", match_drift));
         void'($value$plusargs("seed=%d", seed));
-        if (tau <= 0.0 || delay < 2.0e-9 || noise < 0.0)
-            $fatal(1, "colfold_model: tau must be positive, delay at least 2 ns and noise not negative");
+        if (tau <= 0.0 || delay < 2.0e-9 || noise < 0.0 || packet_noise < 0.0)
+            $fatal(1, "colfold_model: tau must be positive, delay at least 2 ns and the noises not negative");
+        if (noise > 0.0 && !(noise_corner > BAND_HIGH_HZ && noise_corner < 0.05 / (STEP_NS * 1.0e-9)))
+            $fatal(1, "colfold_model: +noise needs a +noise_corner above the band and under 50 MHz, not %g Hz",
+                   noise_corner);
 
         // Size the filtered noise so that its rms in the band equals noise
         // A first-order spectrum S0 / (1 + (f/fc)^2) holds S0 fc (atan(fH/fc) - atan(fL/fc))
         // in the band and S0 fc pi/2 in all.
-        noise_sigma = noise * $sqrt((PI / 2.0)
-            / ($atan(BAND_HIGH_HZ / NOISE_CORNER_HZ) - $atan(BAND_LOW_HZ / NOISE_CORNER_HZ)));
-        noise_pole = $exp(-2.0 * PI * NOISE_CORNER_HZ * STEP_NS * 1.0e-9);
+        if (noise > 0.0) begin
+            noise_sigma = noise * $sqrt((PI / 2.0)
+                / ($atan(BAND_HIGH_HZ / noise_corner) - $atan(BAND_LOW_HZ / noise_corner)));
+            noise_pole = $exp(-2.0 * PI * noise_corner * STEP_NS * 1.0e-9);
+        end
         random_state = 64'h9E3779B97F4A7C15 ^ 64'(seed);
         if (random_state == 64'd0) random_state = 64'd1;
         noise_now = noise_sigma * gaussian();
 
-        $display("colfold_model: gain %g and %g, trips %g and %g V, delay %g s, steps %g and %g V, tau %g s, drift %g V/s, noise %g V, seed %0d",
-                 gain2, gain8, trip_up, trip_down, delay, step_up, step_down, tau, drift, noise, seed);
+        $display("colfold_model: gain %g and %g, trips %g and %g V, delay %g s, steps %g and %g V, tau %g s, drift %g V/s, noise %g V to %g Hz, seed %0d",
+                 gain2, gain8, trip_up, trip_down, delay, step_up, step_down, tau, drift, noise, noise_corner, seed);
+        $display("colfold_model: packet noise %g V, walk's match error %g V, match drift %g V/s",
+                 packet_noise, cal_error, match_drift);
     end
 
     // Tick every nanosecond, off the clock edges
@@ -114,7 +130,7 @@ module colfold_model (
     end
 
     // Step the channel on every tick and phase change
-    always @(tick or az or conp or conn or stp or rst or rng) begin
+    always @(tick or az_hold or az or conp or conn or stp or rst or rng) begin
         real now_ns;
         real elapsed_ns;
         real gain;
@@ -138,14 +154,32 @@ module colfold_model (
         if (elapsed_ns > 0.0)
             folded = target + (folded - target) * $exp(-elapsed_ns * 1.0e-9 / tau);
 
-        // Start a fold
+        // Take the time at which the amplifier's offset store opens
+        // The window centre and the up/down difference drift from here on. The
+        // re-centre after a calibration keeps az_hold low, so it does not restart them.
+        if (az_hold) begin
+            storing = 1'b1;
+        end else if (storing) begin
+            storing = 1'b0;
+            released_ns = now_ns;
+        end
+        since_s = (now_ns - released_ns) * 1.0e-9;
+
+        // Start a packet
         // A packet out of reset that connects and steps moves one step of charge.
         // The output follows with the settling time constant, and keeps settling
         // after the packet is isolated, because the charge is already on Cf and
-        // the amplifier is still answering it.
+        // the amplifier is still answering it. The up/down difference drifts, the
+        // walk's packets carry cal_error more of it than the signal's folds, and
+        // every packet carries its sampled charge noise.
         if (((conp || conn) && stp && !rst) != delivering) begin
             delivering = (conp || conn) && stp && !rst;
-            if (delivering) target = target + (conp ? step_up : -step_down);
+            if (delivering) begin
+                match_now = step_up - step_down + match_drift * since_s + (calibrating ? cal_error : 0.0);
+                if (conp) target = target + (step_up + step_down + match_now) / 2.0;
+                else      target = target - (step_up + step_down - match_now) / 2.0;
+                if (packet_noise > 0.0) target = target + packet_noise * gaussian();
+            end
         end
 
         // Hold the output at zero during autozero, and take the zero as it opens
@@ -158,9 +192,7 @@ module colfold_model (
             if (holding) begin
                 holding = 1'b0;
                 zero = vin;
-                az_opened_ns = now_ns;
             end
-            since_s = (now_ns - az_opened_ns) * 1.0e-9;
             vout = gain * (vin + noise_now - zero - drift * since_s) - folded;
         end
 
@@ -211,9 +243,5 @@ module colfold_model (
         if ((earlier < 0.0) == (later < 0.0) || elapsed_ns <= 0.0) return 0.0;
         return elapsed_ns * later / (later - earlier);
     endfunction
-
-    // az_hold only freezes the amplifier's offset store, which the model has no offset for
-    logic unused;
-    assign unused = az_hold;
 
 endmodule

@@ -111,6 +111,8 @@ module colfold_sequencer (
     logic        trip;
     logic        trip_up;
     logic        spans_agree;
+    logic [17:0] span_reach;
+    logic [16:0] span_mean;
     logic        new_pair;
     logic [1:0]  walk_end;
 
@@ -142,13 +144,24 @@ module colfold_sequencer (
     assign decide = (phase == PHASE_IDLE) || (phase == PHASE_READY);
 
     // Bound the walk and the spans' agreement
-    // Two spans of one die differ by a count, as s / |d| falls between whole
-    // numbers. A trip level error e moves the end of a span by e / |d| pairs, a
-    // fraction e / s of K, and the comparator trip drift row allows 2 mV against
-    // the 0.3 V step, K / 150. The spans may therefore differ by 1 + K / 128.
+    // Each packet carries a random kT/C charge of about 0.034 % of a step (0.040 %
+    // at ff_hot), which walks the output by that times sqrt(2K) over a span of K
+    // pairs, so a span's count spreads by about 0.05 % of K times sqrt(K): 1 % at
+    // K = 400 and 6 % at 2^14. The tolerance is about four sigma of the
+    // difference of two spans, K / 16 below 512 and doubling every two octaves,
+    // so a void marks a moved input and not the die's own noise. Output noise
+    // and a trip level drift of 2 mV move a span by far less.
+    always_comb begin
+        if (first_span[16:15] != 2'b00)      tolerance = 17'd1 + first_span;
+        else if (first_span[14:13] != 2'b00) tolerance = 17'd1 + (first_span >> 1);
+        else if (first_span[12:11] != 2'b00) tolerance = 17'd1 + (first_span >> 2);
+        else if (first_span[10:9] != 2'b00)  tolerance = 17'd1 + (first_span >> 3);
+        else                                 tolerance = 17'd1 + (first_span >> 4);
+    end
     assign pair_limit  = 17'd1 << (5'd13 + 5'(limit));
-    assign tolerance   = 17'd1 + (first_span >> 7);
-    assign spans_agree = (span <= first_span + tolerance) && (first_span <= span + tolerance);
+    assign span_reach  = {1'b0, first_span} + {1'b0, tolerance};
+    assign spans_agree = ({1'b0, span} <= span_reach) && ({1'b0, first_span} <= {1'b0, span} + {1'b0, tolerance});
+    assign span_mean   = 17'(({1'b0, first_span} + {1'b0, span} + 18'd1) >> 1);
 
     // Read the comparators at a walk decision
     // The down comparator is read between the packets of a pair and the up
@@ -183,8 +196,9 @@ module colfold_sequencer (
 
     // Decide whether the walk ends here, and how
     // A turn before the first full span ends it with no result and no flag. A
-    // second span already longer than the first by the tolerance cannot agree,
-    // and at K_max a walk keeps its first span if it has one.
+    // second span already longer than the first by the tolerance cannot agree.
+    // Two spans that agree give their mean, rounded, and at K_max a walk keeps
+    // its first span if it has one.
     always_comb begin
         walk_end = END_NONE;
         if (walk_overload) begin
@@ -193,7 +207,7 @@ module colfold_sequencer (
             walk_end = END_EMPTY;
         end else if (trip && span_state == SPAN_FIRST) begin
             walk_end = (trip_up == span_up && spans_agree) ? END_RESULT : END_VOID;
-        end else if (new_pair && span_state == SPAN_FIRST && span >= first_span + tolerance) begin
+        end else if (new_pair && span_state == SPAN_FIRST && {1'b0, span} >= span_reach) begin
             walk_end = END_VOID;
         end else if (new_pair && pairs == pair_limit) begin
             walk_end = (span_state == SPAN_FIRST) ? END_RESULT : END_EMPTY;
@@ -325,7 +339,7 @@ module colfold_sequencer (
                 cal_valid      <= walk_end == END_RESULT;
                 cal_void       <= walk_end == END_VOID;
                 cal_up         <= walk_end == END_RESULT && span_up;
-                cal_count      <= walk_end == END_RESULT ? first_span : '0;
+                cal_count      <= walk_end != END_RESULT ? '0 : (trip ? span_mean : first_span);
             end else begin
                 // Count a trip: the first ends the partial span, the second the first full span
                 if (nudge_down || nudge_up) begin

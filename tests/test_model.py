@@ -1,17 +1,21 @@
 """Tests of the model benches' measurements on inputs with known answers."""
 
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from colfold.model_parameters import (DeckError, parse_figures, range2_packet, sample_header, settling_tau,
-                                      source_stepping)
-from colfold.model_run import EdgeError, read_edges, step_from_edges
-from colfold.model_sndr import signed_model, worst_errors
+from colfold.model_parameters import (BOLTZMANN, DeckError, bound, noise_corner, packet_charge_noise,
+                                      packet_plates, packet_swing, parse_figures, read_rows, row_limits,
+                                      settling, spice_value)
+from colfold.model_run import EdgeError, ModelRun, read_edges, step_from_edges
+from colfold.model_sndr import (RECORD, choose_signs, die_errors, die_model, match_residual, matches)
 
 CASES = Path(__file__).parent / "cases"
 SLOPE = 0.975 / 6e-6
+MIM = ("sky130_fd_pr__cap_mim_m3_1", 5.0, 5.0)
+UNITS = {"step_match_g2": "%", "step_spread_g2": "mV", "cal_error_g2": "%", "comparator_delay": "ns"}
 
 
 def test_step_from_a_known_edge_train():
@@ -53,29 +57,10 @@ def test_garbled_and_missing_edge_lists_fail():
         read_edges(CASES / "no_such_edges.txt")
 
 
-def test_settling_time_constant_of_an_exponential():
-    time = np.arange(0, 400e-9, 0.5e-9)
-    connect = 100e-9
-    output = np.where(time < connect, 0.3, 0.3 * np.exp(-(time - connect) / 40e-9))
-    assert settling_tau(time, output, connect, 0.3, 0.0) == pytest.approx(40e-9, rel=1e-3)
-
-
-def test_range2_packet_keeps_no_range8_node():
-    lines = range2_packet()
-    netlist = "\n".join(lines[:lines.index(".control")]).lower()
-    saved = [line for line in lines if line.startswith("save ")]
-    assert "xg8" not in netlist and "g8_" not in netlist and "vin8" not in netlist
-    assert len(saved) == 1 and "g8" not in saved[0]
-    assert "foreach g 2" in lines and "Xg2" in netlist.replace("xg2", "Xg2")
-
-
-def test_sample_header_sets_mismatch_and_seed(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
-    text = sample_header(header, 17, tmp_path).read_text()
-    assert ".param MC_MM_SWITCH=1" in text and ".option seed=17" in text
-    with pytest.raises(DeckError, match="MC_MM_SWITCH"):
-        sample_header(CASES / "model_header_no_seed.spice", 3, tmp_path)
+def test_settling_takes_the_packet_figure():
+    assert settling({"tau_g2_ns": 42.5}, 2) == pytest.approx(42.5e-9)
+    with pytest.raises(DeckError, match="not a settling time"):
+        settling({"tau_g8_ns": -1.0}, 8)
 
 
 def test_figures_skip_measure_lines():
@@ -84,26 +69,125 @@ def test_figures_skip_measure_lines():
     assert figures["g2"] == 1.9998 and "rest" not in figures
 
 
-def test_worst_errors_and_their_signs():
-    samples = [{"match": value, "step": 1.0, "backlash": 0.0, "trip_difference": -value} for value in (-1, 0, 1)]
-    worst = worst_errors(samples)
-    assert worst["match"] == pytest.approx(3.0)
-    assert worst["step"] == pytest.approx(1.0)
-    base = {"gain2": 2.0, "tau": 5e-8}
-    model = signed_model(base, worst, {"match": 1, "step": -1, "backlash": 1, "trip_difference": -1})
-    assert model["step_up"] - model["step_down"] == pytest.approx(3e-3)
-    assert (model["step_up"] + model["step_down"]) / 2 == pytest.approx(0.299)
-    assert model["trip_up"] - model["trip_down"] == pytest.approx(-3e-3)
-    assert model["gain2"] == 2.0
+def test_rows_come_from_the_configuration_and_its_include():
+    rows = read_rows(CASES / "model_rows.toml")
+    limits = row_limits(rows, UNITS)
+    assert limits["step_spread_g2"] == (297, 303)
+    assert limits["comparator_delay"] == (None, 15)
+    assert bound(limits, "step_spread_g2", -1) == 297 and bound(limits, "cal_error_g2", 1) == 0.004
+    with pytest.raises(DeckError, match="no min"):
+        bound(limits, "comparator_delay", -1)
 
 
-def test_source_stepping_rewrites_the_one_option_line():
-    text = "title\n.options klu\n.options noopiter\n.end\n"
-    assert source_stepping(text) == "title\n.options klu\n.options noopiter gminsteps=0\n.end\n"
+def test_a_missing_row_fails_by_name():
+    rows = read_rows(CASES / "model_rows.toml")
+    with pytest.raises(DeckError, match="no row match_drift_g2, so the model has no limit"):
+        row_limits(rows, dict(UNITS, match_drift_g2="%"))
 
 
-def test_source_stepping_refuses_a_changed_deck():
+def test_a_row_in_another_unit_fails():
+    rows = read_rows(CASES / "model_rows.toml")
+    with pytest.raises(DeckError, match="row step_spread_g2 is in 'mV', the model expects 'V'"):
+        row_limits(rows, dict(UNITS, step_spread_g2="V"))
+
+
+def test_a_missing_configuration_fails():
+    with pytest.raises(DeckError, match="no such configuration"):
+        read_rows(CASES / "no_such_rows.toml")
+
+
+def test_spice_values_with_their_suffixes():
+    assert spice_value("1.5f") == pytest.approx(1.5e-15)
+    assert spice_value("5.9357e-16") == pytest.approx(5.9357e-16)
+    assert spice_value("2meg") == pytest.approx(2e6)
+    assert spice_value("10fF") == pytest.approx(1e-14)
     with pytest.raises(DeckError):
-        source_stepping("title\n.options klu\n.end\n")
-    with pytest.raises(DeckError):
-        source_stepping("title\n.options noopiter\n.options noopiter\n.end\n")
+        spice_value("ten")
+
+
+def test_packet_plates_of_a_small_netlist():
+    plates = packet_plates((CASES / "model_packet.spice").read_text())
+    assert plates["topa"]["capacitors"] == [MIM] and plates["topb"]["capacitors"] == [MIM]
+    assert plates["topa"]["parasitic"] == pytest.approx(11.5e-15)
+    assert plates["topb"]["parasitic"] == pytest.approx(13e-15)
+
+
+def test_packet_charge_noise_by_hand():
+    # Tops hold kT (50 + 11.5) fF and kT (50 + 13) fF, bottoms kT 50 fF each,
+    # against a packet of 0.9 V on 100 fF.
+    plates = packet_plates((CASES / "model_packet.spice").read_text())
+    noise = packet_charge_noise(plates, {MIM: 50e-15}, 27.0, 0.9)
+    thermal = BOLTZMANN * 300.15
+    assert noise["charges"]["topa_top"] == pytest.approx(math.sqrt(thermal * 61.5e-15))
+    assert noise["charges"]["topb_bottom"] == pytest.approx(math.sqrt(thermal * 50e-15))
+    assert noise["total"] == pytest.approx(math.sqrt(thermal * 224.5e-15))
+    assert noise["fraction"] == pytest.approx(math.sqrt(thermal * 224.5e-15) / 90e-15)
+    assert 14e-18 < noise["charges"]["topa_bottom"] < 15e-18
+
+
+def test_a_packet_without_its_capacitor_fails():
+    with pytest.raises(DeckError, match="no MIM capacitor on topb"):
+        packet_plates((CASES / "model_packet_no_plate.spice").read_text())
+    with pytest.raises(DeckError, match="0 subcircuits named colfold_modulator"):
+        packet_plates("* empty\n")
+
+
+def test_packet_swing_of_the_bench_references():
+    assert packet_swing() == pytest.approx(0.9)
+
+
+def test_noise_corner_round_trip_and_by_hand():
+    def ratio(corner, low=312.5, high=20e3, top=1e9):
+        return math.sqrt((math.atan(top / corner) - math.atan(low / corner))
+                         / (math.atan(high / corner) - math.atan(low / corner)))
+    assert noise_corner(ratio(1.5e6)) == pytest.approx(1.5e6, rel=1e-6)
+    # Far above the band and far below the top the power ratio is (pi/2) fc / (20 kHz - 312.5 Hz)
+    assert noise_corner(10.0) == pytest.approx(100 * 19687.5 * 2 / math.pi, rel=0.02)
+    with pytest.raises(ValueError, match="fits no first-order spectrum"):
+        noise_corner(0.5)
+
+
+def test_runs_cover_the_limit_and_just_under_the_resolution():
+    limits = {"step_match_g2": (-0.3, 0.3)}
+    values = matches(limits)
+    assert values[:2] == [0.3, -0.3]
+    assert values[-2] == pytest.approx(0.9 * 100 * 2 / 16384) and values[-1] == -values[-2]
+    assert len(values) == 8
+
+
+def test_drift_of_d_and_cal_error_take_opposite_signs():
+    for match in (0.3, -0.011):
+        signs = choose_signs(match)
+        residual = 1 if match > 0 else -1
+        assert signs["match_drift_g2"] == residual and signs["cal_error_g2"] == -residual
+        assert signs["drift_offset_g2"] == residual and signs["step_spread_g2"] == 1
+
+
+def test_die_model_puts_each_error_at_its_limit():
+    limits = {"step_match_g2": (-0.3, 0.3), "step_spread_g2": (297, 303), "backlash_g2": (-10, 10),
+              "trip_difference_g2": (-12, 12), "cal_error_g2": (-0.004, 0.004), "match_drift_g2": (-0.004, 0.004),
+              "drift_offset_g2": (-1, 1), "noise_g2": (None, 50), "comparator_delay": (None, 15)}
+    errors = die_errors(limits, -0.1)
+    assert errors["cal_error_g2"] == 0.004 and errors["match_drift_g2"] == -0.004
+    model = die_model({"gain2": 2.0, "tau": 5e-8}, errors, limits, 3e-4)
+    assert model["step_up"] - model["step_down"] == pytest.approx(-0.001 * 0.303)
+    assert (model["step_up"] + model["step_down"]) / 2 == pytest.approx(0.303)
+    assert (model["trip_up"] + model["trip_down"]) / 2 == pytest.approx(0.313)
+    assert model["trip_up"] - model["trip_down"] == pytest.approx(0.012)
+    assert model["cal_error"] == pytest.approx(0.00004 * 0.303)
+    assert model["match_drift"] == pytest.approx(-0.00004 * 0.303 / RECORD)
+    assert model["drift"] == pytest.approx(-1e-3 / RECORD)
+    assert model["packet_noise"] == pytest.approx(3e-4 * 0.303)
+    assert model["delay"] == pytest.approx(15e-9) and model["noise"] == pytest.approx(50e-6)
+
+
+def test_match_residual_of_a_known_record(tmp_path):
+    # d_cal = 0.3 V / 1000; d is 0.3 mV at release and drifts 1 mV/s, so the
+    # record ends 4 us x 1 mV/s = 4 uV above the found d, 0.001333 % of 0.3 V.
+    (tmp_path / "fold.rec").write_text("clock 2e-08\nzero 0.0\ncal 1000 down\nfold 100 1 up\n")
+    timing = {"az_release_s": 0.0, "az_open_s": 1e-3, "stop_s": 4e-3}
+    run = ModelRun("known", tmp_path, timing)
+    model = {"step_up": 0.30015, "step_down": 0.29985, "match_drift": 1e-3}
+    assert match_residual(run, model) == pytest.approx(100 * 4e-6 / 0.3, rel=1e-6)
+    (tmp_path / "fold.rec").write_text("clock 2e-08\nzero 0.0\ncal none\nfold 100 1 up\n")
+    assert match_residual(run, model) == pytest.approx(100 * 0.304e-3 / 0.3, rel=1e-6)

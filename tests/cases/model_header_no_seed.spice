@@ -1,2 +1,0 @@
-Colfold header without mismatch lines
-.temp 27

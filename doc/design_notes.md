@@ -164,3 +164,6 @@ The first CI run with the planted packet-resistor fault did not count it as caug
 
 ## Sine stimulus set the sine bench's run time
 The sine bench took 26.5 minutes at tt on the extracted core, five times longer a microsecond than a ramp. Its input was a PWL voltage source with a point every 50 ns, and ngspice places a breakpoint at every point and restarts with a small step after each. The stimulus generator now writes the same points into the pwl() function of a behavioural source, which interpolates without breakpoints. The bench then took 8.8 minutes and gave the same 92 folds, span of 46 and 134.4 uW. The overload bench's sine uses the same generator.
+
+## Walk turned back at once where the step exceeds the trip level
+The first run of the whole calibration on transistors (range 2, the packet bench's ff_hot sample 18, d = +0.19 %) ended after two pairs with no result. The comparators' static trip level is vthp - vthn, 300 mV, while this die's steps are 301.5 and 302.1 mV. The packet bench's trip levels of 304.5 and 305.4 mV are read on a 0.6 V/us ramp and include about 7 mV of comparator delay. The levels on which neither comparator trips then span 2T - s, 298 mV, less than one step. The walk starts at zero output, below that range, so the down comparator tripped at the first read, and the extra packet after the trip landed the output at 302.5 mV, past the up comparator's level. That read as a turn-back. The walk as planned needs the mean trip level above the mean step, which holds on about half the dies. The sequencer now counts a comparator's trip only once that comparator has read low since the last trip, so a landing past the other level is ignored until the walk takes the output back into range, about 2 (s - T) / |d| pairs. Before the first full span, a disarmed comparator that stays high for 8 reads gets one uncounted packet of its own direction and the partial span starts again, which brings a walk that began on the wrong side into range for either sign of d. The logic bench walks the model with steps 2 mV above the trip levels for both signs of d and gets K = 100 against 100.
