@@ -1,4 +1,4 @@
-Colfold drift bench: offset and trip levels after a 3.2 ms idle in both ranges
+Colfold drift bench: offset, trip levels and d over the longest calibration and the record in both ranges
 
 .include $ROOT/ip/colfold_ota.spice
 .include $ROOT/ip/colfold_cmfb.spice
@@ -11,65 +11,110 @@ Colfold drift bench: offset and trip levels after a 3.2 ms idle in both ranges
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 
+* Interval
+* The longest calibration walks 2^16 pairs of 26 clocks, 34.079 ms, from the
+* moment az opens. The re-centre follows, and then the 3.2 ms record. The OTA's
+* hold spans all of it, and the comparators store again at the re-centre.
+.param clock = 20n
+.param edge = 1n
+.param calibration = {65536 * 26 * clock}
+.param record = 3200u
+.param recentre = {1.02u + calibration}
+.param record_start = {recentre + 51 * clock}
+.param record_end = {record_start + record}
+
 * Inputs at vsensor/2 common mode
-* A probe 1 us after az opens and the same probe 3.2 ms later each step the output
-* to +0.15 V and ramp it at 0.6 V/us to +0.45 V, do the same below zero and return
-* to zero, so that each comparator's trip level is read as in the packet bench.
-* The input rests at zero in between, with every switch control static.
+* A probe 0.98 us after az opens at the start of the record, and the same probe
+* at its end, each step the output to +0.15 V and ramp it at 0.6 V/us to +0.45 V,
+* do the same below zero and return to zero, so that each comparator's trip level
+* is read as in the packet bench. The input rests at zero in between, with every
+* switch control static.
 .param vin_cm = {vsensor/2}
 .param start2 = 0.0375
 .param start8 = 0.009375
-.param idle = 3200u
-Vin2_p input2_p 0 pwl(0 {vin_cm} 2u {vin_cm} 2.001u {vin_cm+start2} 2.5u {vin_cm+3*start2}
-+ 2.501u {vin_cm-start2} 3u {vin_cm-3*start2} 3.001u {vin_cm}
-+ {idle+2u} {vin_cm} {idle+2.001u} {vin_cm+start2} {idle+2.5u} {vin_cm+3*start2}
-+ {idle+2.501u} {vin_cm-start2} {idle+3u} {vin_cm-3*start2} {idle+3.001u} {vin_cm})
-Vin2_n input2_n 0 pwl(0 {vin_cm} 2u {vin_cm} 2.001u {vin_cm-start2} 2.5u {vin_cm-3*start2}
-+ 2.501u {vin_cm+start2} 3u {vin_cm+3*start2} 3.001u {vin_cm}
-+ {idle+2u} {vin_cm} {idle+2.001u} {vin_cm-start2} {idle+2.5u} {vin_cm-3*start2}
-+ {idle+2.501u} {vin_cm+start2} {idle+3u} {vin_cm+3*start2} {idle+3.001u} {vin_cm})
-Vin8_p input8_p 0 pwl(0 {vin_cm} 2u {vin_cm} 2.001u {vin_cm+start8} 2.5u {vin_cm+3*start8}
-+ 2.501u {vin_cm-start8} 3u {vin_cm-3*start8} 3.001u {vin_cm}
-+ {idle+2u} {vin_cm} {idle+2.001u} {vin_cm+start8} {idle+2.5u} {vin_cm+3*start8}
-+ {idle+2.501u} {vin_cm-start8} {idle+3u} {vin_cm-3*start8} {idle+3.001u} {vin_cm})
-Vin8_n input8_n 0 pwl(0 {vin_cm} 2u {vin_cm} 2.001u {vin_cm-start8} 2.5u {vin_cm-3*start8}
-+ 2.501u {vin_cm+start8} 3u {vin_cm+3*start8} 3.001u {vin_cm}
-+ {idle+2u} {vin_cm} {idle+2.001u} {vin_cm-start8} {idle+2.5u} {vin_cm-3*start8}
-+ {idle+2.501u} {vin_cm+start8} {idle+3u} {vin_cm+3*start8} {idle+3.001u} {vin_cm})
+.param probe1 = {record_start + 0.98u}
+.param probe2 = {record_end + 0.98u}
+Vin2_p input2_p 0 pwl(0 {vin_cm} {probe1} {vin_cm} {probe1+1n} {vin_cm+start2} {probe1+0.5u} {vin_cm+3*start2}
++ {probe1+0.501u} {vin_cm-start2} {probe1+1u} {vin_cm-3*start2} {probe1+1.001u} {vin_cm}
++ {probe2} {vin_cm} {probe2+1n} {vin_cm+start2} {probe2+0.5u} {vin_cm+3*start2}
++ {probe2+0.501u} {vin_cm-start2} {probe2+1u} {vin_cm-3*start2} {probe2+1.001u} {vin_cm})
+Vin2_n input2_n 0 pwl(0 {vin_cm} {probe1} {vin_cm} {probe1+1n} {vin_cm-start2} {probe1+0.5u} {vin_cm-3*start2}
++ {probe1+0.501u} {vin_cm+start2} {probe1+1u} {vin_cm+3*start2} {probe1+1.001u} {vin_cm}
++ {probe2} {vin_cm} {probe2+1n} {vin_cm-start2} {probe2+0.5u} {vin_cm-3*start2}
++ {probe2+0.501u} {vin_cm+start2} {probe2+1u} {vin_cm+3*start2} {probe2+1.001u} {vin_cm})
+Vin8_p input8_p 0 pwl(0 {vin_cm} {probe1} {vin_cm} {probe1+1n} {vin_cm+start8} {probe1+0.5u} {vin_cm+3*start8}
++ {probe1+0.501u} {vin_cm-start8} {probe1+1u} {vin_cm-3*start8} {probe1+1.001u} {vin_cm}
++ {probe2} {vin_cm} {probe2+1n} {vin_cm+start8} {probe2+0.5u} {vin_cm+3*start8}
++ {probe2+0.501u} {vin_cm-start8} {probe2+1u} {vin_cm-3*start8} {probe2+1.001u} {vin_cm})
+Vin8_n input8_n 0 pwl(0 {vin_cm} {probe1} {vin_cm} {probe1+1n} {vin_cm-start8} {probe1+0.5u} {vin_cm-3*start8}
++ {probe1+0.501u} {vin_cm+start8} {probe1+1u} {vin_cm+3*start8} {probe1+1.001u} {vin_cm}
++ {probe2} {vin_cm} {probe2+1n} {vin_cm-start8} {probe2+0.5u} {vin_cm-3*start8}
++ {probe2+0.501u} {vin_cm+start8} {probe2+1u} {vin_cm+3*start8} {probe2+1.001u} {vin_cm})
 
 * Ranges
 Vrange2 range2 0 0
 Vrange8 range8 0 {vdd}
 
-* Autozero, then static controls
-* az_hold opens one clock before az, as the sequencer opens them. The packet stays
-* in reset, as between folds.
-Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Vaz az 0 pwl(0 {vdd} 1.02u {vdd} 1.021u 0)
-Vrst rst 0 {vdd}
-Vconp conp 0 0
-Vconn conn 0 0
-Vstp stp 0 0
+* Phases on the 20 ns clock grid
+* az_hold and cmp_hold open one clock before az, as the sequencer opens them. The
+* packet stays in reset between packets. A pair, an up packet and a down packet
+* on successive decisions as in the calibration walk, starts from the settled
+* output 1.38 us after az opens and 2.2 us after the end probe. A down packet
+* after the first pair leaves the output at +0.3 V, where a walk can end, for
+* the calibration. The controls are static through the calibration and the
+* record. The re-centre closes az and cmp_hold on one edge, opens cmp_hold 50
+* clocks later and az one clock after that.
+.param connect = {7 * clock}
+.param pair1 = 2.4u
+.param lift = 3.5u
+.param pair2 = {probe2 + 2.2u}
+.func fold_on(t) {t + clock}
+.func fold_off(t) {t + clock + connect}
+.func step_off(t) {t + 2 * clock + connect}
+.func up_packet(t) {t}
+.func down_packet(t) {t + 13 * clock}
+Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0)
+Vcmp_hold cmp_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
++ {recentre + 50 * clock} {vdd} {recentre + 50 * clock + edge} 0)
+Vaz az 0 pwl(0 {vdd} 1.02u {vdd} {1.02u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
++ {record_start} {vdd} {record_start + edge} 0)
+Vconp conp 0 pwl(0 0
++ {fold_on(up_packet(pair1))} 0 {fold_on(up_packet(pair1)) + edge} {vdd}
++ {fold_off(up_packet(pair1))} {vdd} {fold_off(up_packet(pair1)) + edge} 0
++ {fold_on(up_packet(pair2))} 0 {fold_on(up_packet(pair2)) + edge} {vdd}
++ {fold_off(up_packet(pair2))} {vdd} {fold_off(up_packet(pair2)) + edge} 0)
+Vconn conn 0 pwl(0 0
++ {fold_on(down_packet(pair1))} 0 {fold_on(down_packet(pair1)) + edge} {vdd}
++ {fold_off(down_packet(pair1))} {vdd} {fold_off(down_packet(pair1)) + edge} 0
++ {fold_on(lift)} 0 {fold_on(lift) + edge} {vdd} {fold_off(lift)} {vdd} {fold_off(lift) + edge} 0
++ {fold_on(down_packet(pair2))} 0 {fold_on(down_packet(pair2)) + edge} {vdd}
++ {fold_off(down_packet(pair2))} {vdd} {fold_off(down_packet(pair2)) + edge} 0)
+Vstp stp 0 pwl(0 0
++ {fold_on(up_packet(pair1))} 0 {fold_on(up_packet(pair1)) + edge} {vdd}
++ {step_off(up_packet(pair1))} {vdd} {step_off(up_packet(pair1)) + edge} 0
++ {fold_on(down_packet(pair1))} 0 {fold_on(down_packet(pair1)) + edge} {vdd}
++ {step_off(down_packet(pair1))} {vdd} {step_off(down_packet(pair1)) + edge} 0
++ {fold_on(lift)} 0 {fold_on(lift) + edge} {vdd} {step_off(lift)} {vdd} {step_off(lift) + edge} 0
++ {fold_on(up_packet(pair2))} 0 {fold_on(up_packet(pair2)) + edge} {vdd}
++ {step_off(up_packet(pair2))} {vdd} {step_off(up_packet(pair2)) + edge} 0
++ {fold_on(down_packet(pair2))} 0 {fold_on(down_packet(pair2)) + edge} {vdd}
++ {step_off(down_packet(pair2))} {vdd} {step_off(down_packet(pair2)) + edge} 0)
+Vrst rst 0 pwl(0 {vdd}
++ {up_packet(pair1)} {vdd} {up_packet(pair1) + edge} 0
++ {step_off(up_packet(pair1))} 0 {step_off(up_packet(pair1)) + edge} {vdd}
++ {down_packet(pair1)} {vdd} {down_packet(pair1) + edge} 0
++ {step_off(down_packet(pair1))} 0 {step_off(down_packet(pair1)) + edge} {vdd}
++ {lift} {vdd} {lift + edge} 0 {step_off(lift)} 0 {step_off(lift) + edge} {vdd}
++ {up_packet(pair2)} {vdd} {up_packet(pair2) + edge} 0
++ {step_off(up_packet(pair2))} 0 {step_off(up_packet(pair2)) + edge} {vdd}
++ {down_packet(pair2)} {vdd} {down_packet(pair2) + edge} 0
++ {step_off(down_packet(pair2))} 0 {step_off(down_packet(pair2)) + edge} {vdd})
 
 * Range 2 and range 8
-Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold az_hold az conp conn stp rst range2
+Xg2 input2_p input2_n g2_vinp g2_vinn g2_outp g2_outn az_hold cmp_hold az conp conn stp rst range2
 + g2_cmp_up g2_cmp_down vdda vddd channel_core
-Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp conn stp rst range8
+Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold cmp_hold az conp conn stp rst range8
 + g8_cmp_up g8_cmp_down vdda vddd channel_core
-
-* Place time points through each probe
-* The idle runs in steps of up to 2 us. A pulse train on a resistor gives ngspice a
-* breakpoint every nanosecond through each probe, so that the comparator edges
-* are resolved as in the packet bench wherever the trip levels have moved.
-Vprobe_start probe_start 0 pulse(0 1 2u 1n 1n 1n 4n 250)
-Rprobe_start probe_start 0 1k
-Vprobe_end probe_end 0 pulse(0 1 {idle+2u} 1n 1n 1n 4n 250)
-Rprobe_end probe_end 0 1k
-
-* Hold the CMFB sense node for the operating point
-* res_xhigh_po admits a false DC solution with the sense node far off, which a
-* nodeset does not always prevent. .ic frees the node at t = 0, before az opens.
-.ic v(xg2.xchannel.xcmfb.sense)=0.5 v(xg8.xchannel.xcmfb.sense)=0.5
 
 * Lower gmin below the junction leakage
 * BSIM4 puts gmin across every source and drain junction. At the default 1e-12 S
@@ -78,19 +123,31 @@ Rprobe_end probe_end 0 1k
 * junctions would set the drift. At 1e-15 S it carries under 2 fA.
 .option gmin=1e-15
 
+* Start the operating point with gmin stepping
+* The fixture starts it by source stepping, which found the matrix singular at
+* this gmin. Dynamic gmin stepping ends at the lowered gmin and converges.
+.options gminsteps=1
+
 * Tighten reltol
 * The stored nodes float for the whole run, as in the packet bench.
 .options reltol=1e-5
 
 .control
 set num_threads=1
-save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(vddd)
+save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)
 + v(xg2.xchannel.xmodulator.topa) v(xg2.xchannel.xmodulator.topb)
 + v(xg8.xchannel.xmodulator.topa) v(xg8.xchannel.xmodulator.topb)
-tran 2u 3203.1u
-meas tran logic_high find v(vddd) at=0.5u
-let logic_half = logic_high / 2
+tran 1n 37285.04u 0 20u
+let logic_half = @vddd[dc] / 2
+
+* Time the hold
+* Each rest level is read 0.78 us after its az opens, so the OTA's hold spans
+* the time between them.
+let rest_start_time = 1.8e-6
+let rest_end_time = 37281.54e-6
+let idle_s = rest_end_time - rest_start_time
+echo "idle_s = $&idle_s"
 
 * Read each range
 foreach g 2 8
@@ -108,23 +165,21 @@ foreach g 2 8
     let topb = v(xg8.xchannel.xmodulator.topb)
   end
 
-  * Read the rest levels after az and after the idle
-  * Range 8 settles with a time constant near 65 ns after az opens, so the first
-  * read waits 0.8 us, and a mismatch sample left 4 mV of the release at 130 ns.
+  * Read the rest levels after az and at the end of the record
   meas tran rest_start find out at=1.8u
-  meas tran rest_end find out at=3201.8u
+  meas tran rest_end find out at=37281.54u
   meas tran topa_start find topa at=1.8u
-  meas tran topa_end find topa at=3201.8u
+  meas tran topa_end find topa at=37281.54u
   meas tran topb_start find topb at=1.8u
-  meas tran topb_end find topb at=3201.8u
+  meas tran topb_end find topb at=37281.54u
 
   * Read the trip levels on both probes
-  meas tran up_level_start find out when up_decision=$&logic_half rise=1 from=2.01u to=2.5u
-  meas tran down_level_start find out when down_decision=$&logic_half rise=1 from=2.51u to=3u
-  meas tran up_level_end find out when up_decision=$&logic_half rise=1 from=3202.01u to=3202.5u
-  meas tran down_level_end find out when down_decision=$&logic_half rise=1 from=3202.51u to=3203u
+  meas tran up_level_start find out when up_decision=$&logic_half rise=1 from=34081.79u to=34082.24u
+  meas tran down_level_start find out when down_decision=$&logic_half rise=1 from=34082.29u to=34082.74u
+  meas tran up_level_end find out when up_decision=$&logic_half rise=1 from=37281.79u to=37282.24u
+  meas tran down_level_end find out when down_decision=$&logic_half rise=1 from=37282.29u to=37282.74u
 
-  * Print the trip levels and their drifts
+  * Print the trip levels and their drifts over the record
   let trip_up_start = 1000 * up_level_start
   let trip_down_start = -1000 * down_level_start
   let trip_up = 1000 * up_level_end
@@ -138,14 +193,15 @@ foreach g 2 8
   echo "trip_up_drift_g{$g}_mv = $&trip_up_drift"
   echo "trip_down_drift_g{$g}_mv = $&trip_down_drift"
 
-  * Print the output drift, at the output and at the input
+  * Print the output drift over the whole interval, at the output and at the input
   let output_drift = 1000 * (rest_end - rest_start)
   let input_drift = output_drift / $g
   echo "output_drift_g{$g}_mv = $&output_drift"
   echo "input_drift_g{$g}_mv = $&input_drift"
 
   * Refer the drift of the window centre to the input
-  * As in the packet bench, the offset is -rest/G + (T_up - T_dn)/(2 G).
+  * As in the packet bench, the offset is -rest/G + (T_up - T_dn)/(2 G). The rest
+  * level drifts over the whole interval and the trip levels over the record.
   let offset_drift = -input_drift + (trip_up_drift - trip_down_drift) / (2 * $g)
   echo "offset_drift_g{$g}_mv = $&offset_drift"
 
@@ -156,6 +212,20 @@ foreach g 2 8
   echo "topa_drift_g{$g}_mv = $&topa_drift"
   echo "topb_drift_g{$g}_mv = $&topb_drift"
   echo "top_difference_drift_g{$g}_mv = $&top_difference_drift"
+
+  * Compare the pair's d at the start and at the end
+  * Each pair moves the output by minus its d. Both start from a settled output
+  * at zero input, so the drift of d is read in % of the 0.3 V step.
+  meas tran before_start find out at=2.38u
+  meas tran after_start find out at=3.44u
+  meas tran before_end find out at=37283.92u
+  meas tran after_end find out at=37284.98u
+  let d_start = 1000 * (before_start - after_start)
+  let d_end = 1000 * (before_end - after_end)
+  let match_start = 100 * d_start / 300
+  let match_drift = 100 * (d_end - d_start) / 300
+  echo "match_start_g{$g}_pct = $&match_start"
+  echo "match_drift_g{$g}_pct = $&match_drift"
 end
 .endc
 

@@ -85,6 +85,9 @@ def rerun(worst: ModelRun, amplitude: float, folder: Path) -> ModelRun:
     command = (worst.folder / "command.txt").read_text().split()
     if not command or not Path(command[0]).is_file():
         raise RunError(f"{worst.folder / 'command.txt'}: no harness to run")
+
+    # Give the harness absolute paths, because it runs in its own folder
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [word for word in command if not word.startswith(("+amplitude=", "+record=", "+edges="))]
     arguments += [f"+amplitude={amplitude:.9g}", f"+record={folder / 'fold.rec'}", f"+edges={folder / 'edges.txt'}"]

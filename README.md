@@ -122,14 +122,15 @@ make test
 
 `.ci/run` took 84 minutes on 8 cores on 2026-12-21 (make test 5021 s), against an aim of 30 and a limit of 120, so a machine more than 1.4 times slower would not finish it within the limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, 2 to 4 minutes each on the extracted core) and the three model_sndr runs take most of it. Each model_sndr run simulates its own 30 range-2 packet samples and five block decks at its corner, three at a time, and its runs were the three longest of the CI run: 35.8 minutes at ss_cold, 34.4 at tt and 33.7 at ff_hot. Signoff starts the model benches and the sine (26.5 minutes) only after the packet bench's runs, because their rows come later in the locked limits, so these set the end of the run.
 
-While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Two longer runs stay outside CI, and doc/crossings.md records their results.
+While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Three longer runs stay outside CI, and doc/crossings.md records their results.
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | The shortest bench of each block at nine corner crossings: slow and hot, fast and hot at low supply, fast and cold at high supply, the skewed processes at both ends, and passives against transistors |
 | `make common-mode` | 2000 folds at ss_cold and ff_hot, reading the summing-node common mode |
+| `make calibration` | One whole calibration on transistors with the sequencer in co-simulation, at ff_hot on the packet bench's mismatch sample with the largest up/down difference |
 | `make layout-plot` | The picture of the drawn core in doc/layout.png |
-| `make offset` | The OTA's offset before and after autozero, 30 samples at tt and ff_hot |
+| `make offset` | The OTA's offset before and after autozero, 30 samples at each corner |
 | `make datasheet-plots` | model_sndr at tt, then the rebuilt spectrum and SNDR against amplitude in doc/ |
 | `make logic`, `make logic-reset`, `make flow` | The sequencer's logic bench, reset test and stock flow on their own |
 

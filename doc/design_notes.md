@@ -151,7 +151,7 @@ The logic bench first ran the stamp rollover around the model, which steps every
 The plan's budget gives 75 to 78 dB for an ideal fold train of a full-scale sine. At exactly 3.6 V the peak of the gain-2 output lands on a trip level, so a fold falls on every peak, the spline passes through the peaks and the ideal train gives 86.7 dB. With the peak 1 ppm lower it gives 77.6 dB. model_sndr drives exactly 3.6 V and prints the ideal figure of its own input, so `ideal_sndr_db` reads near 87 dB.
 
 ## False operating points in the OTA offset bench
-The offset bench holds the OTA in unity feedback and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and at ss_cold 25 of 30 samples ended with both outputs at vdda once the inputs were freed, so the datasheet first gave the offset before autozero at tt and ff_hot only. A release swept step by step showed the loop closing correctly and then jumping to the rail once the ties to vcm fell below the 1 GOhm feedback. The feedback resistors from each output made the inputs' common mode follow the outputs', and that loop has a second solution with the pair cut off. The bench now feeds back only the differential output, keeps the inputs' common mode at vcm as the summing nodes do in the channel, and releases the hold switches and then the feedback in a DC sweep that starts each point from the last. The first point of that sweep still overflowed the kit resistor's voltage coefficient under gmin stepping, so the bench starts its operating points by source stepping. All 7 ss_cold samples that were tried then gave figures.
+The offset bench holds the OTA in unity feedback and reads three operating points. In 2 of 30 mismatch samples at tt one of them put the output common mode 52 mV or 540 mV away from vcm, and at ss_cold 25 of 30 samples ended with both outputs at vdda once the inputs were freed, so the datasheet first gave the offset before autozero at tt and ff_hot only. A release swept step by step showed the loop closing correctly and then jumping to the rail once the ties to vcm fell below the 1 GOhm feedback. The feedback resistors from each output made the inputs' common mode follow the outputs', and that loop has a second solution with the pair cut off. The bench now feeds back only the differential output, keeps the inputs' common mode at vcm as the summing nodes do in the channel, and releases the hold switches and then the feedback in a DC sweep that starts each point from the last. The first point of that sweep still overflowed the kit resistor's voltage coefficient under gmin stepping, so the bench starts its operating points by source stepping. In the 30-sample run of `make offset` 26 samples at ss_cold, 29 at tt and 28 at ff_hot then gave figures. The rest still stop on the kit resistor's overflow or settle with the output common mode more than 50 mV from vcm, and the bench prints no figure for them.
 
 ## Model decks drew other mismatch samples
 The model's own decks first ran ngspice with only one thread set, while signoff's runs also set `ngbehavior=hsa` and three more options. Nominal figures agreed within 0.1 mV, but the same mismatch seed gave another sample: one range-2 packet sample at ss_cold read an up/down match of +0.0095 % without the setting and -0.0199 % with it. The model's decks now start with signoff's settings.
@@ -167,3 +167,6 @@ The sine bench took 26.5 minutes at tt on the extracted core, five times longer 
 
 ## Walk turned back at once where the step exceeds the trip level
 The first run of the whole calibration on transistors (range 2, the packet bench's ff_hot sample 18, d = +0.19 %) ended after two pairs with no result. The comparators' static trip level is vthp - vthn, 300 mV, while this die's steps are 301.5 and 302.1 mV. The packet bench's trip levels of 304.5 and 305.4 mV are read on a 0.6 V/us ramp and include about 7 mV of comparator delay. The levels on which neither comparator trips then span 2T - s, 298 mV, less than one step. The walk starts at zero output, below that range, so the down comparator tripped at the first read, and the extra packet after the trip landed the output at 302.5 mV, past the up comparator's level. That read as a turn-back. The walk as planned needs the mean trip level above the mean step, which holds on about half the dies. The sequencer now counts a comparator's trip only once that comparator has read low since the last trip, so a landing past the other level is ignored until the walk takes the output back into range, about 2 (s - T) / |d| pairs. Before the first full span, a disarmed comparator that stays high for 8 reads gets one uncounted packet of its own direction and the partial span starts again, which brings a walk that began on the wrong side into range for either sign of d. The logic bench walks the model with steps 2 mV above the trip levels for both signs of d and gets K = 100 against 100.
+
+## Span tolerance below the packet's own noise
+The first calibration allowed two spans to differ by 1 + K/128 pairs, from a trip level drift of 2 mV. Once the model gave each packet its kT/C charge (32 aC, 0.034 % of a step at tt, from the extracted packet capacitance), about half of its walks voided at d = 0.3 % and 0.1 %, and more at 0.03 %. The model bench then gave 28.3 dB at tt and ff_hot. The charge noise walks the output by 0.034 % of a step times sqrt(2K) over a span, so a span's count spreads by about 1 % of K at K = 400 and 6 % at 2^14, far more than K/128. The tolerance is now about four sigma of the difference of two spans, K/16 below 512 pairs and doubling every two octaves, and two spans that agree give their rounded mean, which halves the noise power on K. The model bench then gave 50.8 dB at tt, set by a die just under the calibration's resolution, and 56.7 to 60.4 dB for the dies that calibrate.
