@@ -170,3 +170,12 @@ The first run of the whole calibration on transistors (range 2, the packet bench
 
 ## Span tolerance below the packet's own noise
 The first calibration allowed two spans to differ by 1 + K/128 pairs, from a trip level drift of 2 mV. Once the model gave each packet its kT/C charge (32 aC, 0.034 % of a step at tt, from the extracted packet capacitance), about half of its walks voided at d = 0.3 % and 0.1 %, and more at 0.03 %. The model bench then gave 28.3 dB at tt and ff_hot. The charge noise walks the output by 0.034 % of a step times sqrt(2K) over a span, so a span's count spreads by about 1 % of K at K = 400 and 6 % at 2^14, far more than K/128. The tolerance is now about four sigma of the difference of two spans, K/16 below 512 pairs and doubling every two octaves, and two spans that agree give their rounded mean, which halves the noise power on K. The model bench then gave 50.8 dB at tt, set by a die just under the calibration's resolution, and 56.7 to 60.4 dB for the dies that calibrate.
+
+## Packet bench no cheaper with the pairs
+The packet bench was to run three times faster while it gained three forced pairs in each range. Each packet costs about 180 time points, most of them ngspice's step restarts at the phase edges, and the pairs add six packets to the four it had. reltol, chgtol, trtol, gear integration, bypass, longer maximum steps, edge shapes and breakpoint-free sources were tried. reltol 1e-4 with a 20 ns maximum step moves match_g2_pct and match_g8_pct by at most 0.003 % against the old deck on four samples at tt, and the bench now runs at about the old deck's cost, 47 s a run at tt on an idle machine. chgtol 1e-13 halved the run but moved d by up to 0.011 % in one sample, so it is not set. On three samples cal_error at reltol 1e-4 differs from reltol 1e-5 with a 5 ns step by up to 0.005 %, which is part of the cal_error spread. The accurate setting costs 1.4 times the old deck.
+
+## Re-centre offset grows with the level the walk ends at
+In range 2 the window centre moved by -0.46 mV at tt and -0.78 mV at ss_cold across a re-centre started with the output at +0.3 V, against 0.5 mV. From 0 V the same re-centre moves it by 0.04 mV, so the shift scales with the output level when az closes. The summing-node residue changes by only 0.1 to 0.2 uV, so the OTA's stored offset is kept. The re-centre also kicks the outputs by about 160 mV, and the bench reads its rest levels 0.78 us after az opens.
+
+## Source stepping singular in the drift bench
+With gmin lowered to 1e-15 S, the source-stepping operating point that the shared fixture now sets met a singular matrix in the drift bench. That bench alone starts its operating point with one gmin step (`gminsteps=1`).
