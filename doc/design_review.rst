@@ -166,9 +166,11 @@ covers it. Where the covering part is not built yet, the case stands on the list
        residue Vres. The hold capacitors are now 800 fF and the dummies are
        gone. Slower crossbar gate edges were tried and made it worse.
      - Project rows ``match_g2`` and ``match_g8`` at 0.02 % (packet bench,
-       30 samples at three corners); the bench prints the injected charge
-       of a fold (``injection_g2_ac``). ``model_sndr`` runs the worst of its
-       own 30 samples at every corner.
+       30 samples at three corners), on the pending list with the kT/C
+       arithmetic of Revision 3; the bench prints the injected charge of a
+       fold (``injection_g2_ac``). Revision 3 calibrates the match after
+       every autozero, and ``model_sndr`` takes every error at its row's
+       limit with the calibration at every corner.
    * - C2
      - With the comparator plates at vthr = 0.80 V and vcm during az, the
        gates fall 0.14 V when az opens and the pair keeps 0.18 V of Vsd at

@@ -16,7 +16,7 @@ Each comparator stores its own offset on input capacitors while az is high and t
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 28b146a on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner. The verdict of that run is SIGNOFF OPEN: every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
+Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit aa34383 on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner and from the limits of the rows that hold the block errors. The verdict of that run is SIGNOFF OPEN: 56 of 62 items pass and every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,18 +24,18 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Folds on a falling 6.5-step ramp, gain 2 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
 | Folds on a rising 6.5-step ramp, gain 8 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
 | Folds on a falling 6.5-step ramp, gain 8 | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
-| Largest differential output on the rising ramp, gain 2 | at most 350 | 330.78 | mV | ff_hot | 327.9 | 330.78 | met on the schematic |
-| Largest differential output on the falling ramp, gain 2 | at most 350 | 330.79 | mV | ff_hot | 327.96 | 330.79 | met on the schematic |
-| Largest differential output on the rising ramp, gain 8 | at most 350 | 327.9 | mV | ff_hot | 324.19 | 327.9 | met on the schematic |
-| Largest differential output on the falling ramp, gain 8 | at most 350 | 327.6 | mV | tt | 324.31 | 327.6 | met on the schematic |
+| Largest differential output on the rising ramp, gain 2 | at most 350 | 330.7 | mV | ff_hot | 327.85 | 330.7 | met on the schematic |
+| Largest differential output on the falling ramp, gain 2 | at most 350 | 330.79 | mV | ff_hot | 327.88 | 330.79 | met on the schematic |
+| Largest differential output on the rising ramp, gain 8 | at most 350 | 327.92 | mV | ff_hot | 324.15 | 327.92 | met on the schematic |
+| Largest differential output on the falling ramp, gain 8 | at most 350 | 327.56 | mV | tt | 324.33 | 327.56 | met on the schematic |
 | Closed-loop gain, range 2 | at least 1.98, at most 2.02 | 1.9996 |  | ff_hot | 1.9996 | 1.9998 | met on the schematic |
 | Closed-loop gain, range 8 | at least 7.92, at most 8.08 | 7.9967 |  | ff_hot | 7.9967 | 7.9985 | met on the schematic |
-| Input-referred offset after autozero, range 2, \|mean\| + 3 sigma | at least -3, at most 3 | -2.4469 | mV | ff_hot, 3sigma of 30 samples | -2.4469 | 1.8194 | met on the schematic |
-| Input-referred offset after autozero, range 8, \|mean\| + 3 sigma | at least -3, at most 3 | 1.7841 | mV | ff_hot, 3sigma of 30 samples | -1.7669 | 1.7841 | met on the schematic |
-| Offset after autozero, range 2, stretch goal | at least -1, at most 1 | -2.4469 | mV | ff_hot, 3sigma of 30 samples | -2.4469 | 1.8194 | missed on the schematic (stretch) |
-| Offset after autozero, range 8, stretch goal | at least -1, at most 1 | 1.7841 | mV | ff_hot, 3sigma of 30 samples | -1.7669 | 1.7841 | missed on the schematic (stretch) |
-| Up step against down step, range 2, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.21407 | % | ff_hot, 3sigma of 30 samples | -0.14235 | 0.21407 | met on the schematic |
-| Up step against down step, range 8, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.13541 | % | ff_hot, 3sigma of 30 samples | -0.10403 | 0.13541 | met on the schematic |
+| Input-referred offset after autozero, range 2, \|mean\| + 3 sigma | at least -3, at most 3 | -2.428 | mV | ff_hot, 3sigma of 30 samples | -2.428 | 1.7954 | met on the schematic |
+| Input-referred offset after autozero, range 8, \|mean\| + 3 sigma | at least -3, at most 3 | -0.87302 | mV | ff_hot, 3sigma of 30 samples | -0.87302 | 0.81202 | met on the schematic |
+| Offset after autozero, range 2, stretch goal | at least -1, at most 1 | -2.428 | mV | ff_hot, 3sigma of 30 samples | -2.428 | 1.7954 | missed on the schematic (stretch) |
+| Offset after autozero, range 8, stretch goal | at least -1, at most 1 | -0.87302 | mV | ff_hot, 3sigma of 30 samples | -0.87302 | 0.81202 | met on the schematic (stretch) |
+| Up step against down step, range 2, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.21553 | % | ff_hot, 3sigma of 30 samples | -0.14321 | 0.21553 | met on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.10105 | % | ff_hot, 3sigma of 30 samples | -0.087095 | 0.10105 | met on the schematic |
 | OTA phase margin, range 2 | at least 60 | 63.936 | deg | ff_hot | 63.936 | 72.934 | met on the schematic |
 | OTA phase margin, range 8 | at least 60 | 81.041 | deg | ff_hot | 81.041 | 85.584 | met on the schematic |
 | Common-mode feedback loop phase margin | at least 45 | 52.255 | deg | ff_hot | 52.255 | 63.267 | met on the schematic |
@@ -43,43 +43,58 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Output common-mode error 10 us after the supply ramp | at most 20 | 4.9224 | mV | ss_cold | 0.075225 | 4.9224 | met on the schematic |
 | Folds in one period of a 20 kHz, 7.0 Vpp sine, gain 2 | at least 92, at most 92 | 92 | folds | tt | 92 | 92 | met on the schematic |
 | Highest less lowest fold count in that period | at least 46, at most 46 | 46 | folds | tt | 46 | 46 | met on the schematic |
-| Analog supply power while folding, bias currents included | at most 500 | 134.43 | uW | tt | 134.43 | 134.43 | met on the schematic |
-| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 31.179 | dB | ff_hot | 31.179 | 43.392 | missed on the schematic |
-| SNDR on the model, stretch goal | at least 56 | 31.179 | dB | ff_hot | 31.179 | 43.392 | missed on the schematic (stretch) |
-| Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.096967 | % | ff_hot | -0.12375 | -0.096967 | met on the schematic |
+| Analog supply power while folding, bias currents included | at most 500 | 134.45 | uW | tt | 134.45 | 134.45 | met on the schematic |
+| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 49.921 | dB | ss_cold | 49.921 | 55.329 | met on the schematic |
+| SNDR on the model, stretch goal | at least 56 | 49.921 | dB | ss_cold | 49.921 | 55.329 | missed on the schematic (stretch) |
+| Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.092901 | % | ss_cold | -0.11083 | -0.092901 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners | at least 0 | 8.0364 | ns | tt | 8.0364 | 8.0364 | met |
-| Worst hold slack at the slow and fast corners | at least 0 | 0.1595 | ns | tt | 0.1595 | 0.1595 | met |
-| Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.21 | mV | ss_cold, 3sigma of 30 samples | 302.97 | 307.21 | met on the schematic |
-| Change of the input-referred window centre over a 3.2 ms idle after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | 0.46781 | mV | ff_hot | 0.00060077 | 0.46781 | met on the schematic |
-| Change of the input-referred window centre over a 3.2 ms idle after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.13539 | mV | ff_hot | -4.5325e-05 | 0.13539 | met on the schematic |
+| Worst setup slack at the slow and fast corners | at least 0 | 0.2053 | ns | tt | 0.2053 | 0.2053 | met |
+| Worst hold slack at the slow and fast corners | at least 0 | 0.1088 | ns | tt | 0.1088 | 0.1088 | met |
+| Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.14 | mV | ss_cold, 3sigma of 30 samples | 302.78 | 307.14 | met on the schematic |
+| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | -0.77017 | mV | ss_cold | -0.77017 | 0.50142 | met on the schematic |
+| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.3003 | mV | ff_hot | -0.19134 | 0.3003 | met on the schematic |
+| d of a forced pair at the end of the record less d right after autozero, range 2, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.0030476 | % | ss_cold | -0.00041908 | 0.0030476 | met on the schematic |
+| d of a forced pair at the end of the record less d right after autozero, range 8, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.018985 | % | ff_hot | 0.00058847 | 0.018985 | missed on the schematic |
+| Change of the input-referred window centre across a re-centre after forced packets, range 2 | at least -0.5, at most 0.5 | -0.77544 | mV | ss_cold | -0.77544 | -0.35025 | missed on the schematic |
+| Change of the input-referred window centre across a re-centre after forced packets, range 8 | at least -0.5, at most 0.5 | -0.19019 | mV | ss_cold | -0.19019 | -0.089714 | met on the schematic |
+| Largest change of a comparator's trip level across a re-centre, both comparators and both ranges, read on a 0.6 V/us output ramp | at least -2, at most 2 | 0.1035 | mV | ss_cold | -0.0342 | 0.1035 | met on the schematic |
 | Overload raised while a 7.2 Vpp, 20 kHz sine drives range 8, before the autozero | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Overload low at every sample from the moment az opens after that autozero to the end of the ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Folds in the ramp's direction on the 6.5-step ramp of range 8 after that autozero | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
-| Largest differential output on that ramp, gain 8 | at most 350 | 327.6 | mV | tt | 324.31 | 327.6 | met on the schematic |
-| Input-referred noise from 312.5 Hz to 20 kHz, range 2: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 47.099 | uV | ff_hot | 40.516 | 47.099 | met on the schematic |
-| Input-referred noise from 312.5 Hz to 20 kHz, range 8: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 30.754 | uV | ff_hot | 27.142 | 30.754 | met on the schematic |
-| Up step against down step, range 2, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.21407 | % | ff_hot, 3sigma of 30 samples | -0.14235 | 0.21407 | missed on the schematic |
-| Up step against down step, range 8, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.13541 | % | ff_hot, 3sigma of 30 samples | -0.10403 | 0.13541 | missed on the schematic |
-| Mean of the up and down fold steps at the output, range 2 | at least 297, at most 303 | 301.94 | mV | ff_hot | 299.89 | 301.94 | met on the schematic |
-| Mean of the up and down fold steps at the output, range 8 | at least 297, at most 303 | 298.92 | mV | ss_cold | 298.92 | 300.98 | met on the schematic |
+| Largest differential output on that ramp, gain 8 | at most 350 | 327.59 | mV | tt | 324.35 | 327.59 | met on the schematic |
+| Input-referred noise from 312.5 Hz to 20 kHz, range 2: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 47.097 | uV | ff_hot | 40.516 | 47.097 | met on the schematic |
+| Input-referred noise from 312.5 Hz to 20 kHz, range 8: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 30.753 | uV | ff_hot | 27.141 | 30.753 | met on the schematic |
+| Up step against down step, range 2, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.21553 | % | ff_hot, 3sigma of 30 samples | -0.14321 | 0.21553 | missed on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.10105 | % | ff_hot, 3sigma of 30 samples | -0.087095 | 0.10105 | missed on the schematic |
+| Mean of the up and down fold steps at the output, range 2 | at least 297, at most 303 | 301.94 | mV | ff_hot | 299.98 | 301.94 | met on the schematic |
+| Mean of the up and down fold steps at the output, range 8 | at least 297, at most 303 | 298.99 | mV | ss_cold | 298.99 | 300.98 | met on the schematic |
+| Pairs' d less the signal folds' d, range 2, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | -0.037225 | % | ff_hot, 3sigma of 30 samples | -0.037225 | 0.024211 | missed on the schematic |
+| Pairs' d less the signal folds' d, range 8, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | 0.015561 | % | ff_hot, 3sigma of 30 samples | -0.015069 | 0.015561 | missed on the schematic |
+| Mean of the up and down fold steps, range 2, \|mean\| + 3 sigma | at least 297, at most 303 | 302.65 | mV | ff_hot, 3sigma of 30 samples | 299.13 | 302.65 | met on the schematic |
+| Mean of the up and down fold steps, range 8, \|mean\| + 3 sigma | at least 297, at most 303 | 298.37 | mV | ss_cold, 3sigma of 30 samples | 298.37 | 301.5 | met on the schematic |
+| Mean trip level less the step, range 2, \|mean\| + 3 sigma | at least -10, at most 10 | 7.3993 | mV | ss_cold, 3sigma of 30 samples | 0.54693 | 7.3993 | met on the schematic |
+| Mean trip level less the step, range 8, \|mean\| + 3 sigma | at least -10, at most 10 | 8.0369 | mV | ss_cold, 3sigma of 30 samples | 1.7956 | 8.0369 | met on the schematic |
+| Up comparator's trip level less the down comparator's, range 2, \|mean\| + 3 sigma | at least -12, at most 12 | 4.0997 | mV | ss_cold, 3sigma of 30 samples | -3.7367 | 4.0997 | met on the schematic |
+| Up comparator's trip level less the down comparator's, range 8, \|mean\| + 3 sigma | at least -12, at most 12 | 4.3847 | mV | ss_cold, 3sigma of 30 samples | -4.018 | 4.3847 | met on the schematic |
 | Differential trip level of one comparator after offset storage, nominal, read on a 0.001 V/us ramp | at least 297, at most 303 | 299.8 | mV | ff_hot | 299.8 | 299.96 | met on the schematic |
 | Random error of one comparator's differential trip level after offset storage, read on a 0.001 V/us ramp | at most 2 | 0.67546 | mV | ff_hot, sigma of 30 samples | 0.47801 | 0.67546 | met on the schematic |
 | Comparator delay from the crossing of its trip level to the first kit inverter's edge, input ramping at 0.16 V/us | at most 15 | 12.575 | ns | ff_hot | 11.74 | 12.575 | met on the schematic |
 | Time after az falls until the comparator output stays low, with zero differential input | at most 40 | 3.6882 | ns | ff_hot | 2.2933 | 3.6882 | met on the schematic |
 | Change of one comparator's trip level over a 3.2 ms idle after autozero, with static controls and gmin lowered, read twice on the same 0.001 V/us ramp | at least -2, at most 2 | -0.4961 | mV | ff_hot | -0.4961 | 0 | met on the schematic |
-| Mean error of the rebuilt fold levels against the input at each fold's decision, range 2, after an autozero at +0.4 V | at least -3, at most 3 | 1.7443 | mV | ff_hot | 0.00028643 | 1.7443 | met on the schematic |
-| Model mean fold step from the up comparator's edge times on the rising ramp, range 2 | at least 297, at most 303 | 302 | mV | ff_hot | 299.92 | 302 | met on the schematic |
+| Mean error of the rebuilt fold levels against the input at each fold's decision, range 2, after an autozero at +0.4 V | at least -3, at most 3 | 1.7443 | mV | ff_hot | 0.24945 | 1.7443 | met on the schematic |
+| Model mean fold step from the up comparator's edge times on the rising ramp, range 2 | at least 297, at most 303 | 302 | mV | ff_hot | 300 | 302 | met on the schematic |
 
-Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted. The up/down match misses the project's 0.02 % for the 16-period record in both ranges, and the model's SNDR misses 48 dB at every corner (43.4 dB at tt, 35.7 dB at ss_cold, 31.2 dB at ff_hot) because the worst sample's up/down mismatch accumulates over the record. Both stay on the pending list, with their attempts in doc/design_notes.md. With a fitted straight line removed, the same runs give 66.7 to 69.4 dB, and the ideal fold train through the same code gives 86.7 dB. The offset stretch rows miss at ss_cold and ff_hot and gate nothing.
+Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted.
+
+The SNDR row is met on the model at every corner with the step calibration: 50.8 dB at tt, 49.9 dB at ss_cold and 55.3 dB at ff_hot. The model takes every block error at the limit of the row that holds it, and the worst of its eight dies is the one whose up/down difference (0.011 %) sits just under the calibration's resolution at K_max = 2^14, so it gets no result. The same dies without calibration give 28.2 to 50.8 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
 
 ![Folded output and count over one period of the sine](doc/sine_tt.png)
 
-The plot is the sine bench at tt from `make sine` on the extracted core, run on this tree before the CI run. It gave the same 92 folds, span of 46 and 134.4 uW.
+The plot is the sine bench at tt on the extracted core, from `signoff sim` of the sine bench on the tree of commit 9c83cc7, which `make sine` runs. It gave 92 folds, a span of 46 and 134.4 uW, as the CI run of aa34383 did.
 
-The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer holds 538 cells (5056 um2) on a die of 11904 um2. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
+The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer's cells take 16208 um2 at 42 % utilization. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
 
 | Block row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -120,7 +135,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 84 minutes on 8 cores on 2026-12-21 (make test 5021 s), against an aim of 30 and a limit of 120, so a machine more than 1.4 times slower would not finish it within the limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner, 2 to 4 minutes each on the extracted core) and the three model_sndr runs take most of it. Each model_sndr run simulates its own 30 range-2 packet samples and five block decks at its corner, three at a time, and its runs were the three longest of the CI run: 35.8 minutes at ss_cold, 34.4 at tt and 33.7 at ff_hot. Signoff starts the model benches and the sine (26.5 minutes) only after the packet bench's runs, because their rows come later in the locked limits, so these set the end of the run.
+`.ci/run` took 33.6 minutes on 8 cores on a clean clone of aa34383 on 2026-12-21 (make test 2013 s), and 213 CPU-minutes of user plus sys time, which it prints at its end. On a machine with 2 cores that CPU time alone is about 107 minutes, close to CI's 120-minute limit. The three longest runs were the sine bench at tt (7.7 minutes), the stock flow (6.0 minutes) and the drift bench at tt (4.9 minutes). The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 90 s each on average, 140 CPU-minutes in all, about two thirds of the run. The model benches no longer simulate mismatch samples of their own. A fourth single-core job ran on the same machine during that CI run.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Three longer runs stay outside CI, and doc/crossings.md records their results.
 

@@ -2,7 +2,7 @@
 
 Colfold is a folding delta amplifier for SKY130. It takes a differential signal of up to 7.2 Vpp at 2.5 V common mode from a 5 V sensor die and gives it to a 1.8 V core as a stream of time-stamped folds. A capacitive-feedback amplifier with a gain of 2 or 8 drives a window comparator. Each time the output reaches +0.3 V or -0.3 V, a reference-charge packet returns it to the centre, and the 50 MHz sequencer counts and stamps the fold. You rebuild the input from the folds with `colfold.reconstruct`, which draws a cubic spline through the fold levels.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. "CI run" means the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 28b146a on 2026-12-21. In that run the OTA, the CMFB and the modulator are extracted from their layout, and the comparator and the kit's logic cells are schematics. Signoff marks such a row "on the schematic" because one of its cells is a schematic. The model takes its parameters from block decks on the same netlists at the same corner.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. "CI run" means the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit aa34383 on 2026-12-21. In that run the OTA, the CMFB and the modulator are extracted from their layout, and the comparator and the kit's logic cells are schematics. Signoff marks such a row "on the schematic" because one of its cells is a schematic. The model takes its parameters from block decks on the same netlists at the same corner.
 
 ## Operating conditions
 
@@ -35,17 +35,19 @@ The worst figure over the three corners, with the corner where it falls. Mismatc
 | Quantity | Range 2 | Range 8 | Limit | Source |
 |---|---|---|---|---|
 | Closed-loop gain | 1.9996 (ff_hot) | 7.9967 (ff_hot) | within 1 % | CI run, extracted core |
-| Offset after autozero, input-referred | -2.45 mV (ff_hot) | 1.78 mV (ff_hot) | 3 mV (1 mV stretch) | CI run, packet bench |
-| Up step against down step | 0.214 % (ff_hot) | 0.135 % (ff_hot) | 0.3 % (0.02 % for the 16-period record) | CI run, packet bench |
-| Mean fold step at the output | 299.9 to 301.9 mV | 298.9 to 301.0 mV | 297 to 303 mV | CI run, packet bench |
+| Offset after autozero, input-referred | -2.43 mV (ff_hot) | -0.87 mV (ff_hot) | 3 mV (1 mV stretch) | CI run, packet bench |
+| Up step against down step, without calibration | 0.216 % (ff_hot) | 0.101 % (ff_hot) | 0.3 % (0.02 % for the 16-period record) | CI run, packet bench |
+| Walk's up/down difference less the signal folds' (cal_error) | -0.037 % (ff_hot) | 0.016 % (ff_hot) | 0.004 % | CI run, packet bench |
+| Mean fold step at the output, over the samples | 299.1 to 302.6 mV | 298.4 to 301.5 mV | 297 to 303 mV | CI run, packet bench |
+| Mean trip level less the step (backlash) | 7.4 mV (ss_cold) | 8.0 mV (ss_cold) | 10 mV | CI run, packet bench |
+| Up trip level less the down trip level | 4.1 mV (ss_cold) | 4.4 mV (ss_cold) | 12 mV | CI run, packet bench |
 | Input-referred noise, 312.5 Hz to 20 kHz | 47.1 uV (ff_hot) | 30.8 uV (ff_hot) | 50 uV | CI run, estimate from .noise |
-| Window-centre drift over a 3.2 ms idle | 0.47 mV (ff_hot) | 0.14 mV (ff_hot) | 1 mV | CI run, drift bench |
 | Largest output on the 6.5-step ramps | 330.8 mV (ff_hot) | 327.9 mV (ff_hot) | 350 mV | CI run, ramp benches |
 | OTA phase margin | 63.9 degrees (ff_hot) | 81.0 degrees (ff_hot) | 60 degrees | CI run, extracted core |
 
 | Quantity | Value | Limit | Source |
 |---|---|---|---|
-| Analog supply power while folding, bias included | 134.4 uW at tt | 500 uW | CI run, sine bench |
+| Analog supply power while folding, bias included | 134.5 uW at tt | 500 uW | CI run, sine bench |
 | Folds in one period of a 20 kHz, 7.0 Vpp sine at gain 2 | 92, span 46 | exactly 92 | CI run, sine bench |
 | Comparator delay at 0.16 V/us | 12.6 ns (ff_hot) | 15 ns | CI run, comparator bench, schematic |
 | Comparator trip level error, sigma | 0.68 mV (ff_hot, 30 samples) | 2 mV | CI run, comparator bench, schematic |
@@ -57,38 +59,66 @@ Autozero stores the amplifier's offset on its auxiliary port and each comparator
 
 | Corner | OTA offset before autozero | OTA offset after autozero | Samples with a figure |
 |---|---|---|---|
-| tt | 14.8 mV | 0.033 mV | 28 of 30 |
-| ff_hot | 15.2 mV | 0.039 mV | 30 of 30 |
+| tt | 14.9 mV | 0.055 mV | 29 of 30 |
+| ss_cold | 15.0 mV | 0.054 mV | 26 of 30 |
+| ff_hot | 15.3 mV | 0.066 mV | 28 of 30 |
 
-These come from `make offset` (the offset_raw bench, |mean| + 3 sigma, extracted OTA and CMFB), run outside CI on this tree before the CI run. At ss_cold the bench found an operating point in only 5 of 30 samples, so it gives no figure there. The channel's own offset after autozero, which adds the comparators' residue and the switch charge, is the packet bench's figure in the table above.
+These come from `make offset` (the offset_raw bench, |mean| + 3 sigma, extracted OTA and CMFB), run outside CI on the bench of commit 21c7866. The bench holds the OTA in unity differential feedback with its inputs' common mode at vcm. The samples without a figure stopped on the kit resistor's overflow or settled with the output common mode more than 50 mV from vcm. The channel's own offset after autozero, which adds the comparators' residue and the switch charge, is the packet bench's figure in the table above.
 
-## SNDR on the model
+## Step calibration
 
-The model (model/colfold_model.sv) runs with the real sequencer in Verilator. At each corner the model_sndr bench runs the gain, packet, comparator, noise and drift decks on the extracted core, and 30 mismatch samples of the packet bench's range-2 folds. It gives each of four errors (up/down match, mean step, backlash and trip difference) its |mean| + 3 sigma and the sign that hurts most, and drives the model with a full-scale 5 kHz sine at gain 2 for 16 periods. The reconstruction uses the nominal T = s = 0.3 V and G = 2, as you would without calibration.
+Every fold adds the same error charge whatever its direction, so the up step and the down step differ by d, and over the 1536 folds of a 16-period record the difference piles up in the rebuilt signal. Part of d is the kT/C of the OTA's hold capacitors, sampled anew at each autozero, so the sequencer measures d after every autozero and the reconstruction takes it from the record's cal line. The README describes the walk and its outcomes.
 
-| Corner | SNDR in 20 kHz | Straight-line drift removed | Own T and s in the reconstruction | Ideal fold train, same code | Worst-sample up/down match |
-|---|---|---|---|---|---|
-| tt | 43.4 dB | 69.4 dB | 43.4 dB | 86.7 dB | 0.158 mV (0.053 %) |
-| ss_cold | 35.7 dB | 66.7 dB | 35.8 dB | 86.7 dB | 0.385 mV (0.128 %) |
-| ff_hot | 31.2 dB | 67.9 dB | 31.2 dB | 86.7 dB | 0.645 mV (0.215 %) |
+To calibrate, set cal_in and cal_limit while az_in is high, hold the input at its autozero level until cal_busy falls, and then write cal_count and cal_up into the record as `cal K up` or `cal K down`, or `cal none` when cal_valid is low. A voided calibration (cal_void) tells you that the input moved or overloaded during the walk. Autozero again.
 
-The specification asks for 48 dB (56 dB stretch). The model misses it at every corner, because the up/down step mismatch of the worst sample accumulates over the 1536 folds of the record into a straight line in the rebuilt signal. The row stays on the pending list with the match row. With the line removed, as a DC servo in your back end would, the figure rises by about 25 dB.
+| cal_limit | K_max | Longest calibration | Smallest |d| with a result |
+|---|---|---|---|
+| 0 | 8192 | 4.3 ms | 0.024 % |
+| 1 | 16384 | 8.5 ms | 0.012 % |
+| 2 | 32768 | 17 ms | 0.006 % |
+| 3 | 65536 | 34 ms | 0.003 % |
 
-The model's mean fold step agrees with the transistors' step, taken from the up comparator's edge times on the rising ramps, within 0.124 % (tt) (limit 1 %) in the CI run.
+The times follow from the sequencer's timing: a pair of packets takes 26 clocks, and a result needs the first partial span and up to two full spans of K = s / |d| pairs. A d of 0.3 % calibrates in 0.36 to 0.55 ms on the model.
+
+### SNDR on the model
+
+The model (model/colfold_model.sv) runs with the real sequencer in Verilator, calibration included. At each corner model_sndr runs the gain, packet, noise and capacitance decks on the extracted core, and takes every block error at the limit of the row that holds it, with the sign that hurts most. The up/down difference d is 0.3 % (the specification's limit), 0.1 %, 0.03 % and 0.011 % (just under the calibration's resolution at K_max = 2^14), each with both signs. The mean step is 303 mV, backlash 10 mV, trip difference 12 mV, cal_error 0.004 %, the drift of d 0.004 % and the window-centre drift 1 mV over the idle, and the comparator delay 15 ns. The in-band noise is 50 uV, the noise row's limit, spread to a first-order corner of 1.1 to 1.9 MHz that the noise bench's wideband figure gives. Each packet adds a random kT/C charge of 30 to 33 aC (0.027 to 0.040 % of a step), from the packet capacitance that the capacitance deck reads from the extracted modulator. The input is a full-scale 5 kHz sine at gain 2 for 16 periods.
+
+| Corner | SNDR in 20 kHz, worst die | Its d | Same dies without calibration | Worst calibrated match residual | Straight line removed | Ideal fold train |
+|---|---|---|---|---|---|---|
+| tt | 50.8 dB | -0.011 %, no result | 28.2 to 50.8 dB | -0.016 % | 63.6 to 64.7 dB | 86.7 dB |
+| ss_cold | 49.9 dB | -0.011 %, no result | 28.3 to 50.7 dB | -0.016 % | 63.8 to 64.8 dB | 86.7 dB |
+| ff_hot | 55.3 dB | -0.3 %, K = 345 | 28.3 to 50.5 dB | -0.018 % | 63.4 to 64.6 dB | 86.7 dB |
+
+All from the CI run. The specification asks for 48 dB (56 dB stretch). Dies that calibrate give 53.98 to 62.65 dB with a residual of 0.009 to 0.018 % of the step. The die just under the resolution gets no result at tt and ss_cold and keeps its 0.011 %, which sets the row there. Without calibration the same dies give 28 dB at 0.3 % and 37 dB at 0.1 %. The calibrated figure holds for a die that meets every block row. cal_error is not met yet (see above), and the model takes it at its row's limit.
+
+The model's mean fold step agrees with the transistors' step, taken from the up comparator's edge times on the rising ramps, within 0.111 % (tt) (limit 1 %) in the CI run.
 
 ![Rebuilt spectrum of a full-scale 5 kHz sine on the model](spectrum_tt.png)
 
-The spectrum shows the worst sign choice of the model_sndr run at tt in the CI run, beside the ideal fold train of the same input through the same code. The skirt around DC is the accumulated up/down mismatch.
+The spectrum shows the worst die of a model_sndr run at tt made outside CI before the CI run, on the tree of commit 670cb7c, whose eight dies gave the same SNDR as the CI run, beside the ideal fold train of the same input through the same code.
 
-![SNDR against input amplitude](sndr_amplitude_tt.png)
+![SNDR against amplitude](sndr_amplitude_tt.png)
 
-SNDR against amplitude comes from the same run's worst-sample parameters, rerun by `python3 -m colfold.datasheet` at each level, beside the ideal fold train. Below about -22 dB of full scale the gain-2 output never reaches a trip level, so there is no fold to rebuild from. The ideal train moves between about 57 and 87 dB above -10 dB of full scale, because its figure depends on where the sine's peak falls against the trip levels. At exactly full scale the peak lands on a trip level and a fold falls on every peak.
+SNDR against amplitude comes from the same run's worst die, calibration included, rerun by `python3 -m colfold.datasheet` at each level, beside the ideal fold train. It is 48.5 to 50.8 dB from -10 dB of full scale up, 43.3 dB at -14 dB and 38.2 dB at -20 dB. Below -21.6 dB of full scale (0.15 V of amplitude at gain 2) the output never reaches a trip level, so the channel gives no fold and there is nothing to rebuild. The ideal train moves between about 57 and 88 dB above -10 dB of full scale, because its figure depends on where the sine's peak falls against the trip levels.
+
+### Hold time
+
+The drift bench holds the controls static for the longest calibration (34.08 ms at K_max = 2^16), a re-centre and the 3.2 ms record, 37.3 ms in all, with a forced pair at each end. In the CI run the window centre moved by -0.45, -0.77 and +0.50 mV in range 2 and -0.11, -0.19 and +0.30 mV in range 8 at tt, ss_cold and ff_hot, against 1 mV. These equal the re-centre bench's own step within 0.01 mV, so the leakage over the 37.3 ms adds little. The up/down difference d drifted by 0.0017, 0.0030 and -0.0004 % in range 2 and 0.0006, 0.0017 and 0.0190 % in range 8.
+
+| Corner | Longest interval between autozeros, range 2 | Range 8 |
+|---|---|---|
+| tt | 37.3 ms, rows met | 37.3 ms, rows met |
+| ss_cold | 37.3 ms, rows met | 37.3 ms, rows met |
+| ff_hot | 37.3 ms, rows met | 7.8 ms, by linear scaling |
+
+At ff_hot in range 8, d drifts to the 0.004 % budget after about 7.8 ms if the drift is linear, which the bench did not check. There, use cal_limit 0 (4.3 ms) with the 3.2 ms record, or autozero more often. The comparators store again at the re-centre, so their own hold starts there.
 
 ## Folded output
 
 ![Folded output and count over one period of a 20 kHz sine](sine_tt.png)
 
-The plot is the sine bench at tt from `make sine` (signoff sim on the extracted core) on this tree before the CI run. It gave 92 folds, a span of 46 and 134.4 uW, as in the CI run.
+The plot is the sine bench at tt from `signoff sim` on the extracted core on the tree of commit 9c83cc7, which `make sine` runs. It gave 92 folds, a span of 46 and 134.4 uW, as the CI run did.
 
 ## Area
 
@@ -97,14 +127,14 @@ The plot is the sine bench at tt from `make sine` (signoff sim on the extracted 
 | colfold_ota | 169.3 um x 233.2 um | 39471 um2 |
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
-| colfold_sequencer, routed on sky130_fd_sc_hd | 538 cells, 5056 um2 on a die of 11904 um2 | |
+| colfold_sequencer, routed on sky130_fd_sc_hd | cells of 16208 um2 at 42 % utilization | |
 
-The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run.
+The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run of aa34383.
 
-The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 8.04 ns of setup slack and 0.16 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run.
+The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 0.21 ns of setup slack and 0.11 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run. The calibration's counters and comparisons took the setup slack from 8.04 ns down to 0.21 ns.
 
 ![The drawn modulator, OTA and CMFB, left to right](layout.png)
 
 ## Rebuilding the signal
 
-The README describes the fold record and the reconstruction's command line. Record every stamp_wrap pulse beside the folds, and give the reconstruction the differential input that was present when az opened, because that input is the zero of every fold level.
+The README describes the fold record and the reconstruction's command line. Record every stamp_wrap pulse beside the folds, and the calibration's result as the record's cal line, and give the reconstruction the differential input that was present when az opened, because that input is the zero of every fold level.
