@@ -252,7 +252,7 @@ Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's ow
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
 
-The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of 28b146a.
+The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of aa34383.
 
 ![The drawn modulator, OTA and CMFB, left to right](doc/layout.png)
 
