@@ -165,9 +165,9 @@ module colfold_sequencer (
 
     // Read the comparators at a walk decision
     // The down comparator is read between the packets of a pair and the up
-    // comparator after the pair, unless the down comparator jumped in it. A
-    // comparator trips only once it has read low since the walk began or since
-    // the last trip. Where the step exceeds the trip level, the extra packet
+    // comparator after the pair, unless the down comparator jumped in it. Both
+    // start armed, and after a trip or a nudge a comparator trips again only
+    // once it has read low. Where the step exceeds the trip level, the extra packet
     // after a trip lands the output past the other comparator's level by up to
     // twice the difference, and that comparator reads high for a few pairs until
     // the walk takes it back.
