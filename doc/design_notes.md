@@ -179,3 +179,6 @@ In range 2 the window centre moved by -0.46 mV at tt and -0.78 mV at ss_cold acr
 
 ## Source stepping singular in the drift bench
 With gmin lowered to 1e-15 S, the source-stepping operating point that the shared fixture now sets met a singular matrix in the drift bench. That bench alone starts its operating point with one gmin step (`gminsteps=1`).
+
+## Stop condition broke the calibration deck's operating point
+The first whole-calibration deck stopped its transient when a behavioural watch of cal_busy fell below 0.5 V. ngspice checked that condition while it searched for the first operating point, so the run stopped there with "Too many iterations without convergence". A short trial had hidden it, because the watched node was not saved and ngspice skipped the condition with an error. The deck now stops on cal_valid, which is low from the start and rises as the walk ends. The same deck first read its result with `>` in its control lines, which ngspice takes as a redirection to a file, so every comparison there uses `gt`.
