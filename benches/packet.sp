@@ -242,13 +242,19 @@ foreach g 2 8
   echo "pair_match_g{$g}_pct = $&pair_match"
   echo "cal_error_g{$g}_pct = $&cal_error"
 
-  * Time each fold from its connect edge to 1 - 1/e of its step
+  * Time each fold from its connect edge to 1 - 1/e and to 1 - 1/e^3 of its step
   let up_settled = before_up - (1 - exp(-1)) * (before_up - after_up)
   let down_settled = before_down + (1 - exp(-1)) * (after_down - before_down)
   meas tran up_crossing when out=$&up_settled fall=1 from=2u
   meas tran down_crossing when out=$&down_settled rise=1 from=3.6u
   let tau = 1e9 * (up_crossing - 2.0005e-6 + down_crossing - 3.6005e-6) / 2
   echo "tau_g{$g}_ns = $&tau"
+  let up_tail_level = before_up - (1 - exp(-3)) * (before_up - after_up)
+  let down_tail_level = before_down + (1 - exp(-3)) * (after_down - before_down)
+  meas tran up_tail when out=$&up_tail_level fall=1 from=2u
+  meas tran down_tail when out=$&down_tail_level rise=1 from=3.6u
+  let tail = 1e9 * (up_tail - 2.0005e-6 + down_tail - 3.6005e-6) / 2
+  echo "tail_g{$g}_ns = $&tail"
 
   * Keep the largest outward move
   let kick_prime_down = 1000 * (start_prime_down - trough_prime_down)

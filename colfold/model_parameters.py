@@ -258,7 +258,7 @@ def nominal_decks(header: Path, netlist: Path, names: list[str]) -> list[Deck]:
         "packet": Deck("packet", compose(ROOT / "benches/packet.sp", header, netlist),
                        [f"{name}_g{gain}_mv" for gain in (2, 8)
                         for name in ("step_up", "step_down", "threshold_up", "threshold_down")]
-                       + ["tau_g2_ns", "tau_g8_ns"]),
+                       + [f"{name}_g{gain}_ns" for gain in (2, 8) for name in ("tau", "tail")]),
         "comparator": Deck("comparator", compose(ROOT / "benches/comparator.sp", header, netlist), ["delay_ns"]),
         "noise": Deck("noise", compose(ROOT / "benches/noise.sp", header, netlist),
                       [f"noise_{name}_g{gain}_uv" for gain in (2, 8)
@@ -270,12 +270,26 @@ def nominal_decks(header: Path, netlist: Path, names: list[str]) -> list[Deck]:
     return [decks[name] for name in names]
 
 
-def settling(figures: dict, gain: int) -> float:
-    """Settling time constant of one range, s, from the packet bench's tau figure."""
-    figure = figures[f"tau_g{gain}_ns"]
-    if not 0 < figure < 1e3:
-        raise DeckError(f"packet: tau_g{gain}_ns = {figure} is not a settling time")
-    return figure * 1e-9
+def settling(figures: dict, gain: int) -> tuple[float, float]:
+    """Dead time and settling time constant of one range, s, from the packet bench's tau and tail figures.
+
+    A fold's output starts late, while the bottom plates step and the amplifier
+    slews, and then settles exponentially. With a dead time t0 and a time
+    constant tau it reaches 1 - 1/e of its step t0 + tau after the connect edge
+    (the tau figure) and 1 - 1/e^3 at t0 + 3 tau (the tail figure). A single
+    exponential through the first alone leaves the output millivolts short at
+    the next decision, where the circuit has settled.
+    """
+    first, tail = figures[f"tau_g{gain}_ns"], figures[f"tail_g{gain}_ns"]
+    if not 0 < first < tail < 1e3:
+        raise DeckError(f"packet: tau_g{gain}_ns = {first} and tail_g{gain}_ns = {tail} are not the times to"
+                        " 1 - 1/e and 1 - 1/e^3 of a settling step")
+    constant = (tail - first) / 2
+    dead = first - constant
+    if dead < 0:
+        raise DeckError(f"packet: range {gain} reaches 1 - 1/e^3 of its step more than three times later than"
+                        f" 1 - 1/e ({tail} against {first} ns), which no dead time and time constant describe")
+    return dead * 1e-9, constant * 1e-9
 
 
 def noise_corner(ratio: float, low: float = NOISE_LOW, high: float = NOISE_HIGH, top: float = NOISE_TOP) -> float:
@@ -432,7 +446,7 @@ def parameters(results: dict) -> dict:
             values["trip_down"] = packet[f"threshold_down_g{gain}_mv"] * 1e-3
             values["step_up"] = packet[f"step_up_g{gain}_mv"] * 1e-3
             values["step_down"] = packet[f"step_down_g{gain}_mv"] * 1e-3
-            values["tau"] = settling(packet, gain)
+            values["dead_time"], values["tau"] = settling(packet, gain)
         if "comparator" in figures:
             values["delay"] = figures["comparator"]["delay_ns"] * 1e-9
         if "noise" in figures:
@@ -456,6 +470,7 @@ def print_parameters(values: dict, suffix: str = "") -> None:
     print(f"model_delay{suffix}_ns = {values['delay'] * 1e9:.6g}")
     print(f"model_step_up{suffix}_mv = {values['step_up'] * 1e3:.6g}")
     print(f"model_step_down{suffix}_mv = {values['step_down'] * 1e3:.6g}")
+    print(f"model_dead_time{suffix}_ns = {values['dead_time'] * 1e9:.6g}")
     print(f"model_tau{suffix}_ns = {values['tau'] * 1e9:.6g}")
     print(f"model_drift{suffix}_mv_per_s = {values['drift'] * 1e3:.6g}")
     print(f"model_noise{suffix}_uv = {values['noise'] * 1e6:.6g}")

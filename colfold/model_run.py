@@ -11,8 +11,8 @@ import numpy as np
 from .model_parameters import ROOT, WORKERS, DeckError, parse_figures, progress
 
 HARNESS = ROOT / "build/model/colfold_model_harness"
-MODEL_KEYS = ["gain2", "gain8", "trip_up", "trip_down", "delay", "step_up", "step_down", "tau", "drift", "noise",
-              "noise_corner", "packet_noise", "cal_error", "match_drift"]
+MODEL_KEYS = ["gain2", "gain8", "trip_up", "trip_down", "delay", "step_up", "step_down", "dead_time", "tau", "drift",
+              "noise", "noise_corner", "packet_noise", "cal_error", "match_drift"]
 TIMING_KEYS = ["az_release_s", "az_open_s", "stamp_origin_s", "start_s", "stop_s", "folds", "overload", "cal",
                "cal_valid", "cal_void", "cal_up", "cal_count", "cal_busy_s"]
 

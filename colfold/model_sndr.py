@@ -26,11 +26,20 @@ CAL_LIMIT = 1
 PAIRS = 1 << (13 + CAL_LIMIT)
 
 # Up/down differences of the runs, % of step, each with both signs
-# The first is the specification's limit and the last lies just under the
-# calibration's resolution, 2 s / K_max, where a walk seldom has room for a
-# partial and a full span.
+# The first is the specification's limit, and the last two lie just above and
+# just under the calibration's resolution, 2 s / K_max, above which a partial
+# and a full span always fit in K_max pairs.
 MIDDLE_MATCHES = [0.1, 0.03]
+ABOVE_RESOLUTION = 1.1
 UNDER_RESOLUTION = 0.9
+
+# Backlash of the runs, as fractions of the row's limit on each side
+# Each d runs with the trip levels above the step and below it. Below it, the
+# walk's extra packet lands the output past the other comparator's level, by
+# up to 20 mV at the limit. At a fifth of the limit, near the nominal die, the
+# landing is a few millivolts, where the output noise makes that comparator
+# read high and low in turn.
+BACKLASHES = [1.0, -1.0, -0.2]
 
 # Rows whose limits the model takes, with their units
 ROWS = {
@@ -49,9 +58,15 @@ ROWS = {
 def matches(limits: dict) -> list[float]:
     """Up/down differences of the runs, % of step, both signs of each."""
     values = [bound(limits, "step_match_g2", 1), bound(limits, "step_match_g2", -1)]
-    for magnitude in MIDDLE_MATCHES + [UNDER_RESOLUTION * 100 * 2 / PAIRS]:
+    resolution = 100 * 2 / PAIRS
+    for magnitude in MIDDLE_MATCHES + [ABOVE_RESOLUTION * resolution, UNDER_RESOLUTION * resolution]:
         values += [magnitude, -magnitude]
     return values
+
+
+def backlashes(limits: dict) -> list[float]:
+    """Backlash of the runs, mV, at the row's limit on both sides and at a fifth of it below the step."""
+    return [abs(fraction) * bound(limits, "backlash_g2", 1 if fraction > 0 else -1) for fraction in BACKLASHES]
 
 
 def choose_signs(match: float) -> dict:
@@ -66,8 +81,9 @@ def choose_signs(match: float) -> dict:
     that part adds to the residual when the residual takes the sign of d. With
     no result the whole d stays, which again has the sign of d. A residual r
     moves the rebuilt level by -r / 2G at every fold and a window drift w moves
-    it by -w t, so w takes the residual's sign too. Backlash and trip difference
-    give distortion of either sign alike, so each keeps one sign.
+    it by -w t, so w takes the residual's sign too. A trip difference gives
+    distortion of either sign alike, so it keeps one sign. The backlash is not
+    chosen here, because the walk meets each of its signs differently.
     """
     residual = 1 if match > 0 else -1
     return {
@@ -76,16 +92,16 @@ def choose_signs(match: float) -> dict:
         "match_drift_g2": residual,
         "cal_error_g2": -residual,
         "drift_offset_g2": residual,
-        "backlash_g2": 1,
         "trip_difference_g2": 1,
     }
 
 
-def die_errors(limits: dict, match: float) -> dict:
-    """Every error of one run in its row's unit, each at its row's limit with its chosen sign."""
+def die_errors(limits: dict, match: float, backlash: float) -> dict:
+    """Every error of one run in its row's unit: d and the backlash as given, the rest at their limits."""
     signs = choose_signs(match)
     errors = {name: bound(limits, name, sign) for name, sign in signs.items() if name != "step_match_g2"}
     errors["step_match_g2"] = match
+    errors["backlash_g2"] = backlash
     return errors
 
 
@@ -118,9 +134,10 @@ def die_model(base: dict, errors: dict, limits: dict, packet_fraction: float) ->
     return model
 
 
-def run_name(match: float) -> str:
-    """Folder name of the run with this up/down difference, % of step."""
-    return f"model_sine_{'p' if match > 0 else 'm'}{abs(match):.4f}".replace(".", "_")
+def run_name(match: float, backlash: float) -> str:
+    """Folder name of the run with this up/down difference, % of step, and backlash, mV."""
+    return (f"model_sine_d{'p' if match > 0 else 'm'}{abs(match):.4f}"
+            f"_b{'p' if backlash > 0 else 'm'}{abs(backlash):.1f}").replace(".", "_")
 
 
 def sample_times(run: ModelRun) -> tuple[np.ndarray, float, float]:
@@ -214,20 +231,21 @@ def main(argv=None) -> int:
         fraction, packet = packet_noise_fraction(header, netlist, folder)
         results = run_decks(nominal_decks(header, netlist, ["packet", "noise", "gain"]), folder)
         base = parameters(results)[GAIN]
-        base = {key: base[key] for key in ("gain2", "gain8", "tau", "noise_corner")}
+        base = {key: base[key] for key in ("gain2", "gain8", "dead_time", "tau", "noise_corner")}
         progress(f"packet charge noise {1e18 * packet['charge']:.2f} aC a fold, {100 * fraction:.4f} % of a step;"
                  f" noise corner {base['noise_corner'] * 1e-6:.3f} MHz")
 
-        # Run the model at each up/down difference with the other errors' worst signs
+        # Run the model at each up/down difference and backlash, the other errors with their worst signs
         stimulus = {"range": GAIN, "amplitude": AMPLITUDE, "frequency": FREQUENCY, "periods": PERIODS,
                     "start_delay": START_DELAY, "cal": 1, "cal_limit": CAL_LIMIT}
         jobs, dies = [], {}
-        for seed, match in enumerate(matches(limits), 1):
-            errors = die_errors(limits, match)
+        cases = [(match, backlash) for backlash in backlashes(limits) for match in matches(limits)]
+        for seed, (match, backlash) in enumerate(cases, 1):
+            errors = die_errors(limits, match, backlash)
             model = die_model(base, errors, limits, fraction)
             model["seed"] = seed
-            jobs.append((run_name(match), model, stimulus))
-            dies[run_name(match)] = (errors, model)
+            jobs.append((run_name(match, backlash), model, stimulus))
+            dies[run_name(match, backlash)] = (errors, model)
         runs = run_models(jobs, folder)
 
         # Rebuild each run, keep the worst
@@ -241,9 +259,9 @@ def main(argv=None) -> int:
             timing = run.timing
             outcome = (f"cal {int(timing['cal_count'])} {'up' if timing['cal_up'] else 'down'}" if timing["cal_valid"]
                        else ("void" if timing["cal_void"] else "no result"))
-            progress(f"{name}: d {errors['step_match_g2']:+.4f} %, {outcome} after"
-                     f" {1e3 * timing['cal_busy_s']:.3f} ms, residual {scores[name]['match_residual_pct']:+.5f} %,"
-                     f" sndr_db {scores[name]['sndr_db']:.2f}, uncalibrated {scores[name]['sndr_uncalibrated_db']:.2f},"
+            progress(f"{name}: d {errors['step_match_g2']:+.4f} %, backlash {errors['backlash_g2']:+.1f} mV,"
+                     f" {outcome} after {1e3 * timing['cal_busy_s']:.3f} ms,"
+                     f" residual {scores[name]['match_residual_pct']:+.5f} %, sndr_db {scores[name]['sndr_db']:.2f}, uncalibrated {scores[name]['sndr_uncalibrated_db']:.2f},"
                      f" drift fit {scores[name]['sndr_drift_fit_db']:.2f}")
         worst = min(scores, key=lambda key: scores[key]["sndr_db"])
         residual = max((score["match_residual_pct"] for score in scores.values()), key=abs)
@@ -260,6 +278,7 @@ def main(argv=None) -> int:
     print(f"ideal_sndr_db = {ideal_db:.6g}")
     print(f"match_residual_pct = {residual:.6g}")
     print(f"worst_match_pct = {errors['step_match_g2']:.6g}")
+    print(f"worst_backlash_mv = {errors['backlash_g2']:.6g}")
     print(f"runs = {len(runs)}")
     print(f"folds = {int(run.timing['folds'])}")
     for key in ("cal_valid", "cal_void", "cal_up", "cal_count"):
@@ -267,7 +286,8 @@ def main(argv=None) -> int:
     print(f"cal_busy_us = {1e6 * run.timing['cal_busy_s']:.6g}")
     print(f"cal_pairs_limit = {PAIRS}")
     for name, value in errors.items():
-        print(f"limit_{name} = {value:.6g}")
+        if name not in ("step_match_g2", "backlash_g2"):
+            print(f"limit_{name} = {value:.6g}")
     print(f"packet_charge_ac = {1e18 * packet['charge']:.6g}")
     print(f"packet_noise_pct = {100 * fraction:.6g}")
     print_parameters(model)

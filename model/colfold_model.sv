@@ -33,6 +33,7 @@ module colfold_model (
     real step_up = 0.3;
     real step_down = 0.3;
     real tau = 10.0e-9;
+    real dead_time = 0.0;
     real drift = 0.0;
     real noise = 0.0;
     real noise_corner = 0.0;
@@ -47,6 +48,8 @@ module colfold_model (
     real         match_now = 0.0;
     real         folded = 0.0;
     real         target = 0.0;
+    real         arriving = 0.0;
+    real         arrival_ns = -1.0;
     real         last_ns = 0.0;
     real         noise_now = 0.0;
     real         noise_sigma = 0.0;
@@ -89,6 +92,7 @@ module colfold_model (
         void'($value$plusargs("step_up=%f", step_up));
         void'($value$plusargs("step_down=%f", step_down));
         void'($value$plusargs("tau=%f", tau));
+        void'($value$plusargs("dead_time=%f", dead_time));
         void'($value$plusargs("drift=%f", drift));
         void'($value$plusargs("noise=%f", noise));
         void'($value$plusargs("noise_corner=%f", noise_corner));
@@ -96,8 +100,8 @@ module colfold_model (
         void'($value$plusargs("cal_error=%f", cal_error));
         void'($value$plusargs("match_drift=%f", match_drift));
         void'($value$plusargs("seed=%d", seed));
-        if (tau <= 0.0 || delay < 2.0e-9 || noise < 0.0 || packet_noise < 0.0)
-            $fatal(1, "colfold_model: tau must be positive, delay at least 2 ns and the noises not negative");
+        if (tau <= 0.0 || dead_time < 0.0 || dead_time > 200.0e-9 || delay < 2.0e-9 || noise < 0.0 || packet_noise < 0.0)
+            $fatal(1, "colfold_model: tau must be positive, dead_time 0 to 200 ns, delay at least 2 ns and the noises not negative");
         if (noise > 0.0 && !(noise_corner > BAND_HIGH_HZ && noise_corner < 0.05 / (STEP_NS * 1.0e-9)))
             $fatal(1, "colfold_model: +noise needs a +noise_corner above the band and under 50 MHz, not %g Hz",
                    noise_corner);
@@ -114,8 +118,8 @@ module colfold_model (
         if (random_state == 64'd0) random_state = 64'd1;
         noise_now = noise_sigma * gaussian();
 
-        $display("colfold_model: gain %g and %g, trips %g and %g V, delay %g s, steps %g and %g V, tau %g s, drift %g V/s, noise %g V to %g Hz, seed %0d",
-                 gain2, gain8, trip_up, trip_down, delay, step_up, step_down, tau, drift, noise, noise_corner, seed);
+        $display("colfold_model: gain %g and %g, trips %g and %g V, delay %g s, steps %g and %g V, dead time %g s, tau %g s, drift %g V/s, noise %g V to %g Hz, seed %0d",
+                 gain2, gain8, trip_up, trip_down, delay, step_up, step_down, dead_time, tau, drift, noise, noise_corner, seed);
         $display("colfold_model: packet noise %g V, walk's match error %g V, match drift %g V/s",
                  packet_noise, cal_error, match_drift);
     end
@@ -141,7 +145,6 @@ module colfold_model (
         logic new_down;
         now_ns = $realtime;
         elapsed_ns = now_ns - last_ns;
-        last_ns = now_ns;
         gain = rng ? gain8 : gain2;
 
         // Draw the noise on the ticks
@@ -151,8 +154,20 @@ module colfold_model (
         last_tick = tick;
 
         // Settle the output toward the level of the folds so far
-        if (elapsed_ns > 0.0)
-            folded = target + (folded - target) * $exp(-elapsed_ns * 1.0e-9 / tau);
+        // A packet's charge reaches the output a dead time after it connects,
+        // while the bottom plates step and the amplifier slews, and the output
+        // then settles with the time constant tau.
+        if (elapsed_ns > 0.0) begin
+            if (arrival_ns >= 0.0 && arrival_ns <= now_ns) begin
+                folded = target + (folded - target) * $exp(-(arrival_ns - last_ns) * 1.0e-9 / tau);
+                target = target + arriving;
+                folded = target + (folded - target) * $exp(-(now_ns - arrival_ns) * 1.0e-9 / tau);
+                arrival_ns = -1.0;
+            end else begin
+                folded = target + (folded - target) * $exp(-elapsed_ns * 1.0e-9 / tau);
+            end
+        end
+        last_ns = now_ns;
 
         // Take the time at which the amplifier's offset store opens
         // The window centre and the up/down difference drift from here on. The
@@ -167,18 +182,22 @@ module colfold_model (
 
         // Start a packet
         // A packet out of reset that connects and steps moves one step of charge.
-        // The output follows with the settling time constant, and keeps settling
-        // after the packet is isolated, because the charge is already on Cf and
-        // the amplifier is still answering it. The up/down difference drifts, the
+        // The output follows after the dead time, and keeps settling after the
+        // packet is isolated, because the charge is already on Cf and the
+        // amplifier is still answering it. The up/down difference drifts, the
         // walk's packets carry cal_error more of it than the signal's folds, and
-        // every packet carries its sampled charge noise.
+        // every packet carries its sampled charge noise. A packet never starts
+        // within a dead time of the last, but one that did would land the last
+        // at once.
         if (((conp || conn) && stp && !rst) != delivering) begin
             delivering = (conp || conn) && stp && !rst;
             if (delivering) begin
+                if (arrival_ns >= 0.0) target = target + arriving;
                 match_now = step_up - step_down + match_drift * since_s + (calibrating ? cal_error : 0.0);
-                if (conp) target = target + (step_up + step_down + match_now) / 2.0;
-                else      target = target - (step_up + step_down - match_now) / 2.0;
-                if (packet_noise > 0.0) target = target + packet_noise * gaussian();
+                if (conp) arriving = (step_up + step_down + match_now) / 2.0;
+                else      arriving = -(step_up + step_down - match_now) / 2.0;
+                if (packet_noise > 0.0) arriving = arriving + packet_noise * gaussian();
+                arrival_ns = now_ns + dead_time * 1.0e9;
             end
         end
 
@@ -187,6 +206,7 @@ module colfold_model (
             holding = 1'b1;
             folded = 0.0;
             target = 0.0;
+            arrival_ns = -1.0;
             vout = 0.0;
         end else begin
             if (holding) begin

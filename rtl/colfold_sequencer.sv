@@ -66,8 +66,8 @@ module colfold_sequencer (
     // Clocks that cmp_hold stays high in the re-centre
     localparam logic [5:0] RECENTRE_CLOCKS = 6'd50;
 
-    // Pairs that a disarmed comparator may read high before the first full span
-    localparam logic [3:0] STUCK_PAIRS = 4'd7;
+    // Earlier reads running that, with the read in hand, arm, confirm or nudge
+    localparam logic [3:0] CONFIRM_READS = 4'd15;
 
     logic [1:0]  reset_sync;
     logic        reset_n;
@@ -91,8 +91,13 @@ module colfold_sequencer (
     logic        down_trip;
     logic        up_armed;
     logic        down_armed;
-    logic [3:0]  up_stuck;
-    logic [3:0]  down_stuck;
+    logic [3:0]  up_highs;
+    logic [3:0]  down_highs;
+    logic [3:0]  up_lows;
+    logic [3:0]  down_lows;
+    logic        up_confirmed;
+    logic        down_confirmed;
+    logic        trip_down;
     logic        down_event;
     logic        up_event;
     logic        nudge_down;
@@ -165,31 +170,39 @@ module colfold_sequencer (
 
     // Read the comparators at a walk decision
     // The down comparator is read between the packets of a pair and the up
-    // comparator after the pair, unless the down comparator jumped in it. Both
-    // start armed, and after a trip or a nudge a comparator trips again only
-    // once it has read low. Where the step exceeds the trip level, the extra packet
-    // after a trip lands the output past the other comparator's level by up to
-    // twice the difference, and that comparator reads high for a few pairs until
-    // the walk takes it back.
-    assign read_between  = walk_packet == WALK_UP;
-    assign read_after    = walk_packet == WALK_DOWN;
-    assign walk_overload = (read_between || read_after) && up_now && dn_now;
-    assign down_event    = read_between && dn_now;
-    assign up_event      = read_after && !down_trip && up_now;
-    assign trip_up       = up_event && up_armed;
-    assign trip          = (down_event && down_armed) || trip_up;
+    // comparator after the pair, unless the down comparator jumped in it. Near
+    // its level a comparator reads high and low in turn for many pairs when d is
+    // small, through the output noise and the packets' kT/C charge, so reads
+    // count in runs of 16. Both comparators start disarmed, and each arms after
+    // 16 low reads running. The first trip, and any trip of the other
+    // comparator, needs 16 high reads running while armed. After the first trip,
+    // its comparator trips again at its first high read once armed, which times
+    // each span.
+    assign read_between   = walk_packet == WALK_UP;
+    assign read_after     = walk_packet == WALK_DOWN;
+    assign walk_overload  = (read_between || read_after) && up_now && dn_now;
+    assign down_event     = read_between && dn_now;
+    assign up_event       = read_after && !down_trip && up_now;
+    assign down_confirmed = down_highs == CONFIRM_READS;
+    assign up_confirmed   = up_highs == CONFIRM_READS;
+    assign trip_down      = down_event && down_armed
+                         && ((span_state != SPAN_NONE && !span_up) || down_confirmed);
+    assign trip_up        = up_event && up_armed && ((span_state != SPAN_NONE && span_up) || up_confirmed);
+    assign trip           = trip_down || trip_up;
 
     // Nudge a walk that starts outside its range
     // The walk starts at zero output. Where the step exceeds the trip level, zero
     // lies below the range of levels on which neither comparator trips, so the
-    // down comparator trips at once whatever d, and a die whose d walks upwards
-    // then leaves the up comparator high for good. Before the first full span,
-    // a disarmed comparator high at 8 reads running gets one packet of its own
-    // direction, which is not counted, and the partial span starts again. The
-    // nudges alternate and close in on the range from the side that d walks into.
-    assign nudge_down = down_event && !down_armed && span_state != SPAN_FIRST && down_stuck == STUCK_PAIRS;
-    assign nudge_up   = up_event && !up_armed && span_state != SPAN_FIRST && up_stuck == STUCK_PAIRS;
-    assign jump_down  = (down_event && down_armed) || nudge_down;
+    // down comparator reads high at once whatever d. Before the first trip, a
+    // disarmed comparator high at 16 reads running gets one packet of its own
+    // direction, which is not counted. The nudges alternate and close in on the
+    // range from the side that d walks into. After a trip the comparators are
+    // never nudged. There the extra packet lands the output past the other
+    // comparator's level by up to twice the step less the trip level, and d
+    // always takes it back, in about 2 (s - T) / |d| pairs, well within a span.
+    assign nudge_down = down_event && !down_armed && span_state == SPAN_NONE && down_confirmed;
+    assign nudge_up   = up_event && !up_armed && span_state == SPAN_NONE && up_confirmed;
+    assign jump_down  = trip_down || nudge_down;
     assign jump_up    = trip_up || nudge_up;
     assign new_pair   = walk_packet == WALK_START || walk_packet == WALK_EXTRA
                      || (read_after && !down_trip && !jump_up);
@@ -260,10 +273,12 @@ module colfold_sequencer (
             span_state     <= SPAN_NONE;
             span_up        <= 1'b0;
             down_trip      <= 1'b0;
-            up_armed       <= 1'b1;
-            down_armed     <= 1'b1;
-            up_stuck       <= '0;
-            down_stuck     <= '0;
+            up_armed       <= 1'b0;
+            down_armed     <= 1'b0;
+            up_highs       <= '0;
+            down_highs     <= '0;
+            up_lows        <= '0;
+            down_lows      <= '0;
             pairs          <= '0;
             span           <= '0;
             first_span     <= '0;
@@ -294,10 +309,12 @@ module colfold_sequencer (
             span_state     <= SPAN_NONE;
             span_up        <= 1'b0;
             down_trip      <= 1'b0;
-            up_armed       <= 1'b1;
-            down_armed     <= 1'b1;
-            up_stuck       <= '0;
-            down_stuck     <= '0;
+            up_armed       <= 1'b0;
+            down_armed     <= 1'b0;
+            up_highs       <= '0;
+            down_highs     <= '0;
+            up_lows        <= '0;
+            down_lows      <= '0;
             pairs          <= '0;
             span           <= '0;
             first_span     <= '0;
@@ -342,30 +359,36 @@ module colfold_sequencer (
                 cal_count      <= walk_end != END_RESULT ? '0 : (trip ? span_mean : first_span);
             end else begin
                 // Count a trip: the first ends the partial span, the second the first full span
-                if (nudge_down || nudge_up) begin
-                    span       <= '0;
-                    span_state <= SPAN_NONE;
-                end else if (trip) begin
-                    span       <= '0;
+                // A confirmed trip came 15 pairs after the first of its high reads,
+                // so the span after it starts at 15. The extra packet moves the
+                // output by one step whenever it comes, so the next trip falls where
+                // it would have fallen after a trip at that first read.
+                if (trip) begin
+                    span       <= (span_state == SPAN_NONE) ? 17'(CONFIRM_READS) : '0;
                     span_up    <= trip_up;
                     span_state <= (span_state == SPAN_NONE) ? SPAN_PARTIAL : SPAN_FIRST;
                     if (span_state == SPAN_PARTIAL) first_span <= span;
                 end
 
-                // Disarm both comparators at a trip or a nudge, and arm each as it reads low
+                // Disarm both comparators at a trip or a nudge, and count each one's
+                // low and high reads running, up to 16
                 if (trip || nudge_down || nudge_up) begin
                     up_armed   <= 1'b0;
                     down_armed <= 1'b0;
-                    up_stuck   <= '0;
-                    down_stuck <= '0;
+                    up_highs   <= '0;
+                    down_highs <= '0;
+                    up_lows    <= '0;
+                    down_lows  <= '0;
                 end else begin
                     if (read_between) begin
-                        down_armed <= down_armed || !dn_now;
-                        down_stuck <= (dn_now && !down_armed) ? down_stuck + 4'd1 : '0;
+                        down_armed <= down_armed || (!dn_now && down_lows == CONFIRM_READS);
+                        down_highs <= !dn_now ? '0 : (down_confirmed ? down_highs : down_highs + 4'd1);
+                        down_lows  <= dn_now ? '0 : (down_lows == CONFIRM_READS ? down_lows : down_lows + 4'd1);
                     end
                     if (read_after && !down_trip) begin
-                        up_armed <= up_armed || !up_now;
-                        up_stuck <= (up_now && !up_armed) ? up_stuck + 4'd1 : '0;
+                        up_armed <= up_armed || (!up_now && up_lows == CONFIRM_READS);
+                        up_highs <= !up_now ? '0 : (up_confirmed ? up_highs : up_highs + 4'd1);
+                        up_lows  <= up_now ? '0 : (up_lows == CONFIRM_READS ? up_lows : up_lows + 4'd1);
                     end
                 end
 

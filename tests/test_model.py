@@ -10,7 +10,7 @@ from colfold.model_parameters import (BOLTZMANN, DeckError, bound, noise_corner,
                                       packet_plates, packet_swing, parse_figures, read_rows, row_limits,
                                       settling, spice_value)
 from colfold.model_run import EdgeError, ModelRun, read_edges, step_from_edges
-from colfold.model_sndr import (RECORD, choose_signs, die_errors, die_model, match_residual, matches)
+from colfold.model_sndr import (RECORD, backlashes, choose_signs, die_errors, die_model, match_residual, matches)
 
 CASES = Path(__file__).parent / "cases"
 SLOPE = 0.975 / 6e-6
@@ -57,10 +57,20 @@ def test_garbled_and_missing_edge_lists_fail():
         read_edges(CASES / "no_such_edges.txt")
 
 
-def test_settling_takes_the_packet_figure():
-    assert settling({"tau_g2_ns": 42.5}, 2) == pytest.approx(42.5e-9)
-    with pytest.raises(DeckError, match="not a settling time"):
-        settling({"tau_g8_ns": -1.0}, 8)
+def test_settling_splits_dead_time_and_time_constant():
+    # A dead time of 30 ns and a time constant of 20 ns reach 1 - 1/e at 50 ns and 1 - 1/e^3 at 90 ns
+    dead, constant = settling({"tau_g2_ns": 50.0, "tail_g2_ns": 90.0}, 2)
+    assert dead == pytest.approx(30e-9) and constant == pytest.approx(20e-9)
+    assert settling({"tau_g8_ns": 20.0, "tail_g8_ns": 60.0}, 8) == (pytest.approx(0.0), pytest.approx(20e-9))
+
+
+def test_settling_refuses_figures_that_no_step_gives():
+    with pytest.raises(DeckError, match="are not the times"):
+        settling({"tau_g8_ns": -1.0, "tail_g8_ns": 50.0}, 8)
+    with pytest.raises(DeckError, match="are not the times"):
+        settling({"tau_g2_ns": 60.0, "tail_g2_ns": 50.0}, 2)
+    with pytest.raises(DeckError, match="no dead time"):
+        settling({"tau_g2_ns": 20.0, "tail_g2_ns": 100.0}, 2)
 
 
 def test_figures_skip_measure_lines():
@@ -147,12 +157,18 @@ def test_noise_corner_round_trip_and_by_hand():
         noise_corner(0.5)
 
 
-def test_runs_cover_the_limit_and_just_under_the_resolution():
+def test_runs_cover_the_limit_and_both_sides_of_the_resolution():
     limits = {"step_match_g2": (-0.3, 0.3)}
     values = matches(limits)
     assert values[:2] == [0.3, -0.3]
+    assert values[-4] == pytest.approx(1.1 * 100 * 2 / 16384) and values[-3] == -values[-4]
     assert values[-2] == pytest.approx(0.9 * 100 * 2 / 16384) and values[-1] == -values[-2]
-    assert len(values) == 8
+    assert len(values) == 10
+
+
+def test_backlash_runs_put_the_trip_levels_on_both_sides_of_the_step():
+    assert backlashes({"backlash_g2": (-10, 10)}) == [10, -10, pytest.approx(-2)]
+    assert backlashes({"backlash_g2": (-4, 6)}) == [6, -4, pytest.approx(-0.8)]
 
 
 def test_drift_of_d_and_cal_error_take_opposite_signs():
@@ -167,8 +183,9 @@ def test_die_model_puts_each_error_at_its_limit():
     limits = {"step_match_g2": (-0.3, 0.3), "step_spread_g2": (297, 303), "backlash_g2": (-10, 10),
               "trip_difference_g2": (-12, 12), "cal_error_g2": (-0.004, 0.004), "match_drift_g2": (-0.004, 0.004),
               "drift_offset_g2": (-1, 1), "noise_g2": (None, 50), "comparator_delay": (None, 15)}
-    errors = die_errors(limits, -0.1)
+    errors = die_errors(limits, -0.1, 10)
     assert errors["cal_error_g2"] == 0.004 and errors["match_drift_g2"] == -0.004
+    assert errors["step_match_g2"] == -0.1 and errors["backlash_g2"] == 10
     model = die_model({"gain2": 2.0, "tau": 5e-8}, errors, limits, 3e-4)
     assert model["step_up"] - model["step_down"] == pytest.approx(-0.001 * 0.303)
     assert (model["step_up"] + model["step_down"]) / 2 == pytest.approx(0.303)

@@ -17,10 +17,17 @@ module colfold_logic_bench #(
     localparam int      RECENTRE_CLOCKS = 50;
     localparam int      RESET_SYNC_EDGES = 2;
 
-    // Trips that a scripted walk forces in a pair
+    // Reads that a scripted walk forces in a pair
+    // A trip, and a nudge alike, gets an extra packet of its direction. A high
+    // read that the sequencer must not take as a trip gets none.
     localparam int      TRIP_DOWN = 1;
     localparam int      TRIP_UP = 2;
     localparam int      TRIP_BOTH = 3;
+    localparam int      HIGH_DOWN = 4;
+    localparam int      HIGH_UP = 5;
+
+    // High reads running that confirm a walk's first trip
+    localparam int      CONFIRM_READS = 16;
 
     // Bench signals
     logic        clk = 1'b0;
@@ -720,12 +727,24 @@ module colfold_logic_bench #(
         conclude(label);
     endtask
 
+    // Script high reads of one comparator in a run of pairs
+    task automatic high_reads(ref int script[int], input logic up, input int first, input int last);
+        for (int pair = first; pair <= last; pair++) script[pair] = up ? HIGH_UP : HIGH_DOWN;
+    endtask
+
+    // Script a trip that ends a run of high reads long enough to confirm it
+    task automatic confirmed_trip(ref int script[int], input logic up, input int pair);
+        high_reads(script, up, pair - CONFIRM_READS + 1, pair - 1);
+        script[pair] = up ? TRIP_UP : TRIP_DOWN;
+    endtask
+
     // Drive a walk through the comparator overrides and follow its packets
-    // script maps a pair to the trip forced in it: the down comparator at the
-    // read between its packets, the up comparator at the read after it, or
-    // both between them. The task expects an extra down packet after each
-    // down trip and an extra up packet after each up trip, checks each
-    // packet's direction against that, and counts the pairs until the walk ends.
+    // script maps a pair to the read forced in it: the down comparator high at
+    // the read between its packets, the up comparator high at the read after
+    // it, or both between them. The task expects an extra down packet after
+    // each down trip and an extra up packet after each up trip, none after a
+    // high read alone, checks each packet's direction against that, and counts
+    // the pairs until the walk ends.
     task automatic scripted_walk(input int script[int], output int pairs);
         int   waited;
         int   action = 0;
@@ -754,13 +773,13 @@ module colfold_logic_bench #(
                     if (!conp) wrong++;
                     pairs++;
                     action = script.exists(pairs) ? script[pairs] : 0;
-                    raise_dn = action == TRIP_DOWN || action == TRIP_BOTH;
+                    raise_dn = action == TRIP_DOWN || action == TRIP_BOTH || action == HIGH_DOWN;
                     raise_up = action == TRIP_BOTH;
                     next = 1;
                 end
                 1: begin
                     if (!conn) wrong++;
-                    raise_up = action == TRIP_UP;
+                    raise_up = action == TRIP_UP || action == HIGH_UP;
                     extra_up = action == TRIP_UP;
                     next = (action == TRIP_DOWN || action == TRIP_UP) ? 2 : 0;
                 end
@@ -793,31 +812,38 @@ module colfold_logic_bench #(
     endtask
 
     // Walk around the model with unequal steps
-    // With d = s_up - s_dn, K is s / |d| within one count: the spans end on
-    // down trips for d > 0 and on up trips for d < 0. The output stays within
-    // the trip levels and one |d| of them.
-    task automatic model_walk(input logic range, input real up_step, input real down_step,
-                              input real allowance = 1e-3);
+    // With d = s_up - s_dn, the spans end on down trips for d > 0, where each
+    // span's extra packet takes back K d = s_dn, and on up trips for d < 0,
+    // where it takes back s_up, so K is that step over |d| within one count.
+    // The model's trip levels are 0.3 V. Where a step exceeds them, the extra
+    // packet lands the output past the other level by up to twice the excess,
+    // and a confirmation of 16 reads carries it 16 |d| further, so the output
+    // stays within the larger step, twice its excess and 17 |d|.
+    task automatic model_walk(input logic range, input real up_step, input real down_step);
         real   d = up_step - down_step;
         real   size = d < 0.0 ? -d : d;
-        real   expected = STEP_VOLTS / size;
+        real   expected = (d < 0.0 ? up_step : down_step) / size;
+        real   largest = up_step > down_step ? up_step : down_step;
+        real   excess = largest > STEP_VOLTS ? largest - STEP_VOLTS : 0.0;
+        real   bound = largest + 2.0 * excess + 17.0 * size + 1e-3;
         real   gain = range ? 8.0 : 2.0;
-        string label = $sformatf("model, gain %0d, d %s%.1f mV", range ? 8 : 2, d < 0.0 ? "-" : "+", 1e3 * size);
+        string label = $sformatf("model, gain %0d, steps %.2f and %.2f mV", range ? 8 : 2,
+                                 1e3 * up_step, 1e3 * down_step);
         string trips;
         set_steps(up_step, down_step);
         vin = 0.0;
         calibrate(range, 2'd0, 1'b1);
-        finish_walk(label, 40000);
+        finish_walk(label, int'(40.0 * (5.0 * expected + 100.0)));
         if (d < 0.0) trips = "up";
         else trips = "down";
-        expect_outcome($sformatf("%s: K is s/|d| = %.1f within one count, spans on %s trips",
+        expect_outcome($sformatf("%s: K is the span's step over |d| = %.1f within one count, spans on %s trips",
                                  label, expected, trips),
                        1'b1, 1'b0, d < 0.0, int'($floor(expected - 1.0)), int'($ceil(expected + 1.0)));
-        $display("bench: %s: cal_count %0d, cal_up %b", label, cal_count, cal_up);
+        $display("bench: %s: cal_count %0d, cal_up %b, output from %.4f to %.4f V", label, cal_count, cal_up,
+                 walk_low, walk_high);
 
-        if (walk_high > (up_step > down_step ? up_step : down_step) + size + allowance
-            || walk_low < -((up_step > down_step ? up_step : down_step) + size + allowance))
-            mismatch($sformatf("the output reached %.4f and %.4f V", walk_low, walk_high));
+        if (walk_high > bound || walk_low < -bound)
+            mismatch($sformatf("the output reached %.4f and %.4f V, beyond %.4f V", walk_low, walk_high, bound));
         if (walk_faults != 0 || shape_faults != 0 || spacing_faults != 0)
             mismatch($sformatf("%0d fold or count, %0d phase and %0d spacing faults in the walk",
                                walk_faults, shape_faults, spacing_faults));
@@ -869,9 +895,9 @@ module colfold_logic_bench #(
         if (cal_void) mismatch("cal_void still high after the next autozero");
         conclude("void: the next autozero clears cal_void");
 
-        // Request one in the re-centre
-        script[1] = TRIP_DOWN;
-        script[3] = TRIP_UP;
+        // Request one in the re-centre of a walk that turned back
+        confirmed_trip(script, 1'b0, 32);
+        confirmed_trip(script, 1'b1, 64);
         calibrate(1'b0, 2'd0, 1'b0);
         scripted_walk(script, pairs);
         clocks(20);
@@ -884,9 +910,9 @@ module colfold_logic_bench #(
 
         // Request one in the walk with cal_in high, so a new calibration replaces the void
         script.delete();
-        script[2] = TRIP_DOWN;
-        script[12] = TRIP_DOWN;
-        script[22] = TRIP_DOWN;
+        confirmed_trip(script, 1'b0, 32);
+        script[57] = TRIP_DOWN;
+        script[98] = TRIP_DOWN;
         calibrate(1'b0, 2'd0, 1'b0);
         clocks(100);
         calibrate(1'b0, 2'd0, 1'b0);
@@ -894,7 +920,7 @@ module colfold_logic_bench #(
         scripted_walk(script, pairs);
         finish_walk("void then a new calibration", 20);
         expect_outcome("void: a calibration that the request started replaces the void with its result",
-                       1'b1, 1'b0, 1'b0, 10, 10);
+                       1'b1, 1'b0, 1'b0, 41, 41);
         autozero(1'b0);
     endtask
 
@@ -945,44 +971,91 @@ module colfold_logic_bench #(
                                busy_clocks, calibration_outputs, hold_faults));
         conclude("cal off: cal_busy and the results stay low and cmp_hold follows az_hold");
 
+        // Walk with the steps at the trip levels, d at the specification's 0.3 %
         $display("bench: calibration walks around the model");
-        model_walk(1'b0, STEP_VOLTS + 1.5e-3, STEP_VOLTS - 1.5e-3);
-        model_walk(1'b1, STEP_VOLTS - 1.5e-3, STEP_VOLTS + 1.5e-3);
+        model_walk(1'b0, STEP_VOLTS + 0.45e-3, STEP_VOLTS - 0.45e-3);
+        model_walk(1'b1, STEP_VOLTS - 0.45e-3, STEP_VOLTS + 0.45e-3);
 
-        // Walk with steps 2 mV above the 0.3 V trip levels, both signs of d
+        // Walk with the steps 1 to 3 mV above the trip levels, both signs of d
         // The extra packet after a trip then lands past the other trip level,
-        // and for d < 0 the walk is nudged once for up to 8 pairs past it.
-        model_walk(1'b0, STEP_VOLTS + 3.5e-3, STEP_VOLTS + 0.5e-3, 5e-3);
-        model_walk(1'b0, STEP_VOLTS + 0.5e-3, STEP_VOLTS + 3.5e-3, 5e-3 + 9 * 3e-3);
+        // where that comparator reads high for 2 (s - T) / |d| pairs, up to
+        // 40 pairs at K near 2000.
+        model_walk(1'b0, STEP_VOLTS + 2.45e-3, STEP_VOLTS + 1.55e-3);
+        model_walk(1'b0, STEP_VOLTS + 1.55e-3, STEP_VOLTS + 2.45e-3);
+        model_walk(1'b0, STEP_VOLTS + 1.075e-3, STEP_VOLTS + 0.925e-3);
+        model_walk(1'b1, STEP_VOLTS + 0.925e-3, STEP_VOLTS + 1.075e-3);
+        model_walk(1'b0, STEP_VOLTS + 3.15e-3, STEP_VOLTS + 2.85e-3);
+        model_walk(1'b0, STEP_VOLTS + 2.85e-3, STEP_VOLTS + 3.15e-3);
 
+        // Script the walks through the overrides
+        // Each comparator arms after 16 low reads running, so the first trip
+        // comes at pair 32 at the earliest, at the end of 16 high reads from
+        // pair 17, and the span after it counts from pair 17. The same
+        // comparator then re-arms after 16 low reads and trips at its next
+        // high read.
         $display("bench: calibration walks through the overrides");
-        script[2] = TRIP_DOWN;
-        script[22] = TRIP_DOWN;
-        script[43] = TRIP_DOWN;
-        scripted_case("two down spans of 20 and 21 pairs give their mean", script, 2'd0, 1'b1, 1'b0, 1'b0, 21, 43);
+        confirmed_trip(script, 1'b0, 32);
+        script[57] = TRIP_DOWN;
+        script[98] = TRIP_DOWN;
+        scripted_case("two down spans of 40 and 41 pairs give their mean", script, 2'd0, 1'b1, 1'b0, 1'b0, 41, 98);
         script.delete();
-        script[3] = TRIP_UP;
-        script[33] = TRIP_UP;
-        script[62] = TRIP_UP;
-        scripted_case("two up spans of 30 and 29 pairs give their mean", script, 2'd0, 1'b1, 1'b0, 1'b1, 30, 62);
+        confirmed_trip(script, 1'b1, 32);
+        script[77] = TRIP_UP;
+        script[136] = TRIP_UP;
+        scripted_case("two up spans of 60 and 59 pairs give their mean", script, 2'd0, 1'b1, 1'b0, 1'b1, 60, 136);
         script.delete();
-        script[2] = TRIP_DOWN;
-        script[22] = TRIP_DOWN;
-        script[39] = TRIP_DOWN;
-        scripted_case("void: spans of 20 and 17 pairs disagree beyond 1 + 20/16", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 39);
-        script[39] = 0;
-        scripted_case("void: a second span past 22 pairs cannot agree with 20", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 44);
-        script[30] = TRIP_UP;
-        scripted_case("void: the up comparator after a full down span", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 30);
+        confirmed_trip(script, 1'b0, 32);
+        script[57] = TRIP_DOWN;
+        script[93] = TRIP_DOWN;
+        scripted_case("void: spans of 40 and 36 pairs disagree beyond 1 + 40/16", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 93);
+        script[93] = 0;
+        scripted_case("void: a second span past 43 pairs cannot agree with 40", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 100);
+        confirmed_trip(script, 1'b1, 89);
+        scripted_case("void: the up comparator confirmed after a full down span", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 89);
         script.delete();
-        script[2] = TRIP_DOWN;
-        script[5] = TRIP_BOTH;
-        scripted_case("void: both comparators high in the walk", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 5);
+        confirmed_trip(script, 1'b0, 32);
+        script[35] = TRIP_BOTH;
+        scripted_case("void: both comparators high in the walk", script, 2'd0, 1'b0, 1'b1, 1'b0, 0, 35);
         script.delete();
-        script[2] = TRIP_DOWN;
-        script[10] = TRIP_UP;
+        confirmed_trip(script, 1'b0, 32);
+        confirmed_trip(script, 1'b1, 64);
         scripted_case("a walk that turns back before its first full span gives no result and no flag",
-                      script, 2'd0, 1'b0, 1'b0, 1'b0, 0, 10);
+                      script, 2'd0, 1'b0, 1'b0, 1'b0, 0, 64);
+
+        // Script the reads that must not count as trips
+        script.delete();
+        high_reads(script, 1'b0, 17, 24);
+        high_reads(script, 1'b0, 26, 40);
+        script[41] = TRIP_DOWN;
+        script[66] = TRIP_DOWN;
+        script[107] = TRIP_DOWN;
+        scripted_case("a low read in a run of high reads starts the confirmation again", script, 2'd0,
+                      1'b1, 1'b0, 1'b0, 41, 107);
+        script.delete();
+        confirmed_trip(script, 1'b0, 32);
+        high_reads(script, 1'b1, 33, 39);
+        high_reads(script, 1'b1, 41, 56);
+        script[57] = TRIP_DOWN;
+        script[98] = TRIP_DOWN;
+        scripted_case("one low read of the other comparator past its level does not arm it", script, 2'd0,
+                      1'b1, 1'b0, 1'b0, 41, 98);
+        script.delete();
+        confirmed_trip(script, 1'b0, 32);
+        high_reads(script, 1'b1, 33, 56);
+        script[57] = TRIP_DOWN;
+        script[98] = TRIP_DOWN;
+        scripted_case("the other comparator high for 24 reads after the first trip gets no nudge", script, 2'd0,
+                      1'b1, 1'b0, 1'b0, 41, 98);
+
+        // Script a nudge, which gets an extra packet like a trip but counts no span
+        script.delete();
+        high_reads(script, 1'b0, 1, 15);
+        script[16] = TRIP_DOWN;
+        confirmed_trip(script, 1'b0, 48);
+        script[73] = TRIP_DOWN;
+        script[114] = TRIP_DOWN;
+        scripted_case("a comparator high from the start is nudged once, at its 16th read", script, 2'd0,
+                      1'b1, 1'b0, 1'b0, 41, 114);
 
         $display("bench: autozero requests and reset in the calibration");
         autozero_in_walk();
@@ -1001,19 +1074,21 @@ module colfold_logic_bench #(
     // Walk to each K_max through the overrides
     // With no trip the walk ends after K_max pairs with no result. A first
     // span of 5000 pairs at K_max 8192 leaves no room for a second, so its
-    // count is the result; one of 40000 at 65536 shows the count's width.
+    // count is the result, and one of 40000 at 65536 shows the count's width.
+    // Each span counts from the first of the 16 high reads that confirm the
+    // first trip.
     task automatic walk_limits();
         int script[int];
         for (int limit = 0; limit < 4; limit++) begin
             scripted_case($sformatf("K_max %0d reached before a full span", 1 << (13 + limit)), script,
                           2'(limit), 1'b0, 1'b0, 1'b0, 0, 1 << (13 + limit));
         end
-        script[3] = TRIP_DOWN;
-        script[5003] = TRIP_DOWN;
+        confirmed_trip(script, 1'b0, 32);
+        script[5017] = TRIP_DOWN;
         scripted_case("K_max 8192 reached with no room for a second span", script, 2'd0, 1'b1, 1'b0, 1'b0, 5000, 8192);
         script.delete();
-        script[1] = TRIP_UP;
-        script[40001] = TRIP_UP;
+        confirmed_trip(script, 1'b1, 32);
+        script[40017] = TRIP_UP;
         scripted_case("K_max 65536 reached after a span of 40000", script, 2'd3, 1'b1, 1'b0, 1'b1, 40000, 65536);
         errors = shape_faults + spacing_faults + walk_faults;
         conclude("the long walks keep the fold phases, spacing, no fold and count zero");

@@ -192,17 +192,37 @@ Autozero stores the input present when az opens as the zero of every later fold 
 
 Every fold adds the same error charge, whatever its direction, so the up step s_up and the down step s_dn differ by a small d, and over the 1536 folds of a 16-period record that difference piles up in the rebuilt signal. Part of d is the kT/C that the OTA's hold capacitors sample at every autozero, so no fixed trim holds it. The sequencer therefore measures d after every autozero when you set cal_in high while az_in is high.
 
-Hold the input at its autozero level until cal_busy falls. After az opens, the sequencer forces pairs of packets, an up packet then a down packet, with the normal fold phases. Each pair moves the output by -d. The down comparator is read between the two packets and the up comparator after the pair, and each trip adds one packet of its own direction, so the output at the start of a pair stays between 0 and +0.3 V. The number of pairs K between two trips of the same comparator gives d = s / K. The first, partial span is not counted, and where K_max leaves room a second span must agree with the first within 1 + K/128 pairs. Then az closes again for 51 clocks with the OTA's az_hold low, so the output returns to zero while the stored offset, and with it d, stays as measured. The comparators store their own offsets again in that time (cmp_hold), because their hold starts afresh there. cal_busy falls as az opens, and the channel folds from count 0.
+Hold the input at its autozero level until cal_busy falls. After az opens, the sequencer forces pairs of packets, an up packet then a down packet, with the normal fold phases. Each pair moves the output by -d. The down comparator is read between the two packets and the up comparator after the pair, and each trip adds one packet of its own direction, so the output stays near the trip levels. The number of pairs K between two trips of the same comparator gives d = s / K. The first, partial span is not counted, and where K_max leaves room a second span must agree with the first. Then az closes again for 51 clocks with the OTA's az_hold low, so the output returns to zero while the stored offset, and with it d, stays as measured. The comparators store their own offsets again in that time (cmp_hold), because their hold starts afresh there. cal_busy falls as az opens, and the channel folds from count 0.
+
+The walk reads each comparator many times near its level, where the output noise and each packet's kT/C charge make it read high and low in turn for many pairs when d is small. Where the step s exceeds the trip level T, the extra packet after a trip also lands the output up to 2 (s - T) past the other comparator's level, and that comparator reads high for about 2 (s - T) / |d| pairs until d takes the output back. The sequencer therefore counts reads in runs.
+
+| Rule | Reads |
+|---|---|
+| A comparator arms, at the start and after every trip or nudge | 16 low reads running |
+| The walk's first trip, which ends the partial span | 16 high reads running of an armed comparator. The span after it counts from the first of them |
+| Each later trip of the first trip's comparator, which ends a span | Its first high read once armed |
+| A trip of the other comparator | 16 high reads running while armed |
+| A nudge, one uncounted packet of the comparator's own direction, before the first trip only | 16 high reads running while disarmed |
+
+The walk starts at zero output, which lies outside the range between the trip levels where the step exceeds them, and the nudges bring it into that range for either sign of d. Two spans agree when they differ by no more than the tolerance in the table below, which is about four sigma of the difference that the packets' kT/C charge gives two spans. Two spans that agree give their mean, rounded, and at K_max a walk keeps its first full span if it has one.
+
+| First span K | Tolerance, pairs |
+|---|---|
+| under 512 | 1 + K/16 |
+| 512 to 2047 | 1 + K/8 |
+| 2048 to 8191 | 1 + K/4 |
+| 8192 to 32767 | 1 + K/2 |
+| 32768 and more | 1 + K |
 
 | Outcome | cal_valid | cal_void | Cause |
 |---|---|---|---|
-| Result | 1 | 0 | One or two full spans that agree |
-| No result | 0 | 0 | d below the level terms (the walk turned back before its first full span), or no full span within K_max pairs |
-| Void | 0 | 1 | Overload, a trip of the other comparator after a full span, two spans that disagree, or an az_in request during the walk |
+| Result | 1 | 0 | Two full spans that agree, or one full span where K_max leaves no room for a second |
+| No result | 0 | 0 | A trip of the other comparator before the first full span (the walk turned back), or no full span within K_max pairs |
+| Void | 0 | 1 | Both comparators high at one read, a trip of the other comparator after a full span, two spans that disagree, or an az_in request during the walk |
 
-A walk of P pairs with X extra packets takes 3 + 13 (2P + X) clocks. A result needs the partial span and up to two full spans, about 3K pairs or 78K clocks. A die whose |d| is under about 2 s / K_max gets no result and keeps that d. The table gives the longest calibration at each setting.
+A walk of P pairs with X extra packets takes 3 + 13 (2P + X) clocks. A result needs the partial span and up to two full spans, about 3K pairs or 78K clocks. The partial span is at most about K pairs, so every die whose |d| is above 2 s / K_max has room for a full span and calibrates, and a die under that may get no result and then keeps its d. The table gives the longest calibration at each setting and that least |d|, from the sequencer's timing.
 
-| cal_limit | K_max | Longest calibration | Smallest |d| with a result |
+| cal_limit | K_max | Longest calibration | Least |d| sure of a result |
 |---|---|---|---|
 | 0 | 8192 | 4.3 ms | 0.024 % |
 | 1 | 16384 | 8.5 ms | 0.012 % |

@@ -182,3 +182,15 @@ With gmin lowered to 1e-15 S, the source-stepping operating point that the share
 
 ## Stop condition broke the calibration deck's operating point
 The first whole-calibration deck stopped its transient when a behavioural watch of cal_busy fell below 0.5 V. ngspice checked that condition while it searched for the first operating point, so the run stopped there with "Too many iterations without convergence". A short trial had hidden it, because the watched node was not saved and ngspice skipped the condition with an error. The deck now stops on cal_valid, which is low from the start and rises as the walk ends. The same deck first read its result with `>` in its control lines, which ngspice takes as a redirection to a file, so every comparison there uses `gt`.
+
+## Nudges broke the span where the step exceeds the trip level
+In range 2 the settled step lies above the comparators' static trip level on the nominal die, about 301.2 against 300.0 mV at tt and 301.9 against 299.8 mV at ff_hot. After each trip the extra packet then lands the output 2 (s - T) past the other comparator's level, and that comparator reads high for about 2 (s - T) / |d| pairs. After 8 such reads the nudge added an uncounted packet and started the partial span again, so a full span completed only where |d| exceeded about 2 (s - T) / 7, 0.1 % of the step at tt and 0.2 % at ff_hot. On the model with those steps and trip levels, 20 ns of settling, 40 uV of noise and the packets' kT/C charge, dies with d of 0.05 to 0.2 % gave no result or a void and 31.7 to 44.1 dB. The benches had not shown it, because the model's settling left the step under the trip level (see the next note), model_sndr put the trip levels only above the step, and the logic bench's walks with the step above the trip level used K near 100, where the other comparator clears within eight pairs. The sequencer now nudges only before the first trip, and a landing past the other level is left for d to take back.
+
+## Model settled each fold with one exponential
+The model settled each packet exponentially with the packet bench's tau, the time from the connect edge to 1 - 1/e of the step (51.6 ns in range 2 at tt). That time includes the bottom plates' slowed edge and the amplifier's slewing, so the model's output was still 3 to 5 mV short at the next walk decision, about 208 ns after the connect edge. On the extracted core range 2 is within 0.01 mV of its step by then (5.6 mV short at 100 ns and 0.006 mV at 180 ns in the packet deck at tt). The packet bench now also times 1 - 1/e^3 of the step, and the model takes a dead time and a time constant from the two figures, 34.1 ns and 17.5 ns in range 2 at tt. A packet's charge reaches the model's output after the dead time and then settles with the time constant.
+
+## Walk turned back on its own noise
+With nudges only before the first trip, a sweep of the model over the block rows (steps of 297 and 303 mV, backlash of -10 to +10 mV, trip difference of 12 mV of either sign, d of 0.0134 to 0.3 % of either sign, 50 uV of noise to a 1.49 MHz corner and the packets' kT/C charge) still left dies without a result. The model's output noise above the band and the packets' charge make a comparator near its level read high and low in turn for many pairs when d is small. The other comparator then tripped on one high read and turned the walk back, and a single low read inside the landing past its level armed it early, which voided walks at 0.03 %. A comparator now arms only after 16 low reads running, and the first trip and any trip of the other comparator need 16 high reads running.
+
+## Confirmation shortened the first span
+Confirming the first trip with 16 high reads put it 15 pairs after the crossing, and the first span, counted from that trip, came out 15 pairs short of the second. At d = 0.3 % (K near 333) that is close to the tolerance of 1 + K/16, and with the packets' noise the spans voided. The span after a confirmed first trip now starts at 15, so it counts from the first of the 16 reads. The extra packet moves the output by one step whenever it comes, so the next trip falls where it would have fallen after a trip at that first read. The sweep above then gave a result on all 224 dies, with an SNDR of 60 dB or more.
