@@ -58,6 +58,7 @@ xcore input_cm input_cm vinp vinn outp outn az_hold cmp_hold az conp conn stp rs
 .options reltol=1e-5
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(cal_busy) v(cal_valid) v(cal_void) v(cal_up) v(overload) v(conp) v(conn) v(vddd)
 + v(cmp_up) v(cmp_dn)
 + v(k16) v(k15) v(k14) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8)

@@ -45,6 +45,7 @@ Xfixed_cascode biasn cascb lowbn 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.
 Xfixed_diode lowbn biasn 0 0 sky130_fd_pr__nfet_01v8 l=10 w=3 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
+set num_threads=1
 set noaskquit
 save v(cmc) v(xcmfb.sense) i(vo1) v(vdda)
 

@@ -89,6 +89,7 @@ Vstep step 0 pulse(0 1 0 1n 1n 1n 4n 440)
 Rstep step 0 1k
 
 .control
+set num_threads=1
 set noaskquit
 let supply = @vddd[dc]
 let half = supply / 2

@@ -49,6 +49,7 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp co
 .options klu
 
 .control
+set num_threads=1
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn) v(g2_vinp) v(g2_vinn) v(g8_vinp) v(g8_vinn)
 * Allow 5 ns steps after the input step
 * The print step alone would cap every step.

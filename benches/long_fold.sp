@@ -42,6 +42,7 @@ Xcore input_p input_n vinp vinn outp outn az_hold az_hold az conp conn stp rst r
 .options klu
 
 .control
+set num_threads=1
 save v(xcore.xchannel.sump) v(xcore.xchannel.sumn) v(xcore.vcm) v(outp) v(outn)
 tran 1n 521.2u 0 5n
 let common = 1000 * ((v(xcore.xchannel.sump) + v(xcore.xchannel.sumn)) / 2 - v(xcore.vcm))

@@ -46,6 +46,7 @@ Xmod vinp vinn sump sumn outp outn vcm vpkh vpkl rng rng_b az az_b
 + conp conp_b conn conn_b stp stp_b rst rst_b vdda 0 colfold_modulator
 
 .control
+set num_threads=1
 set noaskquit
 let supply = @vdda[dc]
 

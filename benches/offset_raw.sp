@@ -61,6 +61,7 @@ Xota inp inn outp outn cmc az_hold ibias vdda 0 colfold_ota
 .options noopiter gminsteps=0
 
 .control
+set num_threads=1
 set noaskquit
 
 * Settle the autozero loop and read its levels

@@ -48,6 +48,7 @@ Xota inp inn outp outn cmc az_hold ibias vdda 0 colfold_ota
 .option itl1=1000
 
 .control
+set num_threads=1
 set noaskquit
 let supply = @vdda[dc]
 

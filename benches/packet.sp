@@ -141,6 +141,7 @@ Xg8 input8_p input8_n g8_vinp g8_vinn g8_outp g8_outn az_hold az_hold az conp co
 .options klu
 
 .control
+set num_threads=1
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)
 + v(xg2.xchannel.sump) v(xg2.xchannel.sumn) v(xg8.xchannel.sump) v(xg8.xchannel.sumn)

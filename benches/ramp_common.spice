@@ -13,6 +13,7 @@ vinp_src inp_src input_cm pwl(0 0 2.4u 0 8.4u {ramp/2} 9.4u {ramp/2})
 vinn_src inn_src input_cm pwl(0 0 2.4u 0 8.4u {-ramp/2} 9.4u {-ramp/2})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) v(overload)

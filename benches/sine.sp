@@ -16,6 +16,7 @@ Colfold sine, one period at gain 2
 vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xcore.vthp) v(xcore.vthn) v(az) v(fold_valid) v(fold_up) v(overload) v(vdda) i(vvdda)

@@ -128,6 +128,7 @@ Iaux_gp 0 xota.azp dc 0 ac 0
 Iaux_gn 0 xota.azn dc 0 ac 0 180
 
 .control
+set num_threads=1
 set noaskquit
 
 * Sources change through alter, never reset, so that every operating point starts

@@ -70,6 +70,7 @@ Xinv_up up_out 0 0 vddd vddd up_flag sky130_fd_sc_hd__inv_1
 Xinv_dn dn_out 0 0 vddd vddd dn_flag sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 set noaskquit
 save v(outp) v(outn) v(vcm) v(sump) v(sumn) v(cmc) i(vdda)
 tran 2n 12u

@@ -6,7 +6,8 @@ specification, the limits and the plan. Each finding below came with a
 failing case worked by hand. A second reading of the plan added the cases
 numbered R1 to R5, the review of the comparator offset storage (Revision 2
 of the plan) added C1 to C5, and the review of the step calibration after
-autozero (Revision 3) added K1 to K5. The table gives the fix and the test or run that
+autozero (Revision 3) added K1 to K5, and K6 came from model runs of the
+built calibration. The table gives the fix and the test or run that
 covers it. Where the covering part is not built yet, the case stands on the list in
 ``signoff/pending`` and the covering work is named.
 
@@ -264,3 +265,9 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - Corrected in the plan. The count has 17 bits and K_max bounds the
        whole walk.
      - None needed.
+   * - K6
+     - With the step above the trip level, nudges and noisy reads left
+       small d uncalibrated.
+     - major
+     - No nudge after a trip. Runs of 16 reads arm and confirm.
+     - Logic walks at s - T of 1 to 3 mV. model_sndr with both backlash signs.

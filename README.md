@@ -88,13 +88,13 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 
 Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted.
 
-The SNDR row is met on the model at every corner with the step calibration: 50.8 dB at tt, 49.9 dB at ss_cold and 55.3 dB at ff_hot. The model takes every block error at the limit of the row that holds it, and the worst of its eight dies is the one whose up/down difference (0.011 %) sits just under the calibration's resolution at K_max = 2^14, so it gets no result. The same dies without calibration give 28.2 to 50.8 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
+The SNDR row is met on the model at every corner with the step calibration: 54.6 dB at tt, 54.3 dB at ss_cold and 53.6 dB at ff_hot, from `signoff sim` of model_sndr at each corner on the tree of commit 1cc51ac. The model takes every block error at the limit of the row that holds it and runs 30 dies a corner, ten up/down differences from 0.3 % to 0.011 % with the trip levels 10 mV above the step and 10 and 2 mV below it. Every die calibrates, and the worst are those of 0.0134 % and 0.011 %, whose walks reach K_max = 2^14 with one full span. The same dies without calibration give 28.2 to 51.5 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
 
 ![Folded output and count over one period of the sine](doc/sine_tt.png)
 
 The plot is the sine bench at tt on the extracted core, from `signoff sim` of the sine bench on the tree of commit 9c83cc7, which `make sine` runs. It gave 92 folds, a span of 46 and 134.4 uW, as the CI run of aa34383 did.
 
-The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer's cells take 16208 um2 at 42 % utilization. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
+The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer's cells take 16481 um2 at 41 % utilization. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
 
 | Block row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -220,7 +220,7 @@ The walk starts at zero output, which lies outside the range between the trip le
 | No result | 0 | 0 | A trip of the other comparator before the first full span (the walk turned back), or no full span within K_max pairs |
 | Void | 0 | 1 | Both comparators high at one read, a trip of the other comparator after a full span, two spans that disagree, or an az_in request during the walk |
 
-A walk of P pairs with X extra packets takes 3 + 13 (2P + X) clocks. A result needs the partial span and up to two full spans, about 3K pairs or 78K clocks. The partial span is at most about K pairs, so every die whose |d| is above 2 s / K_max has room for a full span and calibrates, and a die under that may get no result and then keeps its d. The table gives the longest calibration at each setting and that least |d|, from the sequencer's timing.
+A walk of P pairs with X extra packets takes 3 + 13 (2P + X) clocks. A result needs the partial span and up to two full spans, about 3K pairs or 78K clocks. The partial span is at most about K pairs, so every die whose |d| is above 2 s / K_max has room for a full span and calibrates, and a die under that may get no result and then keeps its d. The table gives the longest calibration at each setting and that least |d|, from the sequencer's timing. In the model's SNDR runs at K_max = 2^14 every die calibrates at each corner, whether its step lies above or below its trip level, and so do the dies just under that least |d|.
 
 | cal_limit | K_max | Longest calibration | Least |d| sure of a result |
 |---|---|---|---|

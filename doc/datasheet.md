@@ -71,36 +71,36 @@ Every fold adds the same error charge whatever its direction, so the up step and
 
 To calibrate, set cal_in and cal_limit while az_in is high, hold the input at its autozero level until cal_busy falls, and then write cal_count and cal_up into the record as `cal K up` or `cal K down`, or `cal none` when cal_valid is low. A voided calibration (cal_void) tells you that the input moved or overloaded during the walk. Autozero again.
 
-| cal_limit | K_max | Longest calibration | Smallest |d| with a result |
+| cal_limit | K_max | Longest calibration | Least |d| sure of a result |
 |---|---|---|---|
 | 0 | 8192 | 4.3 ms | 0.024 % |
 | 1 | 16384 | 8.5 ms | 0.012 % |
 | 2 | 32768 | 17 ms | 0.006 % |
 | 3 | 65536 | 34 ms | 0.003 % |
 
-The times follow from the sequencer's timing: a pair of packets takes 26 clocks, and a result needs the first partial span and up to two full spans of K = s / |d| pairs. A d of 0.3 % calibrates in 0.36 to 0.55 ms on the model.
+The times follow from the sequencer's timing: a pair of packets takes 26 clocks, and a result needs the first partial span and up to two full spans of K = s / |d| pairs. The partial span is at most about K pairs, so every |d| above 2 s / K_max has room for a full span, and a smaller one may get no result. A d of 0.3 % calibrates in 0.52 to 0.55 ms on the model in the CI run.
 
 ### SNDR on the model
 
-The model (model/colfold_model.sv) runs with the real sequencer in Verilator, calibration included. At each corner model_sndr runs the gain, packet, noise and capacitance decks on the extracted core, and takes every block error at the limit of the row that holds it, with the sign that hurts most. The up/down difference d is 0.3 % (the specification's limit), 0.1 %, 0.03 % and 0.011 % (just under the calibration's resolution at K_max = 2^14), each with both signs. The mean step is 303 mV, backlash 10 mV, trip difference 12 mV, cal_error 0.004 %, the drift of d 0.004 % and the window-centre drift 1 mV over the idle, and the comparator delay 15 ns. The in-band noise is 50 uV, the noise row's limit, spread to a first-order corner of 1.1 to 1.9 MHz that the noise bench's wideband figure gives. Each packet adds a random kT/C charge of 30 to 33 aC (0.027 to 0.040 % of a step), from the packet capacitance that the capacitance deck reads from the extracted modulator. The input is a full-scale 5 kHz sine at gain 2 for 16 periods.
+The model (model/colfold_model.sv) runs with the real sequencer in Verilator, calibration included. At each corner model_sndr runs the gain, packet, noise and capacitance decks on the extracted core, and takes every block error at the limit of the row that holds it, with the sign that hurts most. The up/down difference d is 0.3 % (the specification's limit), 0.1 %, 0.03 %, 0.0134 % and 0.011 % (just above and just under the calibration's resolution at K_max = 2^14), each with both signs. Each d runs three times, with the mean trip level 10 mV above the step (the backlash row's limit), 10 mV below it, and 2 mV below it as on the nominal die, 30 dies a corner. The mean step is 303 mV, trip difference 12 mV, cal_error 0.004 %, the drift of d 0.004 % and the window-centre drift 1 mV over the idle, and the comparator delay 15 ns. Each packet's charge reaches the output after a dead time and then settles with a time constant, both from the packet deck's times to 1 - 1/e and 1 - 1/e^3 of a fold (34.1 and 17.5 ns at tt in range 2). The in-band noise is 50 uV, the noise row's limit, spread to a first-order corner of 1.1 to 1.9 MHz that the noise bench's wideband figure gives. Each packet adds a random kT/C charge of 30 to 33 aC (0.027 to 0.040 % of a step), from the packet capacitance that the capacitance deck reads from the extracted modulator. The input is a full-scale 5 kHz sine at gain 2 for 16 periods.
 
-| Corner | SNDR in 20 kHz, worst die | Its d | Same dies without calibration | Worst calibrated match residual | Straight line removed | Ideal fold train |
+| Corner | SNDR in 20 kHz, worst die | Its d and trip level less step | Same dies without calibration | Worst calibrated match residual | Straight line removed | Ideal fold train |
 |---|---|---|---|---|---|---|
-| tt | 50.8 dB | -0.011 %, no result | 28.2 to 50.8 dB | -0.016 % | 63.6 to 64.7 dB | 86.7 dB |
-| ss_cold | 49.9 dB | -0.011 %, no result | 28.3 to 50.7 dB | -0.016 % | 63.8 to 64.8 dB | 86.7 dB |
-| ff_hot | 55.3 dB | -0.3 %, K = 345 | 28.3 to 50.5 dB | -0.018 % | 63.4 to 64.6 dB | 86.7 dB |
+| tt | 54.6 dB | +0.0134 %, -10 mV, K = 6329 | 28.2 to 51.5 dB | -0.016 % | 63.2 to 71.2 dB | 86.7 dB |
+| ss_cold | 54.3 dB | +0.0134 %, -10 mV, K = 6282 | 28.2 to 51.4 dB | -0.016 % | 64.0 to 72.0 dB | 86.7 dB |
+| ff_hot | 53.6 dB | -0.011 %, -2 mV, K = 9649 | 28.3 to 51.4 dB | -0.018 % | 62.4 to 70.9 dB | 86.7 dB |
 
-All from the CI run. The specification asks for 48 dB (56 dB stretch). Dies that calibrate give 53.98 to 62.65 dB with a residual of 0.009 to 0.018 % of the step. The die just under the resolution gets no result at tt and ss_cold and keeps its 0.011 %, which sets the row there. Without calibration the same dies give 28 dB at 0.3 % and 37 dB at 0.1 %. The calibrated figure holds for a die that meets every block row. cal_error is not met yet (see above), and the model takes it at its row's limit.
+All from the CI run. The specification asks for 48 dB (56 dB stretch). All 90 dies calibrate, whether the step lies above or below the trip level, and give 53.6 to 63.6 dB with a residual of 0.007 to 0.018 % of the step. The worst are the dies of 0.0134 % and 0.011 %, whose walks reach K_max with one full span, so their K carries the noise of a single span. Without calibration the same dies give 28 dB at 0.3 % and 37 dB at 0.1 %. cal_error is not met yet (see above), and the model takes it at its row's limit.
 
 The model's mean fold step agrees with the transistors' step, taken from the up comparator's edge times on the rising ramps, within 0.111 % (tt) (limit 1 %) in the CI run.
 
 ![Rebuilt spectrum of a full-scale 5 kHz sine on the model](spectrum_tt.png)
 
-The spectrum shows the worst die of a model_sndr run at tt made outside CI before the CI run, on the tree of commit 670cb7c, whose eight dies gave the same SNDR as the CI run, beside the ideal fold train of the same input through the same code.
+The spectrum shows the worst die of a model_sndr run at tt made outside CI before the CI run, on the sources of commit 1cc51ac but for comments, whose 30 dies gave the same SNDR as the CI run, beside the ideal fold train of the same input through the same code.
 
 ![SNDR against amplitude](sndr_amplitude_tt.png)
 
-SNDR against amplitude comes from the same run's worst die, calibration included, rerun by `python3 -m colfold.datasheet` at each level, beside the ideal fold train. It is 48.5 to 50.8 dB from -10 dB of full scale up, 43.3 dB at -14 dB and 38.2 dB at -20 dB. Below -21.6 dB of full scale (0.15 V of amplitude at gain 2) the output never reaches a trip level, so the channel gives no fold and there is nothing to rebuild. The ideal train moves between about 57 and 88 dB above -10 dB of full scale, because its figure depends on where the sine's peak falls against the trip levels.
+SNDR against amplitude comes from the same run's worst die, calibration included, rerun by `python3 -m colfold.datasheet` at each level, beside the ideal fold train. It is 52.3 to 56.0 dB from -10 dB of full scale up, 43.8 dB at -14 dB and 37.6 dB at -20 dB. Below -21.6 dB of full scale (0.15 V of amplitude at gain 2) the output never reaches a trip level, so the channel gives no fold and there is nothing to rebuild. The ideal train moves between about 57 and 88 dB above -10 dB of full scale, because its figure depends on where the sine's peak falls against the trip levels.
 
 ### Hold time
 
@@ -127,11 +127,11 @@ The plot is the sine bench at tt from `signoff sim` on the extracted core on the
 | colfold_ota | 169.3 um x 233.2 um | 39471 um2 |
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
-| colfold_sequencer, routed on sky130_fd_sc_hd | cells of 16208 um2 at 42 % utilization | |
+| colfold_sequencer, routed on sky130_fd_sc_hd | cells of 16481 um2 at 41 % utilization | |
 
 The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run of aa34383.
 
-The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 0.21 ns of setup slack and 0.11 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run. The calibration's counters and comparisons took the setup slack from 8.04 ns down to 0.21 ns.
+The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 0.27 ns of setup slack and 0.093 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run. The calibration's counters and comparisons took the setup slack from 8.04 ns down to 0.27 ns.
 
 ![The drawn modulator, OTA and CMFB, left to right](layout.png)
 

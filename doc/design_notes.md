@@ -194,3 +194,6 @@ With nudges only before the first trip, a sweep of the model over the block rows
 
 ## Confirmation shortened the first span
 Confirming the first trip with 16 high reads put it 15 pairs after the crossing, and the first span, counted from that trip, came out 15 pairs short of the second. At d = 0.3 % (K near 333) that is close to the tolerance of 1 + K/16, and with the packets' noise the spans voided. The span after a confirmed first trip now starts at 15, so it counts from the first of the 16 reads. The extra packet moves the output by one step whenever it comes, so the next trip falls where it would have fallen after a trip at that first read. The sweep above then gave a result on all 224 dies, with an SNDR of 60 dB or more.
+
+## Decks ran two threads each
+ngspice evaluates its devices on two threads unless a deck sets num_threads, and only the noise, drift, overload and autozero_live decks set it. With eight decks at once on eight cores, the packet runs took about 163 s each instead of about 90 s, and the clean-clone CI run of 1cc51ac took 57 minutes and 410 CPU-minutes against 45 minutes and 240. Every deck now sets num_threads=1. A packet deck at tt alone then takes 97 s of CPU time instead of 164 s, in 97 s instead of 89 s, and gives the same figures to the last digit.
