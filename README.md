@@ -16,7 +16,7 @@ Each comparator stores its own offset on input capacitors while az is high and t
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit aa34383 on 2026-12-21, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner and from the limits of the rows that hold the block errors. The verdict of that run is SIGNOFF OPEN: 56 of 62 items pass and every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
+Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 5488cfa on 2026-12-22, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner and from the limits of the rows that hold the block errors. The verdict of that run is SIGNOFF OPEN: 56 of 62 items pass and every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,14 +44,14 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Folds in one period of a 20 kHz, 7.0 Vpp sine, gain 2 | at least 92, at most 92 | 92 | folds | tt | 92 | 92 | met on the schematic |
 | Highest less lowest fold count in that period | at least 46, at most 46 | 46 | folds | tt | 46 | 46 | met on the schematic |
 | Analog supply power while folding, bias currents included | at most 500 | 134.45 | uW | tt | 134.45 | 134.45 | met on the schematic |
-| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 49.921 | dB | ss_cold | 49.921 | 55.329 | met on the schematic |
-| SNDR on the model, stretch goal | at least 56 | 49.921 | dB | ss_cold | 49.921 | 55.329 | missed on the schematic (stretch) |
+| SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 53.611 | dB | ff_hot | 53.611 | 54.576 | met on the schematic |
+| SNDR on the model, stretch goal | at least 56 | 53.611 | dB | ff_hot | 53.611 | 54.576 | missed on the schematic (stretch) |
 | Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.092901 | % | ss_cold | -0.11083 | -0.092901 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners | at least 0 | 0.2053 | ns | tt | 0.2053 | 0.2053 | met |
-| Worst hold slack at the slow and fast corners | at least 0 | 0.1088 | ns | tt | 0.1088 | 0.1088 | met |
+| Worst setup slack at the slow and fast corners | at least 0 | 0.2713 | ns | tt | 0.2713 | 0.2713 | met |
+| Worst hold slack at the slow and fast corners | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
 | Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.14 | mV | ss_cold, 3sigma of 30 samples | 302.78 | 307.14 | met on the schematic |
 | Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | -0.77017 | mV | ss_cold | -0.77017 | 0.50142 | met on the schematic |
 | Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.3003 | mV | ff_hot | -0.19134 | 0.3003 | met on the schematic |
@@ -88,11 +88,11 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 
 Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted.
 
-The SNDR row is met on the model at every corner with the step calibration: 54.6 dB at tt, 54.3 dB at ss_cold and 53.6 dB at ff_hot, from `signoff sim` of model_sndr at each corner on the tree of commit 1cc51ac. The model takes every block error at the limit of the row that holds it and runs 30 dies a corner, ten up/down differences from 0.3 % to 0.011 % with the trip levels 10 mV above the step and 10 and 2 mV below it. Every die calibrates, and the worst are those of 0.0134 % and 0.011 %, whose walks reach K_max = 2^14 with one full span. The same dies without calibration give 28.2 to 51.5 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
+The SNDR row is met on the model at every corner with the step calibration: 54.6 dB at tt, 54.3 dB at ss_cold and 53.6 dB at ff_hot. The model takes every block error at the limit of the row that holds it and runs 30 dies a corner, ten up/down differences from 0.3 % to 0.011 % with the trip levels 10 mV above the step and 10 and 2 mV below it. Every die calibrates, and the worst are those of 0.0134 % and 0.011 %, whose walks reach K_max = 2^14 with one full span. The same dies without calibration give 28.2 to 51.5 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
 
 ![Folded output and count over one period of the sine](doc/sine_tt.png)
 
-The plot is the sine bench at tt on the extracted core, from `signoff sim` of the sine bench on the tree of commit 9c83cc7, which `make sine` runs. It gave 92 folds, a span of 46 and 134.4 uW, as the CI run of aa34383 did.
+The plot is the sine bench at tt on the extracted core, from `signoff sim` of the sine bench on the tree of commit 9c83cc7, which `make sine` runs. It gave 92 folds, a span of 46 and 134.4 uW, as the CI run did.
 
 The benches also print figures that no row binds. In the same CI run the ramp benches on the extracted core give a largest crossing-to-step latency of 62 to 71 ns over the twelve ramps, and the routed sequencer's cells take 16481 um2 at 41 % utilization. Each drawn block also has a configuration of its own (`signoff/colfold_ota.toml`, `colfold_cmfb.toml`, `colfold_modulator.toml`), where DRC, LVS and extraction pass and one row holds the block alone. The block rows below come from those configurations in the same CI run.
 
@@ -135,7 +135,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 33.6 minutes on 8 cores on a clean clone of aa34383 on 2026-12-21 (make test 2013 s), and 213 CPU-minutes of user plus sys time, which it prints at its end. On a machine with 2 cores that CPU time alone is about 107 minutes, close to CI's 120-minute limit. The three longest runs were the sine bench at tt (7.7 minutes), the stock flow (6.0 minutes) and the drift bench at tt (4.9 minutes). The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 90 s each on average, 140 CPU-minutes in all, about two thirds of the run. The model benches no longer simulate mismatch samples of their own. A fourth single-core job ran on the same machine during that CI run.
+`.ci/run` took 55.1 minutes on 8 cores on a clean clone of 5488cfa on 2026-12-22 (make test 3309 s), and 396 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 198 minutes, over CI's 120-minute limit. That machine ran every bench 1.3 to 1.9 times slower than the one that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21. The stock flow, whose cells grew by 2 %, took 11.4 minutes against 6.0, the sine bench at tt 14.9 against 7.7 minutes, and the drift bench at tt 6.6 against 4.9 minutes, the three longest runs. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 144 s each on average against 90 s, 223 CPU-minutes in all, more than half the run. Of this revision's own work, model_sndr's 90 model runs took 12.9 CPU-minutes, an estimated 8 more than its 24 runs before, which this machine did not run. Nothing else ran on the machine during that CI run. The same revision's first clean-clone run, before every deck set one ngspice thread, took 57.0 minutes and 410 CPU-minutes.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Three longer runs stay outside CI, and doc/crossings.md records their results.
 
@@ -272,7 +272,7 @@ Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's ow
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
 
-The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of aa34383.
+The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of 5488cfa.
 
 ![The drawn modulator, OTA and CMFB, left to right](doc/layout.png)
 

@@ -2,7 +2,7 @@
 
 Colfold is a folding delta amplifier for SKY130. It takes a differential signal of up to 7.2 Vpp at 2.5 V common mode from a 5 V sensor die and gives it to a 1.8 V core as a stream of time-stamped folds. A capacitive-feedback amplifier with a gain of 2 or 8 drives a window comparator. Each time the output reaches +0.3 V or -0.3 V, a reference-charge packet returns it to the centre, and the 50 MHz sequencer counts and stamps the fold. You rebuild the input from the folds with `colfold.reconstruct`, which draws a cubic spline through the fold levels.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. "CI run" means the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit aa34383 on 2026-12-21. In that run the OTA, the CMFB and the modulator are extracted from their layout, and the comparator and the kit's logic cells are schematics. Signoff marks such a row "on the schematic" because one of its cells is a schematic. The model takes its parameters from block decks on the same netlists at the same corner.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. "CI run" means the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 5488cfa on 2026-12-22. In that run the OTA, the CMFB and the modulator are extracted from their layout, and the comparator and the kit's logic cells are schematics. Signoff marks such a row "on the schematic" because one of its cells is a schematic. The model takes its parameters from block decks on the same netlists at the same corner.
 
 ## Operating conditions
 
@@ -129,7 +129,7 @@ The plot is the sine bench at tt from `signoff sim` on the extracted core on the
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
 | colfold_sequencer, routed on sky130_fd_sc_hd | cells of 16481 um2 at 41 % utilization | |
 
-The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run of aa34383.
+The analog sizes are those that `make layout` prints, the areas are the figures that the block configurations report for the drawn cells, and the sequencer's come from the flow's final report, both in the CI run of 5488cfa.
 
 The three analog cells are drawn by `make layout`, and DRC, LVS and extraction pass in their own configurations in the CI run. The comparator is not drawn. The sequencer goes through the kit's stock OpenROAD flow, which routes it with no violation and leaves 0.27 ns of setup slack and 0.093 ns of hold slack at the slow and fast corners with a 5 % derate, in the CI run. The calibration's counters and comparisons took the setup slack from 8.04 ns down to 0.27 ns.
 
