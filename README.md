@@ -135,7 +135,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 55.1 minutes on 8 cores on a clean clone of 5488cfa on 2026-12-22 (make test 3309 s), and 396 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 198 minutes, over CI's 120-minute limit. That machine ran every bench 1.3 to 1.9 times slower than the one that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21. The stock flow, whose cells grew by 2 %, took 11.4 minutes against 6.0, the sine bench at tt 14.9 against 7.7 minutes, and the drift bench at tt 6.6 against 4.9 minutes, the three longest runs. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 144 s each on average against 90 s, 223 CPU-minutes in all, more than half the run. Of this revision's own work, model_sndr's 90 model runs took 12.9 CPU-minutes, an estimated 8 more than its 24 runs before, which this machine did not run. Nothing else ran on the machine during that CI run. The same revision's first clean-clone run, before every deck set one ngspice thread, took 57.0 minutes and 410 CPU-minutes.
+`.ci/run` took 55.1 minutes on 8 cores on a clean clone of 5488cfa on 2026-12-22 (make test 3309 s), and 396 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 198 minutes, over CI's 120-minute limit. That machine ran every bench 1.3 to 1.9 times slower than the one that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21. The three longest runs were the sine bench at tt (14.9 minutes against 7.7), the stock flow, whose cells grew by 2 % (11.4 minutes against 6.0), and model_sndr at ff_hot (7.2 minutes). The drift bench at tt took 6.6 minutes against 4.9. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 144 s each on average against 90 s, 223 CPU-minutes in all, more than half the run. Of this revision's own work, model_sndr's 90 model runs took 12.9 CPU-minutes, an estimated 8 more than its 24 runs before, which this machine did not run. Nothing else ran on the machine during that CI run. The same revision's first clean-clone run, before every deck set one ngspice thread, took 57.0 minutes and 410 CPU-minutes.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Three longer runs stay outside CI, and doc/crossings.md records their results.
 

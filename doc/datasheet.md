@@ -82,7 +82,7 @@ The times follow from the sequencer's timing: a pair of packets takes 26 clocks,
 
 ### SNDR on the model
 
-The model (model/colfold_model.sv) runs with the real sequencer in Verilator, calibration included. At each corner model_sndr runs the gain, packet, noise and capacitance decks on the extracted core, and takes every block error at the limit of the row that holds it, with the sign that hurts most. The up/down difference d is 0.3 % (the specification's limit), 0.1 %, 0.03 %, 0.0134 % and 0.011 % (just above and just under the calibration's resolution at K_max = 2^14), each with both signs. Each d runs three times, with the mean trip level 10 mV above the step (the backlash row's limit), 10 mV below it, and 2 mV below it as on the nominal die, 30 dies a corner. The mean step is 303 mV, trip difference 12 mV, cal_error 0.004 %, the drift of d 0.004 % and the window-centre drift 1 mV over the idle, and the comparator delay 15 ns. Each packet's charge reaches the output after a dead time and then settles with a time constant, both from the packet deck's times to 1 - 1/e and 1 - 1/e^3 of a fold (34.1 and 17.5 ns at tt in range 2). The in-band noise is 50 uV, the noise row's limit, spread to a first-order corner of 1.1 to 1.9 MHz that the noise bench's wideband figure gives. Each packet adds a random kT/C charge of 30 to 33 aC (0.027 to 0.040 % of a step), from the packet capacitance that the capacitance deck reads from the extracted modulator. The input is a full-scale 5 kHz sine at gain 2 for 16 periods.
+The model (model/colfold_model.sv) runs with the real sequencer in Verilator, calibration included. At each corner model_sndr runs the gain, packet, noise and capacitance decks on the extracted core, and takes every block error at the limit of the row that holds it, with the sign that hurts most. The up/down difference d is 0.3 % (the specification's limit), 0.1 %, 0.03 %, 0.0134 % and 0.011 % (just above and just under the calibration's resolution at K_max = 2^14), each with both signs. Each d runs three times, with the mean trip level 10 mV above the step (the backlash row's limit), 10 mV below it, and 2 mV below it as on the nominal die, 30 dies a corner. The mean step is 303 mV, trip difference 12 mV, cal_error 0.004 %, the drift of d 0.004 % and the window-centre drift 1 mV over the idle, and the comparator delay 15 ns. Each packet's charge reaches the output after a dead time and then settles with a time constant, both from the packet deck's times to 1 - 1/e and 1 - 1/e^3 of a fold on the extracted core at the corner (34.1 and 17.5 ns at tt in range 2). Over the packet bench's 93 runs in the CI run, nominal and mismatch samples at the three corners, range 2 gives dead times of 32.5 to 36.1 ns and time constants of 11.8 to 23.7 ns, so each fold is within 0.07 % of its step at the next walk decision, about 208 ns after the connect edge. The in-band noise is 50 uV, the noise row's limit, spread to a first-order corner of 1.1 to 1.9 MHz that the noise bench's wideband figure gives. Each packet adds a random kT/C charge of 30 to 33 aC (0.027 to 0.040 % of a step), from the packet capacitance that the capacitance deck reads from the extracted modulator. The input is a full-scale 5 kHz sine at gain 2 for 16 periods.
 
 | Corner | SNDR in 20 kHz, worst die | Its d and trip level less step | Same dies without calibration | Worst calibrated match residual | Straight line removed | Ideal fold train |
 |---|---|---|---|---|---|---|
