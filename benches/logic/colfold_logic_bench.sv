@@ -738,6 +738,13 @@ module colfold_logic_bench #(
         script[pair] = up ? TRIP_UP : TRIP_DOWN;
     endtask
 
+    // Script two later down trips that give spans of 40 and 41 pairs
+    // A confirmed first trip at pair first starts the span 15 pairs back.
+    task automatic down_spans(ref int script[int], input int first);
+        script[first + 25] = TRIP_DOWN;
+        script[first + 66] = TRIP_DOWN;
+    endtask
+
     // Drive a walk through the comparator overrides and follow its packets
     // script maps a pair to the read forced in it: the down comparator high at
     // the read between its packets, the up comparator high at the read after
@@ -911,8 +918,7 @@ module colfold_logic_bench #(
         // Request one in the walk with cal_in high, so a new calibration replaces the void
         script.delete();
         confirmed_trip(script, 1'b0, 32);
-        script[57] = TRIP_DOWN;
-        script[98] = TRIP_DOWN;
+        down_spans(script, 32);
         calibrate(1'b0, 2'd0, 1'b0);
         clocks(100);
         calibrate(1'b0, 2'd0, 1'b0);
@@ -995,8 +1001,7 @@ module colfold_logic_bench #(
         // high read.
         $display("bench: calibration walks through the overrides");
         confirmed_trip(script, 1'b0, 32);
-        script[57] = TRIP_DOWN;
-        script[98] = TRIP_DOWN;
+        down_spans(script, 32);
         scripted_case("two down spans of 40 and 41 pairs give their mean", script, 2'd0, 1'b1, 1'b0, 1'b0, 41, 98);
         script.delete();
         confirmed_trip(script, 1'b1, 32);
@@ -1027,23 +1032,20 @@ module colfold_logic_bench #(
         high_reads(script, 1'b0, 17, 24);
         high_reads(script, 1'b0, 26, 40);
         script[41] = TRIP_DOWN;
-        script[66] = TRIP_DOWN;
-        script[107] = TRIP_DOWN;
+        down_spans(script, 41);
         scripted_case("a low read in a run of high reads starts the confirmation again", script, 2'd0,
                       1'b1, 1'b0, 1'b0, 41, 107);
         script.delete();
         confirmed_trip(script, 1'b0, 32);
         high_reads(script, 1'b1, 33, 39);
         high_reads(script, 1'b1, 41, 56);
-        script[57] = TRIP_DOWN;
-        script[98] = TRIP_DOWN;
+        down_spans(script, 32);
         scripted_case("one low read of the other comparator past its level does not arm it", script, 2'd0,
                       1'b1, 1'b0, 1'b0, 41, 98);
         script.delete();
         confirmed_trip(script, 1'b0, 32);
         high_reads(script, 1'b1, 33, 56);
-        script[57] = TRIP_DOWN;
-        script[98] = TRIP_DOWN;
+        down_spans(script, 32);
         scripted_case("the other comparator high for 24 reads after the first trip gets no nudge", script, 2'd0,
                       1'b1, 1'b0, 1'b0, 41, 98);
 
@@ -1052,8 +1054,7 @@ module colfold_logic_bench #(
         high_reads(script, 1'b0, 1, 15);
         script[16] = TRIP_DOWN;
         confirmed_trip(script, 1'b0, 48);
-        script[73] = TRIP_DOWN;
-        script[114] = TRIP_DOWN;
+        down_spans(script, 48);
         scripted_case("a comparator high from the start is nudged once, at its 16th read", script, 2'd0,
                       1'b1, 1'b0, 1'b0, 41, 114);
 
