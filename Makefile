@@ -7,7 +7,7 @@ COSIM := build/cosim/colfold_cosim.so
 GMID := build/gmid/pfet_01v8_lvt_L1.csv
 PACKAGES := build/requirements.stamp
 
-.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode calibration test signoff pytest lint logic logic-reset flow offset datasheet-plots clean
+.PHONY: all packages gmid cosim model layout layout-plot stimulus sine crossings common-mode calibration test signoff pytest lint logic logic-reset flow offset power-up datasheet-plots clean
 
 all: packages gmid cosim model layout
 
@@ -81,6 +81,11 @@ calibration: all
 offset: all
 	signoff sim crossings/colfold_crossings.toml offset_raw --corner tt,ss_cold,ff_hot --samples 30 --out build/offset
 	$(PYTHON) -m colfold.offset build/offset/spec/offset_raw
+
+# Offset after autozero from a fast power-up for each hold of az_in, 30 samples, outside CI
+power-up: all
+	signoff sim crossings/colfold_crossings.toml power_up --corner tt,ss_cold,ff_hot --samples 30 --out build/power_up
+	$(PYTHON) -m colfold.power_up build/power_up/spec/power_up
 
 # Rebuilt spectrum and SNDR against amplitude on the model at tt
 datasheet-plots: all

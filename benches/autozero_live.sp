@@ -22,15 +22,16 @@ Colfold autozero with a live input, gain 2
 .param range8=0 held=0.4 rise=0.525 fall=0.6
 .include $ROOT/benches/channel_fixture.spice
 
-* Request autozero from 0.1 us to 2.2 us, so that az opens near 2.28 us
-vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
+* Request autozero from 0.1 us to 3.1 us, so that az opens near 3.18 us
+* Autozero lasts the 3 us that the README asks after a power-up.
+vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 3100n {vdd} 3101n 0)
 
 * Hold, rise 3.5 steps in 7.0233 us, fall 4 steps in 8.0267 us, hold for 1 us
 vinput_cm input_cm 0 {vsensor/2}
-vinp_src inp_src input_cm pwl(0 {held/2} 2.4u {held/2} 9.4233u {(held+rise)/2} 17.45u {(held+rise-fall)/2}
-+ 18.45u {(held+rise-fall)/2})
-vinn_src inn_src input_cm pwl(0 {-held/2} 2.4u {-held/2} 9.4233u {-(held+rise)/2} 17.45u {-(held+rise-fall)/2}
-+ 18.45u {-(held+rise-fall)/2})
+vinp_src inp_src input_cm pwl(0 {held/2} 3.3u {held/2} 10.3233u {(held+rise)/2} 18.35u {(held+rise-fall)/2}
++ 19.35u {(held+rise-fall)/2})
+vinn_src inn_src input_cm pwl(0 {-held/2} 3.3u {-held/2} 10.3233u {-(held+rise)/2} 18.35u {-(held+rise-fall)/2}
++ 19.35u {-(held+rise-fall)/2})
 
 .control
 set num_threads=1
@@ -41,7 +42,7 @@ save v(outp) v(outn) v(az) v(fold_valid) v(fold_up) v(overload) v(vinp) v(vinn)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 * Allow 5 ns steps between the clock edges
 * The print step alone would cap every step.
-tran 0.2n 18.45u 0 5n
+tran 0.2n 19.35u 0 5n
 wrdata channel.txt v(outp) v(outn) v(az) v(fold_valid) v(fold_up) v(overload) v(vinp) v(vinn)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)

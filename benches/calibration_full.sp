@@ -22,7 +22,7 @@ aclock clock_control d_clk clock
 
 * Reset, autozero request, range 2 and the calibration with K_max of 2^14
 vrst_n rst_n 0 pwl(0 0 50n 0 51n {vdd})
-vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 2200n {vdd} 2201n 0)
+vaz_in az_in 0 pwl(0 0 100n 0 101n {vdd} 3100n {vdd} 3101n 0)
 vrng_in rng_in 0 0
 vcal_in cal_in 0 {vdd}
 vcal_limit1 cal_limit1 0 0

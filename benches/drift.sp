@@ -19,7 +19,7 @@ Vddd vddd 0 {vdd}
 .param edge = 1n
 .param calibration = {65536 * 26 * clock}
 .param record = 3200u
-.param recentre = {1.02u + calibration}
+.param recentre = {3.02u + calibration}
 .param record_start = {recentre + 51 * clock}
 .param record_end = {record_start + record}
 
@@ -56,27 +56,28 @@ Vrange2 range2 0 0
 Vrange8 range8 0 {vdd}
 
 * Phases on the 20 ns clock grid
-* az_hold and cmp_hold open one clock before az, as the sequencer opens them. The
-* packet stays in reset between packets. A pair, an up packet and a down packet
-* on successive decisions as in the calibration walk, starts from the settled
-* output 1.38 us after az opens and 2.2 us after the end probe. A down packet
-* after the first pair leaves the output at +0.3 V, where a walk can end, for
-* the calibration. The controls are static through the calibration and the
-* record. The re-centre closes az and cmp_hold on one edge, opens cmp_hold 50
-* clocks later and az one clock after that.
+* Autozero lasts 3 us from the operating point, the least that the README asks
+* after a power-up. az_hold and cmp_hold open one clock before az, as the
+* sequencer opens them. The packet stays in reset between packets. A pair, an up
+* packet and a down packet on successive decisions as in the calibration walk,
+* starts from the settled output 1.38 us after az opens and 2.2 us after the end
+* probe. A down packet after the first pair leaves the output at +0.3 V, where a
+* walk can end, for the calibration. The controls are static through the
+* calibration and the record. The re-centre closes az and cmp_hold on one edge,
+* opens cmp_hold 50 clocks later and az one clock after that.
 .param connect = {7 * clock}
-.param pair1 = 2.4u
-.param lift = 3.5u
+.param pair1 = 4.4u
+.param lift = 5.5u
 .param pair2 = {probe2 + 2.2u}
 .func fold_on(t) {t + clock}
 .func fold_off(t) {t + clock + connect}
 .func step_off(t) {t + 2 * clock + connect}
 .func up_packet(t) {t}
 .func down_packet(t) {t + 13 * clock}
-Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0)
-Vcmp_hold cmp_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
+Vaz_hold az_hold 0 pwl(0 {vdd} 3u {vdd} {3u + edge} 0)
+Vcmp_hold cmp_hold 0 pwl(0 {vdd} 3u {vdd} {3u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
 + {recentre + 50 * clock} {vdd} {recentre + 50 * clock + edge} 0)
-Vaz az 0 pwl(0 {vdd} 1.02u {vdd} {1.02u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
+Vaz az 0 pwl(0 {vdd} 3.02u {vdd} {3.02u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
 + {record_start} {vdd} {record_start + edge} 0)
 Vconp conp 0 pwl(0 0
 + {fold_on(up_packet(pair1))} 0 {fold_on(up_packet(pair1)) + edge} {vdd}
@@ -138,14 +139,14 @@ save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)
 + v(xg2.xchannel.xmodulator.topa) v(xg2.xchannel.xmodulator.topb)
 + v(xg8.xchannel.xmodulator.topa) v(xg8.xchannel.xmodulator.topb)
-tran 1n 37285.04u 0 20u
+tran 1n 37287.04u 0 20u
 let logic_half = @vddd[dc] / 2
 
 * Time the hold
 * Each rest level is read 0.78 us after its az opens, so the OTA's hold spans
 * the time between them.
-let rest_start_time = 1.8e-6
-let rest_end_time = 37281.54e-6
+let rest_start_time = 3.8e-6
+let rest_end_time = 37283.54e-6
 let idle_s = rest_end_time - rest_start_time
 echo "idle_s = $&idle_s"
 
@@ -166,18 +167,18 @@ foreach g 2 8
   end
 
   * Read the rest levels after az and at the end of the record
-  meas tran rest_start find out at=1.8u
-  meas tran rest_end find out at=37281.54u
-  meas tran topa_start find topa at=1.8u
-  meas tran topa_end find topa at=37281.54u
-  meas tran topb_start find topb at=1.8u
-  meas tran topb_end find topb at=37281.54u
+  meas tran rest_start find out at=3.8u
+  meas tran rest_end find out at=37283.54u
+  meas tran topa_start find topa at=3.8u
+  meas tran topa_end find topa at=37283.54u
+  meas tran topb_start find topb at=3.8u
+  meas tran topb_end find topb at=37283.54u
 
   * Read the trip levels on both probes
-  meas tran up_level_start find out when up_decision=$&logic_half rise=1 from=34081.79u to=34082.24u
-  meas tran down_level_start find out when down_decision=$&logic_half rise=1 from=34082.29u to=34082.74u
-  meas tran up_level_end find out when up_decision=$&logic_half rise=1 from=37281.79u to=37282.24u
-  meas tran down_level_end find out when down_decision=$&logic_half rise=1 from=37282.29u to=37282.74u
+  meas tran up_level_start find out when up_decision=$&logic_half rise=1 from=34083.79u to=34084.24u
+  meas tran down_level_start find out when down_decision=$&logic_half rise=1 from=34084.29u to=34084.74u
+  meas tran up_level_end find out when up_decision=$&logic_half rise=1 from=37283.79u to=37284.24u
+  meas tran down_level_end find out when down_decision=$&logic_half rise=1 from=37284.29u to=37284.74u
 
   * Print the trip levels and their drifts over the record
   let trip_up_start = 1000 * up_level_start
@@ -216,10 +217,10 @@ foreach g 2 8
   * Compare the pair's d at the start and at the end
   * Each pair moves the output by minus its d. Both start from a settled output
   * at zero input, so the drift of d is read in % of the 0.3 V step.
-  meas tran before_start find out at=2.38u
-  meas tran after_start find out at=3.44u
-  meas tran before_end find out at=37283.92u
-  meas tran after_end find out at=37284.98u
+  meas tran before_start find out at=4.38u
+  meas tran after_start find out at=5.44u
+  meas tran before_end find out at=37285.92u
+  meas tran after_end find out at=37286.98u
   let d_start = 1000 * (before_start - after_start)
   let d_end = 1000 * (before_end - after_end)
   let match_start = 100 * d_start / 300

@@ -57,13 +57,14 @@ Vrange2 range2 0 0
 Vrange8 range8 0 {vdd}
 
 * Phases on the 20 ns clock grid, as the sequencer runs them
-* The operating point is taken with autozero closed, so 1 us of autozero settles it.
+* The operating point is taken with autozero closed and the CMFB sense node
+* clamped. Autozero lasts 3 us, the least that the README asks after a power-up.
 * az_hold opens one clock before az. The packet stays in reset between packets.
 * Each packet opens rst on its decision edge, connects and steps one clock later
 * for seven clocks, isolates for one clock and then resets, 13 clocks in all. A
-* priming down fold (decision at 1.18 us) lifts the output to +0.3 V, so that the
-* measured up fold (1.98 us) returns it to zero as in the channel, and a priming
-* up fold (2.78 us) does the same for the measured down fold (3.58 us). Every
+* priming down fold (decision at 3.18 us) lifts the output to +0.3 V, so that the
+* measured up fold (3.98 us) returns it to zero as in the channel, and a priming
+* up fold (4.78 us) does the same for the measured down fold (5.58 us). Every
 * measured fold follows a normal reset. Range 8 settles slowly on the extracted
 * core, so the folds are 0.8 us apart and the output is read 0.7 us after each
 * decision. A pair is an up packet and a down packet on successive decisions, as
@@ -74,20 +75,20 @@ Vrange8 range8 0 {vdd}
 .param packet = {13 * clock}
 .param move = {6 * clock}
 .param slew = {clock}
-.param fold1 = 1.18u
-.param fold2 = 1.98u
-.param fold3 = 2.78u
-.param fold4 = 3.58u
-.param pair1 = 4.5u
+.param fold1 = 3.18u
+.param fold2 = 3.98u
+.param fold3 = 4.78u
+.param fold4 = 5.58u
+.param pair1 = 6.5u
 .param pair2 = {pair1 + 29 * clock}
 .param pair3 = {pair2 + 29 * clock}
 .param pairs_end = {pair3 + 29 * clock}
-.param ramps = 7.12u
+.param ramps = 9.12u
 .func fold_on(t) {t + clock}
 .func fold_off(t) {t + clock + connect}
 .func step_off(t) {t + 2 * clock + connect}
-Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0)
-Vaz az 0 pwl(0 {vdd} 1.02u {vdd} {1.02u + edge} 0)
+Vaz_hold az_hold 0 pwl(0 {vdd} 3u {vdd} {3u + edge} 0)
+Vaz az 0 pwl(0 {vdd} 3.02u {vdd} {3.02u + edge} 0)
 Vconp conp 0 pwl(0 0
 + {fold_on(fold2)} 0 {fold_on(fold2) + edge} {vdd} {fold_off(fold2)} {vdd} {fold_off(fold2) + edge} 0
 + {fold_on(fold3)} 0 {fold_on(fold3) + edge} {vdd} {fold_off(fold3)} {vdd} {fold_off(fold3) + edge} 0
@@ -149,7 +150,7 @@ save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
 * Allow 20 ns steps between the edges
 * The print step alone would cap every step at 1 ns. Every edge and trip sets its
 * own steps, and the settling between them needs none shorter.
-tran 1n 8.12u 0 20n
+tran 1n 10.12u 0 20n
 let logic_half = @vddd[dc] / 2
 
 * Read each range
@@ -170,31 +171,31 @@ foreach g 2 8
   * Offset at rest after az opens, at zero input
   * The summing-node residue Vres shifts every fold by the same charge, so it
   * sets the up/down match, about 0.11 % of step for each mV.
-  meas tran rest avg out from=1.12u to=1.18u
-  meas tran rest_residue avg residue from=1.12u to=1.18u
+  meas tran rest avg out from=3.12u to=3.18u
+  meas tran rest_residue avg residue from=3.12u to=3.18u
   let residue_uv = 1e6 * rest_residue
   echo "residue_g{$g}_uv = $&residue_uv"
 
   * Output around each measured fold and before and after the pairs
-  meas tran before_up avg out from=1.88u to=1.975u
-  meas tran after_up avg out from=2.68u to=2.775u
-  meas tran before_down avg out from=3.48u to=3.575u
-  meas tran after_down avg out from=4.28u to=4.375u
-  meas tran after_pairs avg out from=7.02u to=7.115u
+  meas tran before_up avg out from=3.88u to=3.975u
+  meas tran after_up avg out from=4.68u to=4.775u
+  meas tran before_down avg out from=5.48u to=5.575u
+  meas tran after_down avg out from=6.28u to=6.375u
+  meas tran after_pairs avg out from=9.02u to=9.115u
 
   * Outward moves during every fold
-  meas tran start_prime_down find out at=1.2u
-  meas tran trough_prime_down min out from=1.2u to=1.4u
-  meas tran start_up find out at=2u
-  meas tran peak_up max out from=2u to=2.2u
-  meas tran start_prime_up find out at=2.8u
-  meas tran peak_prime_up max out from=2.8u to=3u
-  meas tran start_down find out at=3.6u
-  meas tran trough_down min out from=3.6u to=3.8u
+  meas tran start_prime_down find out at=3.2u
+  meas tran trough_prime_down min out from=3.2u to=3.4u
+  meas tran start_up find out at=4u
+  meas tran peak_up max out from=4u to=4.2u
+  meas tran start_prime_up find out at=4.8u
+  meas tran peak_prime_up max out from=4.8u to=5u
+  meas tran start_down find out at=5.6u
+  meas tran trough_down min out from=5.6u to=5.8u
 
   * Trip levels of both comparators on the ramps
-  meas tran up_trip when up_decision=$&logic_half rise=1 from=7.17u to=7.62u
-  meas tran down_trip when down_decision=$&logic_half rise=1 from=7.67u to=8.12u
+  meas tran up_trip when up_decision=$&logic_half rise=1 from=9.17u to=9.62u
+  meas tran down_trip when down_decision=$&logic_half rise=1 from=9.67u to=10.12u
   meas tran threshold_up find out at=$&up_trip
   meas tran threshold_down find out at=$&down_trip
   let threshold_up_mv = 1000 * threshold_up
@@ -246,15 +247,15 @@ foreach g 2 8
   * Time each fold from its connect edge to 1 - 1/e and to 1 - 1/e^3 of its step
   let up_settled = before_up - (1 - exp(-1)) * (before_up - after_up)
   let down_settled = before_down + (1 - exp(-1)) * (after_down - before_down)
-  meas tran up_crossing when out=$&up_settled fall=1 from=2u
-  meas tran down_crossing when out=$&down_settled rise=1 from=3.6u
-  let tau = 1e9 * (up_crossing - 2.0005e-6 + down_crossing - 3.6005e-6) / 2
+  meas tran up_crossing when out=$&up_settled fall=1 from=4u
+  meas tran down_crossing when out=$&down_settled rise=1 from=5.6u
+  let tau = 1e9 * (up_crossing - 4.0005e-6 + down_crossing - 5.6005e-6) / 2
   echo "tau_g{$g}_ns = $&tau"
   let up_tail_level = before_up - (1 - exp(-3)) * (before_up - after_up)
   let down_tail_level = before_down + (1 - exp(-3)) * (after_down - before_down)
-  meas tran up_tail when out=$&up_tail_level fall=1 from=2u
-  meas tran down_tail when out=$&down_tail_level rise=1 from=3.6u
-  let tail = 1e9 * (up_tail - 2.0005e-6 + down_tail - 3.6005e-6) / 2
+  meas tran up_tail when out=$&up_tail_level fall=1 from=4u
+  meas tran down_tail when out=$&down_tail_level rise=1 from=5.6u
+  let tail = 1e9 * (up_tail - 4.0005e-6 + down_tail - 5.6005e-6) / 2
   echo "tail_g{$g}_ns = $&tail"
 
   * Keep the largest outward move

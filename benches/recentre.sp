@@ -56,9 +56,10 @@ Vrange2 range2 0 0
 Vrange8 range8 0 {vdd}
 
 * Phases on the 20 ns clock grid, as the sequencer drives them
-* The operating point is taken with autozero closed, and az_hold and cmp_hold open
-* one clock before az. Each packet opens rst on its decision edge, connects and
-* steps one clock later for seven clocks, isolates for one clock and then resets.
+* The operating point is taken with autozero closed, and autozero lasts 3 us,
+* the least that the README asks after a power-up. az_hold and cmp_hold open one
+* clock before az. Each packet opens rst on its decision edge, connects and steps
+* one clock later for seven clocks, isolates for one clock and then resets.
 * After each probe a down packet lifts the output to +0.3 V, and a pair, an up
 * packet and a down packet on successive decisions as in the calibration walk,
 * leaves it there. The re-centre then closes az and cmp_hold on one edge with the
@@ -67,8 +68,8 @@ Vrange8 range8 0 {vdd}
 .param clock = 20n
 .param edge = 1n
 .param connect = {7 * clock}
-.param release1 = 1.02u
-.param recentre = 5.58u
+.param release1 = 3.02u
+.param recentre = 7.58u
 .param release2 = {recentre + 51 * clock}
 .param probe1 = {release1 + 0.88u}
 .param probe2 = {release2 + 0.88u}
@@ -79,8 +80,8 @@ Vrange8 range8 0 {vdd}
 .func step_off(t) {t + 2 * clock + connect}
 .func up_packet(t) {t + 40 * clock}
 .func down_packet(t) {t + 53 * clock}
-Vaz_hold az_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0)
-Vcmp_hold cmp_hold 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
+Vaz_hold az_hold 0 pwl(0 {vdd} 3u {vdd} {3u + edge} 0)
+Vcmp_hold cmp_hold 0 pwl(0 {vdd} 3u {vdd} {3u + edge} 0 {recentre} 0 {recentre + edge} {vdd}
 + {recentre + 50 * clock} {vdd} {recentre + 50 * clock + edge} 0)
 Vaz az 0 pwl(0 {vdd} {release1} {vdd} {release1 + edge} 0 {recentre} 0 {recentre + edge} {vdd}
 + {release2} {vdd} {release2 + edge} 0)
@@ -137,7 +138,7 @@ set num_threads=1
 save v(g2_outp) v(g2_outn) v(g8_outp) v(g8_outn)
 + v(g2_cmp_up) v(g2_cmp_down) v(g8_cmp_up) v(g8_cmp_down)
 + v(xg2.xchannel.sump) v(xg2.xchannel.sumn) v(xg8.xchannel.sump) v(xg8.xchannel.sumn)
-tran 1n 11.14u 0 20n
+tran 1n 13.14u 0 20n
 let logic_half = @vddd[dc] / 2
 
 * Read each range
@@ -160,18 +161,18 @@ foreach g 2 8
   * opens az with the OTA's offset loop already open, which kicks the range-8
   * output by about 160 mV, so both rest levels here are read 0.78 us after az
   * opens, with the summing-node residue beside them.
-  meas tran rest_before avg out from=1.8u to=1.86u
-  meas tran rest_after avg out from=7.38u to=7.44u
-  meas tran residue_before avg residue from=1.8u to=1.86u
-  meas tran residue_after avg residue from=7.38u to=7.44u
+  meas tran rest_before avg out from=3.8u to=3.86u
+  meas tran rest_after avg out from=9.38u to=9.44u
+  meas tran residue_before avg residue from=3.8u to=3.86u
+  meas tran residue_after avg residue from=9.38u to=9.44u
   let residue_change = 1e6 * (residue_after - residue_before)
   echo "residue_change_g{$g}_uv = $&residue_change"
 
   * Read the trip levels on both probes
-  meas tran up_before when up_decision=$&logic_half rise=1 from=1.95u to=2.4u
-  meas tran down_before when down_decision=$&logic_half rise=1 from=2.55u to=3u
-  meas tran up_after when up_decision=$&logic_half rise=1 from=7.53u to=7.98u
-  meas tran down_after when down_decision=$&logic_half rise=1 from=8.13u to=8.58u
+  meas tran up_before when up_decision=$&logic_half rise=1 from=3.95u to=4.4u
+  meas tran down_before when down_decision=$&logic_half rise=1 from=4.55u to=5u
+  meas tran up_after when up_decision=$&logic_half rise=1 from=9.53u to=9.98u
+  meas tran down_after when down_decision=$&logic_half rise=1 from=10.13u to=10.58u
   meas tran trip_up_before find out at=$&up_before
   meas tran trip_down_before find out at=$&down_before
   meas tran trip_up_after find out at=$&up_after
@@ -204,10 +205,10 @@ foreach g 2 8
   * Compare the pairs' d before and after the re-centre
   * Each pair moves the output by minus its d. The reads follow the same events
   * at the same delays on both sides, so their settling cancels in the change.
-  meas tran before_pair1 avg out from=4.4u to=4.495u
-  meas tran after_pair1 avg out from=5.46u to=5.555u
-  meas tran before_pair2 avg out from=9.98u to=10.075u
-  meas tran after_pair2 avg out from=11.04u to=11.135u
+  meas tran before_pair1 avg out from=6.4u to=6.495u
+  meas tran after_pair1 avg out from=7.46u to=7.555u
+  meas tran before_pair2 avg out from=11.98u to=12.075u
+  meas tran after_pair2 avg out from=13.04u to=13.135u
   let step = 1000 * (before_pair1 - rest_before)
   let d_change = 100 * (before_pair2 - after_pair2 - before_pair1 + after_pair1) * 1000 / step
   echo "d_change_g{$g}_pct = $&d_change"

@@ -6,10 +6,11 @@ specification, the limits and the plan. Each finding below came with a
 failing case worked by hand. A second reading of the plan added the cases
 numbered R1 to R5, the review of the comparator offset storage (Revision 2
 of the plan) added C1 to C5, and the review of the step calibration after
-autozero (Revision 3) added K1 to K5, and K6 came from model runs of the
-built calibration. The table gives the fix and the test or run that
-covers it. Where the covering part is not built yet, the case stands on the list in
-``signoff/pending`` and the covering work is named.
+autozero (Revision 3) added K1 to K5, K6 came from model runs of the built
+calibration, and P1 from a power-up run of the built channel. The table
+gives the fix and the test or run that covers it. Where the covering part is
+not built yet, the case stands on the list in ``signoff/pending`` and the
+covering work is named.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +272,9 @@ covers it. Where the covering part is not built yet, the case stands on the list
      - major
      - No nudge after a trip. Runs of 16 reads arm and confirm.
      - Logic walks at s - T of 1 to 3 mV. model_sndr with both backlash signs.
+   * - P1
+     - 2 us of autozero after a 0.2 us power-up left the output common
+       mode up to 1.1 V from vcm, moving the fold levels.
+     - major
+     - Autozero of 3 us or more, held by the benches.
+     - ``make power-up`` at three corners.

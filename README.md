@@ -137,7 +137,7 @@ make test
 
 `.ci/run` took 55.1 minutes on 8 cores on a clean clone of 5488cfa on 2026-12-22 (make test 3309 s), and 396 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 198 minutes, over CI's 120-minute limit. That machine ran every bench 1.3 to 1.9 times slower than the one that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21. The three longest runs were the sine bench at tt (14.9 minutes against 7.7), the stock flow, whose cells grew by 2 % (11.4 minutes against 6.0), and model_sndr at ff_hot (7.2 minutes). The drift bench at tt took 6.6 minutes against 4.9. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 144 s each on average against 90 s, 223 CPU-minutes in all, more than half the run. Of this revision's own work, model_sndr's 90 model runs took 12.9 CPU-minutes, an estimated 8 more than its 24 runs before, which this machine did not run. Nothing else ran on the machine during that CI run. The same revision's first clean-clone run, before every deck set one ngspice thread, took 57.0 minutes and 410 CPU-minutes.
 
-While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Three longer runs stay outside CI, and doc/crossings.md records their results.
+While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Longer runs stay outside CI. doc/crossings.md records the corner crossings, the common mode over 2000 folds and the whole calibration, and the datasheet the offset and power-up runs.
 
 | Target | What it runs |
 |---|---|
@@ -146,17 +146,20 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 | `make calibration` | One whole calibration on transistors with the sequencer in co-simulation, at ff_hot on the packet bench's mismatch sample with the largest up/down difference |
 | `make layout-plot` | The picture of the drawn core in doc/layout.png |
 | `make offset` | The OTA's offset before and after autozero, 30 samples at each corner |
+| `make power-up` | The offset after autozero from a fast power-up, for holds of az_in of 2, 3 and 4 us, 30 samples at each corner |
 | `make datasheet-plots` | model_sndr at tt, then the rebuilt spectrum and SNDR against amplitude in doc/ |
 | `make logic`, `make logic-reset`, `make flow` | The sequencer's logic bench, reset test and stock flow on their own |
 
 ## Using the channel
 
-`ip/colfold_channel.spice` holds the analog channel, and `rtl/colfold_sequencer.sv` holds the logic that runs it. Supply the references, bias currents and a 50 MHz clock, hold az_in high for at least 2 us after the supplies settle, and then apply the signal. Set the range pin before an autozero, never during a measurement.
+`ip/colfold_channel.spice` holds the analog channel, and `rtl/colfold_sequencer.sv` holds the logic that runs it. Supply the references, bias currents and a 50 MHz clock. Once the supplies, references and bias have all settled, hold az_in high for at least 3 us, and then apply the signal. Set the range pin before an autozero, never during a measurement.
+
+After a power-up in which the supplies, references and bias rise together in 0.2 us, 2 us of autozero is not enough. The output common mode is then still up to 1.1 V from vcm when az opens, the comparators store their offsets at that common mode, and the fold levels move by tens of millivolts or a comparator never trips. `make power-up` runs that power-up on 30 mismatch samples at each corner and reads the input-referred offset after each hold of az_in. The datasheet gives its results.
 
 | Port of colfold_channel | Direction | Level | Use |
 |---|---|---|---|
 | vinp, vinn | in | vsensor/2 common mode, up to 7.2 Vpp differential | Sensor input, seen only by capacitor top plates |
-| outp, outn | out | 0.5 V common mode, +-0.3 V differential | Folded output |
+| outp, outn | out | 0.5 V common mode, +-0.3 V differential | Folded output. Connect nothing else to outp and outn. The OTA's phase margin is met with the channel's own comparators as their only load |
 | vcm, vthp, vthn, vpkh, vpkl | in | 0.50, 0.65, 0.35, 1.20, 0.30 V, each through 1 kOhm | References |
 | ibias_ota, ibias_cmfb, ibias_up, ibias_dn | in | 2 uA drawn out of each | Bias, taken from vdda by a diode-connected PMOS |
 | az_hold, cmp_hold, az, conp, conn, stp, rst, rng | in | vddd logic | Switch phases from the sequencer. az_hold holds the OTA's offset store and cmp_hold the comparators' |

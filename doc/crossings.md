@@ -64,4 +64,4 @@ The same seed does not draw the same die in this deck. After autozero the packet
 
 The run started at 20:17 and had not finished when the work on this revision stopped, after 2 h 25 min on one core (part of it beside a CI run), so it gives no K yet. An 8 us run of the same deck on the same die shows why it is long. From the first trip on, each up packet and each down packet moved the output by 301.60 mV, and over nine pairs the output at the start of each pair stayed at 301.65 to 301.66 mV. That die's d in the walk is therefore within about 0.001 % of zero, under the calibration's resolution of 0.012 % at K_max = 2^14, so its walk is expected to run to K_max (8.5 ms) and end with no result and no flag. A K against the packet bench's d still needs a deck whose die is the packet bench's, or a seed of this deck with a larger d, and the pending list keeps cal_error open.
 
-The first two runs of this deck found two design failures, both recorded in doc/design_notes.md. The stop condition on busy interrupted the first operating point, and the walk turned back at once on a die whose step exceeds its trip level. The sequencer was mended for the second, and the run above uses the sequencer of commit 670cb7c, whose walk rules are those of the CI run.
+The first two runs of this deck found two design failures, both recorded in doc/design_notes.md. The stop condition on busy interrupted the first operating point, and the walk turned back at once on a die whose step exceeds its trip level. The sequencer was mended for the second, and the run above uses the sequencer of commit 670cb7c, whose walk rules came before the arming and confirmation runs of the CI run's sequencer. That run held az_in for 2.1 us. The deck now holds it for 3 us, the least autozero after a power-up, and has not been run since.
