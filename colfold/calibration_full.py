@@ -9,9 +9,10 @@ from .model_parameters import ROOT, Deck, DeckError, compose, environment, progr
 DECK = ROOT / "benches/calibration_full.sp"
 NOMINAL_STEP = 0.3
 
-# The packet bench's ff_hot sample with the largest range-2 up/down difference
-# In a 30-sample run of the packet bench at ff_hot its match_g2_pct read 0.190 %,
-# about 530 pairs a span.
+# Mismatch seed of the runs in doc/crossings.md
+# With 1 us of autozero this was the packet bench's ff_hot sample with the
+# largest range-2 up/down difference, 0.190 %. This deck draws another die from
+# the same seed.
 SAMPLE = 18
 
 FIGURES = ["stop_us", "cal_valid", "cal_void", "cal_up", "cal_count", "overload"]

@@ -16,7 +16,7 @@ Each comparator stores its own offset on input capacitors while az is high and t
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 5488cfa on 2026-12-22, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner and from the limits of the rows that hold the block errors. The verdict of that run is SIGNOFF OPEN: 56 of 62 items pass and every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
+Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/run` made on a clean clone of commit 6b1223f on 2026-12-22, with the OTA, CMFB and modulator extracted from their layout and the comparator as its schematic. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples at each corner. The SNDR rows and the model's step come from the real-number model, whose parameters the model benches take from block decks on the same netlists at the same corner and from the limits of the rows that hold the block errors. The verdict of that run is SIGNOFF OPEN: 56 of 62 items pass and every row that misses is on the pending list (`signoff/pending`). The table is the one signoff wrote for that run, with the worst value over the corners. doc/datasheet.md gives the same figures by range and use.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,12 +30,12 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Largest differential output on the falling ramp, gain 8 | at most 350 | 327.56 | mV | tt | 324.33 | 327.56 | met on the schematic |
 | Closed-loop gain, range 2 | at least 1.98, at most 2.02 | 1.9996 |  | ff_hot | 1.9996 | 1.9998 | met on the schematic |
 | Closed-loop gain, range 8 | at least 7.92, at most 8.08 | 7.9967 |  | ff_hot | 7.9967 | 7.9985 | met on the schematic |
-| Input-referred offset after autozero, range 2, \|mean\| + 3 sigma | at least -3, at most 3 | -2.428 | mV | ff_hot, 3sigma of 30 samples | -2.428 | 1.7954 | met on the schematic |
-| Input-referred offset after autozero, range 8, \|mean\| + 3 sigma | at least -3, at most 3 | -0.87302 | mV | ff_hot, 3sigma of 30 samples | -0.87302 | 0.81202 | met on the schematic |
-| Offset after autozero, range 2, stretch goal | at least -1, at most 1 | -2.428 | mV | ff_hot, 3sigma of 30 samples | -2.428 | 1.7954 | missed on the schematic (stretch) |
-| Offset after autozero, range 8, stretch goal | at least -1, at most 1 | -0.87302 | mV | ff_hot, 3sigma of 30 samples | -0.87302 | 0.81202 | met on the schematic (stretch) |
-| Up step against down step, range 2, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.21553 | % | ff_hot, 3sigma of 30 samples | -0.14321 | 0.21553 | met on the schematic |
-| Up step against down step, range 8, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.10105 | % | ff_hot, 3sigma of 30 samples | -0.087095 | 0.10105 | met on the schematic |
+| Input-referred offset after autozero, range 2, \|mean\| + 3 sigma | at least -3, at most 3 | 1.0595 | mV | ss_cold, 3sigma of 30 samples | -0.93889 | 1.0595 | met on the schematic |
+| Input-referred offset after autozero, range 8, \|mean\| + 3 sigma | at least -3, at most 3 | -0.7256 | mV | tt, 3sigma of 30 samples | -0.7256 | 0.66231 | met on the schematic |
+| Offset after autozero, range 2, stretch goal | at least -1, at most 1 | 1.0595 | mV | ss_cold, 3sigma of 30 samples | -0.93889 | 1.0595 | missed on the schematic (stretch) |
+| Offset after autozero, range 8, stretch goal | at least -1, at most 1 | -0.7256 | mV | tt, 3sigma of 30 samples | -0.7256 | 0.66231 | met on the schematic (stretch) |
+| Up step against down step, range 2, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | -0.037201 | % | ss_cold, 3sigma of 30 samples | -0.037201 | 0.036385 | met on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma | at least -0.3, at most 0.3 | 0.050072 | % | ss_cold, 3sigma of 30 samples | -0.047606 | 0.050072 | met on the schematic |
 | OTA phase margin, range 2 | at least 60 | 63.936 | deg | ff_hot | 63.936 | 72.934 | met on the schematic |
 | OTA phase margin, range 8 | at least 60 | 81.041 | deg | ff_hot | 81.041 | 85.584 | met on the schematic |
 | Common-mode feedback loop phase margin | at least 45 | 52.255 | deg | ff_hot | 52.255 | 63.267 | met on the schematic |
@@ -46,49 +46,49 @@ Every figure below comes from the `signoff run signoff/colfold.toml` that `.ci/r
 | Analog supply power while folding, bias currents included | at most 500 | 134.45 | uW | tt | 134.45 | 134.45 | met on the schematic |
 | SNDR in 20 kHz, full-scale 5 kHz input, gain 2, on the model | at least 48 | 53.611 | dB | ff_hot | 53.611 | 54.576 | met on the schematic |
 | SNDR on the model, stretch goal | at least 56 | 53.611 | dB | ff_hot | 53.611 | 54.576 | missed on the schematic (stretch) |
-| Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.092901 | % | ss_cold | -0.11083 | -0.092901 | met on the schematic |
+| Model mean fold step against the transistors' step from comparator edge times | at most 1 | -0.095239 | % | ss_cold | -0.11116 | -0.095239 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners | at least 0 | 0.2713 | ns | tt | 0.2713 | 0.2713 | met |
 | Worst hold slack at the slow and fast corners | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
-| Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307.14 | mV | ss_cold, 3sigma of 30 samples | 302.78 | 307.14 | met on the schematic |
-| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | -0.77017 | mV | ss_cold | -0.77017 | 0.50142 | met on the schematic |
-| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.3003 | mV | ff_hot | -0.19134 | 0.3003 | met on the schematic |
-| d of a forced pair at the end of the record less d right after autozero, range 2, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.0030476 | % | ss_cold | -0.00041908 | 0.0030476 | met on the schematic |
-| d of a forced pair at the end of the record less d right after autozero, range 8, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.018985 | % | ff_hot | 0.00058847 | 0.018985 | missed on the schematic |
-| Change of the input-referred window centre across a re-centre after forced packets, range 2 | at least -0.5, at most 0.5 | -0.77544 | mV | ss_cold | -0.77544 | -0.35025 | missed on the schematic |
-| Change of the input-referred window centre across a re-centre after forced packets, range 8 | at least -0.5, at most 0.5 | -0.19019 | mV | ss_cold | -0.19019 | -0.089714 | met on the schematic |
-| Largest change of a comparator's trip level across a re-centre, both comparators and both ranges, read on a 0.6 V/us output ramp | at least -2, at most 2 | 0.1035 | mV | ss_cold | -0.0342 | 0.1035 | met on the schematic |
+| Mean trip level of the two comparators, range 2, read on a 0.6 V/us output ramp | at least 270, at most 330 | 307 | mV | ss_cold, 3sigma of 30 samples | 302.76 | 307 | met on the schematic |
+| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 2, static controls and gmin lowered | at least -1, at most 1 | -0.75469 | mV | ss_cold | -0.75469 | 0.50053 | met on the schematic |
+| Change of the input-referred window centre over the longest calibration (34.08 ms), its re-centre and the 3.2 ms record after autozero, range 8, static controls and gmin lowered | at least -1, at most 1 | 0.30017 | mV | ff_hot | -0.18863 | 0.30017 | met on the schematic |
+| d of a forced pair at the end of the record less d right after autozero, range 2, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.0014107 | % | ss_cold | -0.00018384 | 0.0014107 | met on the schematic |
+| d of a forced pair at the end of the record less d right after autozero, range 8, in % of the step, over the longest calibration and the record | at least -0.004, at most 0.004 | 0.019379 | % | ff_hot | 0.00024712 | 0.019379 | missed on the schematic |
+| Change of the input-referred window centre across a re-centre after forced packets, range 2 | at least -0.5, at most 0.5 | -0.75139 | mV | ss_cold | -0.75139 | -0.34569 | missed on the schematic |
+| Change of the input-referred window centre across a re-centre after forced packets, range 8 | at least -0.5, at most 0.5 | -0.18954 | mV | ss_cold | -0.18954 | -0.087811 | met on the schematic |
+| Largest change of a comparator's trip level across a re-centre, both comparators and both ranges, read on a 0.6 V/us output ramp | at least -2, at most 2 | 0.0739 | mV | ss_cold | -0.041 | 0.0739 | met on the schematic |
 | Overload raised while a 7.2 Vpp, 20 kHz sine drives range 8, before the autozero | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Overload low at every sample from the moment az opens after that autozero to the end of the ramp | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Folds in the ramp's direction on the 6.5-step ramp of range 8 after that autozero | at least 6, at most 6 | 6 | folds | tt | 6 | 6 | met on the schematic |
 | Largest differential output on that ramp, gain 8 | at most 350 | 327.59 | mV | tt | 324.35 | 327.59 | met on the schematic |
 | Input-referred noise from 312.5 Hz to 20 kHz, range 2: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 47.097 | uV | ff_hot | 40.516 | 47.097 | met on the schematic |
 | Input-referred noise from 312.5 Hz to 20 kHz, range 8: an estimate from .noise, the worse of the channel between folds and with the packet connected, sampled kT/C not included | at most 50 | 30.753 | uV | ff_hot | 27.141 | 30.753 | met on the schematic |
-| Up step against down step, range 2, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.21553 | % | ff_hot, 3sigma of 30 samples | -0.14321 | 0.21553 | missed on the schematic |
-| Up step against down step, range 8, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.10105 | % | ff_hot, 3sigma of 30 samples | -0.087095 | 0.10105 | missed on the schematic |
-| Mean of the up and down fold steps at the output, range 2 | at least 297, at most 303 | 301.94 | mV | ff_hot | 299.98 | 301.94 | met on the schematic |
+| Up step against down step, range 2, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | -0.037201 | % | ss_cold, 3sigma of 30 samples | -0.037201 | 0.036385 | missed on the schematic |
+| Up step against down step, range 8, \|mean\| + 3 sigma, held for the 16-period record | at least -0.02, at most 0.02 | 0.050072 | % | ss_cold, 3sigma of 30 samples | -0.047606 | 0.050072 | missed on the schematic |
+| Mean of the up and down fold steps at the output, range 2 | at least 297, at most 303 | 301.94 | mV | ff_hot | 299.97 | 301.94 | met on the schematic |
 | Mean of the up and down fold steps at the output, range 8 | at least 297, at most 303 | 298.99 | mV | ss_cold | 298.99 | 300.98 | met on the schematic |
-| Pairs' d less the signal folds' d, range 2, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | -0.037225 | % | ff_hot, 3sigma of 30 samples | -0.037225 | 0.024211 | missed on the schematic |
-| Pairs' d less the signal folds' d, range 8, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | 0.015561 | % | ff_hot, 3sigma of 30 samples | -0.015069 | 0.015561 | missed on the schematic |
-| Mean of the up and down fold steps, range 2, \|mean\| + 3 sigma | at least 297, at most 303 | 302.65 | mV | ff_hot, 3sigma of 30 samples | 299.13 | 302.65 | met on the schematic |
-| Mean of the up and down fold steps, range 8, \|mean\| + 3 sigma | at least 297, at most 303 | 298.37 | mV | ss_cold, 3sigma of 30 samples | 298.37 | 301.5 | met on the schematic |
-| Mean trip level less the step, range 2, \|mean\| + 3 sigma | at least -10, at most 10 | 7.3993 | mV | ss_cold, 3sigma of 30 samples | 0.54693 | 7.3993 | met on the schematic |
-| Mean trip level less the step, range 8, \|mean\| + 3 sigma | at least -10, at most 10 | 8.0369 | mV | ss_cold, 3sigma of 30 samples | 1.7956 | 8.0369 | met on the schematic |
-| Up comparator's trip level less the down comparator's, range 2, \|mean\| + 3 sigma | at least -12, at most 12 | 4.0997 | mV | ss_cold, 3sigma of 30 samples | -3.7367 | 4.0997 | met on the schematic |
-| Up comparator's trip level less the down comparator's, range 8, \|mean\| + 3 sigma | at least -12, at most 12 | 4.3847 | mV | ss_cold, 3sigma of 30 samples | -4.018 | 4.3847 | met on the schematic |
+| Pairs' d less the signal folds' d, range 2, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | -0.0095933 | % | ss_cold, 3sigma of 30 samples | -0.0095933 | 0.0076759 | missed on the schematic |
+| Pairs' d less the signal folds' d, range 8, \|mean\| + 3 sigma, in % of the step | at least -0.004, at most 0.004 | -0.010068 | % | ss_cold, 3sigma of 30 samples | -0.010068 | 0.004157 | missed on the schematic |
+| Mean of the up and down fold steps, range 2, \|mean\| + 3 sigma | at least 297, at most 303 | 302.64 | mV | ff_hot, 3sigma of 30 samples | 299.14 | 302.64 | met on the schematic |
+| Mean of the up and down fold steps, range 8, \|mean\| + 3 sigma | at least 297, at most 303 | 298.37 | mV | ss_cold, 3sigma of 30 samples | 298.37 | 301.49 | met on the schematic |
+| Mean trip level less the step, range 2, \|mean\| + 3 sigma | at least -10, at most 10 | 7.2742 | mV | ss_cold, 3sigma of 30 samples | 0.54709 | 7.2742 | met on the schematic |
+| Mean trip level less the step, range 8, \|mean\| + 3 sigma | at least -10, at most 10 | 8.0107 | mV | ss_cold, 3sigma of 30 samples | 1.7915 | 8.0107 | met on the schematic |
+| Up comparator's trip level less the down comparator's, range 2, \|mean\| + 3 sigma | at least -12, at most 12 | 4.3801 | mV | ss_cold, 3sigma of 30 samples | -3.9666 | 4.3801 | met on the schematic |
+| Up comparator's trip level less the down comparator's, range 8, \|mean\| + 3 sigma | at least -12, at most 12 | 4.3797 | mV | ss_cold, 3sigma of 30 samples | -4.0022 | 4.3797 | met on the schematic |
 | Differential trip level of one comparator after offset storage, nominal, read on a 0.001 V/us ramp | at least 297, at most 303 | 299.8 | mV | ff_hot | 299.8 | 299.96 | met on the schematic |
 | Random error of one comparator's differential trip level after offset storage, read on a 0.001 V/us ramp | at most 2 | 0.67546 | mV | ff_hot, sigma of 30 samples | 0.47801 | 0.67546 | met on the schematic |
 | Comparator delay from the crossing of its trip level to the first kit inverter's edge, input ramping at 0.16 V/us | at most 15 | 12.575 | ns | ff_hot | 11.74 | 12.575 | met on the schematic |
 | Time after az falls until the comparator output stays low, with zero differential input | at most 40 | 3.6882 | ns | ff_hot | 2.2933 | 3.6882 | met on the schematic |
 | Change of one comparator's trip level over a 3.2 ms idle after autozero, with static controls and gmin lowered, read twice on the same 0.001 V/us ramp | at least -2, at most 2 | -0.4961 | mV | ff_hot | -0.4961 | 0 | met on the schematic |
-| Mean error of the rebuilt fold levels against the input at each fold's decision, range 2, after an autozero at +0.4 V | at least -3, at most 3 | 1.7443 | mV | ff_hot | 0.24945 | 1.7443 | met on the schematic |
-| Model mean fold step from the up comparator's edge times on the rising ramp, range 2 | at least 297, at most 303 | 302 | mV | ff_hot | 300 | 302 | met on the schematic |
+| Mean error of the rebuilt fold levels against the input at each fold's decision, range 2, after an autozero at +0.4 V | at least -3, at most 3 | 1.7443 | mV | ff_hot | 0.24946 | 1.7443 | met on the schematic |
+| Model mean fold step from the up comparator's edge times on the rising ramp, range 2 | at least 297, at most 303 | 302 | mV | ff_hot | 299.99 | 302 | met on the schematic |
 
 Signoff marks a row "on the schematic" when any cell of its bench is simulated from its schematic. Here that is the comparator and the kit's logic cells, while the OTA, CMFB and modulator are extracted.
 
-The SNDR row is met on the model at every corner with the step calibration: 54.6 dB at tt, 54.3 dB at ss_cold and 53.6 dB at ff_hot. The model takes every block error at the limit of the row that holds it and runs 30 dies a corner, ten up/down differences from 0.3 % to 0.011 % with the trip levels 10 mV above the step and 10 and 2 mV below it. Every die calibrates, and the worst are those of 0.0134 % and 0.011 %, whose walks reach K_max = 2^14 with one full span. The same dies without calibration give 28.2 to 51.5 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at every corner (0.037 % at worst, range 2 at ff_hot). The re-centre moves the range-2 window centre by 0.78 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The offset and SNDR stretch rows miss and gate nothing.
+The SNDR row is met on the model at every corner with the step calibration: 54.6 dB at tt, 54.3 dB at ss_cold and 53.6 dB at ff_hot. The model takes every block error at the limit of the row that holds it and runs 30 dies a corner, ten up/down differences from 0.3 % to 0.011 % with the trip levels 10 mV above the step and 10 and 2 mV below it. Every die calibrates, and the worst are those of 0.0134 % and 0.011 %, whose walks reach K_max = 2^14 with one full span. The same dies without calibration give 28.2 to 51.5 dB, and the ideal fold train through the same code gives 86.7 dB. Six rows miss and stay on the pending list. The uncalibrated up/down match misses the project's 0.02 % in both ranges, as the kT/C of the hold capacitors says it must. cal_error, the walk's d less the signal folds' d, misses its 0.004 % in both ranges at tt and ss_cold and in range 2 at ff_hot (0.010 % at worst, range 8 at ss_cold). The re-centre moves the range-2 window centre by 0.75 mV at ss_cold against 0.5 mV, and the drift of d over the longest calibration and the record reaches 0.019 % in range 8 at ff_hot against 0.004 %. The range-2 offset stretch row (1.06 mV against 1 mV) and the SNDR stretch row miss and gate nothing, and the range-8 offset stretch row is met.
 
 ![Folded output and count over one period of the sine](doc/sine_tt.png)
 
@@ -135,7 +135,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 55.1 minutes on 8 cores on a clean clone of 5488cfa on 2026-12-22 (make test 3309 s), and 396 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 198 minutes, over CI's 120-minute limit. That machine ran every bench 1.3 to 1.9 times slower than the one that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21. The three longest runs were the sine bench at tt (14.9 minutes against 7.7), the stock flow, whose cells grew by 2 % (11.4 minutes against 6.0), and model_sndr at ff_hot (7.2 minutes). The drift bench at tt took 6.6 minutes against 4.9. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 144 s each on average against 90 s, 223 CPU-minutes in all, more than half the run. Of this revision's own work, model_sndr's 90 model runs took 12.9 CPU-minutes, an estimated 8 more than its 24 runs before, which this machine did not run. Nothing else ran on the machine during that CI run. The same revision's first clean-clone run, before every deck set one ngspice thread, took 57.0 minutes and 410 CPU-minutes.
+`.ci/run` took 51.5 minutes on 8 cores on a clean clone of 6b1223f on 2026-12-22 (make test 3092 s), and 370 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 185 minutes, over CI's 120-minute limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 142 s each on average, 220 CPU-minutes in all, more than half the run. The three longest runs were the sine bench at tt (12.8 minutes), the stock flow (9.1 minutes) and model_sndr at one corner (6.4 minutes). The 3 us autozero of the packet, drift, re-centre and live-input autozero benches did not lengthen the run measurably. On the same machine the clean-clone run of 766dda9, with 1 us of autozero, took 52.8 minutes and 369 CPU-minutes, and its packet runs 145 s each. Nothing else ran on the machine during this run, while the run of 766dda9 shared its first 15 minutes with a sine bench run. This machine ran the sine bench, the stock flow and the packet runs 1.5 to 1.7 times slower than the machine that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21 (7.7 minutes, 6.0 minutes and 90 s).
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Longer runs stay outside CI. doc/crossings.md records the corner crossings, the common mode over 2000 folds and the whole calibration, and the datasheet the offset and power-up runs.
 
@@ -143,7 +143,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 |---|---|
 | `make crossings` | The shortest bench of each block at nine corner crossings: slow and hot, fast and hot at low supply, fast and cold at high supply, the skewed processes at both ends, and passives against transistors |
 | `make common-mode` | 2000 folds at ss_cold and ff_hot, reading the summing-node common mode |
-| `make calibration` | One whole calibration on transistors with the sequencer in co-simulation, at ff_hot on the packet bench's mismatch sample with the largest up/down difference |
+| `make calibration` | One whole calibration on transistors with the sequencer in co-simulation, at ff_hot on mismatch seed 18 |
 | `make layout-plot` | The picture of the drawn core in doc/layout.png |
 | `make offset` | The OTA's offset before and after autozero, 30 samples at each corner |
 | `make power-up` | The offset after autozero from a fast power-up, for holds of az_in of 2, 3 and 4 us, 30 samples at each corner |
@@ -275,7 +275,7 @@ Give `--step`, `--trip-up` and `--trip-down` if you have measured your part's ow
 | colfold_cmfb | 67.5 um x 116.5 um | 7867 um2 |
 | colfold_modulator | 215.5 um x 161.0 um | 34682 um2 |
 
-The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of 5488cfa.
+The sizes are those that `make layout` prints, and the areas are the figures that the block configurations report for the drawn cells in the CI run of 6b1223f.
 
 ![The drawn modulator, OTA and CMFB, left to right](doc/layout.png)
 

@@ -58,9 +58,9 @@ The common mode settles within the first 500 folds, near 1.9 mV at ss_cold and 4
 
 ## Whole calibration on transistors
 
-`make calibration` runs one whole calibration on the extracted core with the sequencer in co-simulation (range 2, ff_hot, K_max = 2^14), through the command bench `calibration_full` in `crossings/colfold_crossings.toml`. The deck holds the input at its autozero level, takes the calibration count from the sequencer's second co-simulation library, and stops when cal_valid rises or at 900 us. It asks for the mismatch sample of seed 18, which in the packet bench is the ff_hot sample with the largest range-2 up/down difference: the packet bench gave it d = +0.191 % from its signal folds and +0.170 % from its pairs (cal_error -0.021 %).
+`make calibration` runs one whole calibration on the extracted core with the sequencer in co-simulation (range 2, ff_hot, K_max = 2^14), through the command bench `calibration_full` in `crossings/colfold_crossings.toml`. The deck holds the input at its autozero level, takes the calibration count from the sequencer's second co-simulation library, and stops when cal_valid rises or at 900 us. It asks for the mismatch sample of seed 18, which was the ff_hot sample with the largest range-2 up/down difference when the packet bench held autozero for 1 us. That bench gave it d = +0.191 % from its signal folds and +0.170 % from its pairs (cal_error -0.021 %). With the 3 us of autozero that the packet bench now holds, the same sample gives d = -0.002 % in the CI run of 6b1223f.
 
-The same seed does not draw the same die in this deck. After autozero the packet bench's sample 18 rests at +2.35 mV at the output, and the calibration deck's at +0.27 mV. ngspice draws the mismatch of each device in the order in which it builds the netlist, and the two decks differ there, so a seed names a die only within one deck. The d of the calibration deck's die is therefore not the packet bench's 0.19 %.
+The same seed does not draw the same die in this deck. After 1 us of autozero the packet bench's sample 18 rested at +2.35 mV at the output, and the calibration deck's at +0.27 mV. ngspice draws the mismatch of each device in the order in which it builds the netlist, and the two decks differ there, so a seed names a die only within one deck. The d of the calibration deck's die is therefore not the packet bench's 0.19 %.
 
 The run started at 20:17 and had not finished when the work on this revision stopped, after 2 h 25 min on one core (part of it beside a CI run), so it gives no K yet. An 8 us run of the same deck on the same die shows why it is long. From the first trip on, each up packet and each down packet moved the output by 301.60 mV, and over nine pairs the output at the start of each pair stayed at 301.65 to 301.66 mV. That die's d in the walk is therefore within about 0.001 % of zero, under the calibration's resolution of 0.012 % at K_max = 2^14, so its walk is expected to run to K_max (8.5 ms) and end with no result and no flag. A K against the packet bench's d still needs a deck whose die is the packet bench's, or a seed of this deck with a larger d, and the pending list keeps cal_error open.
 

@@ -199,4 +199,4 @@ Confirming the first trip with 16 high reads put it 15 pairs after the crossing,
 ngspice evaluates its devices on two threads unless a deck sets num_threads, and only the noise, drift, overload and autozero_live decks set it. With eight decks at once on eight cores, the packet runs took about 163 s each instead of about 90 s, and the clean-clone CI run of 1cc51ac took 57 minutes and 410 CPU-minutes against 45 minutes and 240. Every deck now sets num_threads=1. A packet deck at tt alone then takes 97 s of CPU time instead of 164 s, in 97 s instead of 89 s, and gives the same figures to the last digit.
 
 ## Autozero too short after a fast power-up
-The README asked for 2 us of autozero after the supplies settle. With the supplies, references and bias rising together in 0.2 us, the common-mode loop had not settled when az opened after 2 us. The output common mode was still about 0.48 V below vcm at tt and 1.1 V above it at ss_cold, and the comparators stored their offsets there. On 30 mismatch samples the input-referred offset reached 11.2 mV at tt and 61 mV at ss_cold in range 2 (|mean| + 3 sigma), and in range 8 some comparators never tripped. After 3 us every corner meets the 3 mV row. The packet, drift and re-centre benches had opened az 1 us after an operating point taken with the CMFB sense node clamped, shorter than the power-up run shows to be needed. The README now asks for 3 us, and those benches, the live-input autozero bench and the whole-calibration deck hold az that long.
+The README asked for 2 us of autozero after the supplies settle. With the supplies, references and bias rising together in 0.2 us, the common-mode loop had not settled when az opened after 2 us. The output common mode was still about 0.48 V below vcm at tt and 1.1 V above it at ss_cold, and the comparators stored their offsets there. On 30 mismatch samples the input-referred offset reached 11.2 mV at tt and 61 mV at ss_cold in range 2 (|mean| + 3 sigma), and in range 8 some comparators never tripped. After 3 us every corner meets the 3 mV row. The packet, drift and re-centre benches had opened az 1 us after an operating point taken with the CMFB sense node clamped, shorter than the power-up run shows to be needed. The README now asks for 3 us, and those benches, the live-input autozero bench and the whole-calibration deck hold az that long. In the CI run of 6b1223f that took the packet bench's worst offset from 2.43 mV (range 2, ff_hot) to 1.06 mV (ss_cold), its uncalibrated match from 0.216 to 0.037 % in range 2 and from 0.101 to 0.050 % in range 8, and cal_error from 0.037 to 0.010 %, so most of the ff_hot spread had come from the short autozero.
