@@ -80,12 +80,14 @@ def main(argv=None) -> int:
         for corner in corners:
             print(f"power_up: reading {corner} in {arguments.folder}", flush=True)
             results[corner] = summarise(arguments.folder, corner)
+        if len({frozenset(result) for result in results.values()}) != 1:
+            raise OffsetError(f"{arguments.folder}: the corners were run with different holds")
     except OffsetError as error:
         print(f"power_up: {error}", file=sys.stderr)
         return 1
 
     # Print each corner's table
-    holds = sorted({hold for result in results.values() for _, hold in result})
+    holds = sorted({hold for _, hold in next(iter(results.values()))})
     for corner, result in results.items():
         print(f"\n{corner}, |mean| + 3 sigma against {LIMIT_MV:g} mV")
         print("| Hold (us) | Range 2 (mV) | Range 8 (mV) | Samples without a trip | Largest |common mode - vcm| at az opening (mV) |")
@@ -95,11 +97,9 @@ def main(argv=None) -> int:
             print(f"| {hold} | {two['offset_mv']:.3g} | {eight['offset_mv']:.3g} | {two['no_trip'] + eight['no_trip']}"
                   f" of {two['samples'] + eight['samples']} | {max(two['common_mv'], eight['common_mv']):.3g} |")
 
-    # Name the least hold that every corner meets
-    passing = [hold for hold in holds
-               if all(hold in {h for _, h in result} and meets(result[(gain, hold)])
-                      for result in results.values() for gain in RANGES)]
-    least = next((hold for hold in holds if all(h in passing for h in holds if h >= hold)), None)
+    # Name the least hold from which every longer hold meets the row at every corner
+    passing = [all(meets(result[(gain, hold)]) for result in results.values() for gain in RANGES) for hold in holds]
+    least = next((hold for index, hold in enumerate(holds) if all(passing[index:])), None)
     if least is None:
         print("\nNo hold run meets the offset row at every corner")
         return 1

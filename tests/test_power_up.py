@@ -87,3 +87,10 @@ def test_empty_run_fails(tmp_path, capsys):
     (tmp_path / "tt_sample_1" / "run.log").write_text("ngspice crashed\n")
     assert main([str(tmp_path)]) == 1
     assert "no power-up figures" in capsys.readouterr().err
+
+
+def test_corners_with_different_holds_fail(tmp_path, capsys):
+    write_corner(tmp_path, "tt", {2: [0.1, -0.1], 4: [0.1, -0.1]})
+    write_corner(tmp_path, "ff_hot", {2: [0.1, -0.1], 3: [0.1, -0.1]})
+    assert main([str(tmp_path)]) == 1
+    assert "different holds" in capsys.readouterr().err
