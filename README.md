@@ -135,7 +135,7 @@ Run the tests, which build everything from source, run `signoff run` whole on ea
 make test
 ```
 
-`.ci/run` took 51.5 minutes on 8 cores on a clean clone of 6b1223f on 2026-12-22 (make test 3092 s), and 370 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 185 minutes, over CI's 120-minute limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 142 s each on average, 220 CPU-minutes in all, more than half the run. The three longest runs were the sine bench at tt (12.8 minutes), the stock flow (9.1 minutes) and model_sndr at one corner (6.4 minutes). The 3 us autozero of the packet, drift, re-centre and live-input autozero benches did not lengthen the run measurably. On the same machine the clean-clone run of 766dda9, with 1 us of autozero, took 52.8 minutes and 369 CPU-minutes, and its packet runs 145 s each. Nothing else ran on the machine during this run, while the run of 766dda9 shared its first 15 minutes with a sine bench run. This machine ran the sine bench, the stock flow and the packet runs 1.5 to 1.7 times slower than the machine that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21 (7.7 minutes, 6.0 minutes and 90 s).
+`.ci/run` took 51.5 minutes on 8 cores on a clean clone of 6b1223f on 2026-12-22 (make test 3092 s), and 370 CPU-minutes of user plus sys time, which it prints at its end. Both are over the project's budgets of 45 minutes and 240 CPU-minutes, and on a machine with 2 cores that CPU time alone would be about 185 minutes, over CI's 120-minute limit. The packet bench's 93 runs (one nominal and 30 mismatch samples at each corner) took 142 s each on average, 220 CPU-minutes in all, more than half the run. The three longest runs were the sine bench at tt (12.8 minutes), the stock flow (9.1 minutes) and model_sndr at one corner (6.4 minutes). The 3 us autozero of the packet, drift, re-centre and live-input autozero benches did not lengthen the run measurably. On the same machine the clean-clone run of 766dda9, with 1 us of autozero, took 52.8 minutes and 369 CPU-minutes, and its packet runs 145 s each. Nothing else ran on the machine during this run, while the run of 766dda9 shared its first 15 minutes with a sine bench run. The final clean-clone run, of 09d05e1, whose figures are the same to the last digit, took 49.1 minutes (make test 2943 s) and 352 CPU-minutes, with the same three longest runs (sine 11.8, flow 8.1 and model_sndr 5.8 minutes). This machine ran the sine bench, the stock flow and the packet runs 1.5 to 1.7 times slower than the machine that ran aa34383 in 33.6 minutes and 213 CPU-minutes on 2026-12-21 (7.7 minutes, 6.0 minutes and 90 s).
 
 While you work on one bench, run it at one corner with `signoff sim signoff/colfold.toml BENCH --corner tt`. Longer runs stay outside CI. doc/crossings.md records the corner crossings, the common mode over 2000 folds and the whole calibration, and the datasheet the offset and power-up runs.
 
@@ -154,7 +154,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 
 `ip/colfold_channel.spice` holds the analog channel, and `rtl/colfold_sequencer.sv` holds the logic that runs it. Supply the references, bias currents and a 50 MHz clock. Once the supplies, references and bias have all settled, hold az_in high for at least 3 us, and then apply the signal. Set the range pin before an autozero, never during a measurement.
 
-After a power-up in which the supplies, references and bias rise together in 0.2 us, 2 us of autozero is not enough. The output common mode is then still up to 1.1 V from vcm when az opens, the comparators store their offsets at that common mode, and the fold levels move by tens of millivolts or a comparator never trips. `make power-up` runs that power-up on 30 mismatch samples at each corner and reads the input-referred offset after each hold of az_in. The datasheet gives its results.
+After a power-up in which the supplies, references and bias rise together in 0.2 us, 2 us of autozero is not enough. The output common mode is then still up to 1.1 V from vcm when az opens, the comparators store their offsets at that common mode, and the fold levels move by tens of millivolts or a comparator never trips. These figures come from `make power-up` on the bench of commit 6b1223f, with the OTA, CMFB and modulator extracted and the comparator as its schematic. It runs that power-up on 30 mismatch samples at each corner and reads the input-referred offset after each hold of az_in, and the datasheet gives its results. The packet, drift, re-centre and live-input autozero benches hold autozero for 3 us. The gain, ramp, sine and overload benches still hold az_in for 2.1 to 2.4 us after their operating point, the comparator bench 0.62 us and the long fold run 1 us, so their figures come from a shorter autozero than this minimum. They report gain, folds, the window, overload and power rather than the offset or the match, and moving them needs a CI run of its own.
 
 | Port of colfold_channel | Direction | Level | Use |
 |---|---|---|---|

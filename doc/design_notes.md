@@ -200,3 +200,10 @@ ngspice evaluates its devices on two threads unless a deck sets num_threads, and
 
 ## Autozero too short after a fast power-up
 The README asked for 2 us of autozero after the supplies settle. With the supplies, references and bias rising together in 0.2 us, the common-mode loop had not settled when az opened after 2 us. The output common mode was still about 0.48 V below vcm at tt and 1.1 V above it at ss_cold, and the comparators stored their offsets there. On 30 mismatch samples the input-referred offset reached 11.2 mV at tt and 61 mV at ss_cold in range 2 (|mean| + 3 sigma), and in range 8 some comparators never tripped. After 3 us every corner meets the 3 mV row. The packet, drift and re-centre benches had opened az 1 us after an operating point taken with the CMFB sense node clamped, shorter than the power-up run shows to be needed. The README now asks for 3 us, and those benches, the live-input autozero bench and the whole-calibration deck hold az that long. In the CI run of 6b1223f that took the packet bench's worst offset from 2.43 mV (range 2, ff_hot) to 1.06 mV (ss_cold), its uncalibrated match from 0.216 to 0.037 % in range 2 and from 0.101 to 0.050 % in range 8, and cal_error from 0.037 to 0.010 %, so most of the ff_hot spread had come from the short autozero.
+
+## Power-up bench read a trip at 0 V
+The first power-up deck took its logic threshold as half of vddd's DC value, as the packet bench does. With vddd a ramp from 0 V, that value is 0 V, so every comparator output crossed the threshold at its first glitch and the up trip read 0.17 V instead of 0.30 V. The deck now takes half of vddd's largest value.
+
+## Power-up operating point overflowed the kit resistor
+Even with every source at 0 V, the first Newton steps of the power-up deck's operating point overflowed the voltage coefficient of a res_xhigh_po segment in 4 of 90 mismatch samples, and signoff voided those runs. The deck now starts its operating point by source stepping, as the channel fixture does, and the rerun lost no sample.
+
