@@ -154,7 +154,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/colf
 
 `ip/colfold_channel.spice` holds the analog channel, and `rtl/colfold_sequencer.sv` holds the logic that runs it. Supply the references, bias currents and a 50 MHz clock. Once the supplies, references and bias have all settled, hold az_in high for at least 3 us, and then apply the signal. Set the range pin before an autozero, never during a measurement.
 
-After a power-up in which the supplies, references and bias rise together in 0.2 us, 2 us of autozero is not enough. The output common mode is then still up to 1.1 V from vcm when az opens, the comparators store their offsets at that common mode, and the fold levels move by tens of millivolts or a comparator never trips. These figures come from `make power-up` on the bench of commit 6b1223f, with the OTA, CMFB and modulator extracted and the comparator as its schematic. It runs that power-up on 30 mismatch samples at each corner and reads the input-referred offset after each hold of az_in, and the datasheet gives its results. The packet, drift, re-centre and live-input autozero benches hold autozero for 3 us. The gain, ramp, sine and overload benches still hold az_in for 2.1 to 2.4 us after their operating point, the comparator bench 0.62 us and the long fold run 1 us, so their figures come from a shorter autozero than this minimum. They report gain, folds, the window, overload and power rather than the offset or the match, and moving them needs a CI run of its own.
+After a power-up in which the supplies, references and bias rise together in 0.2 us, 2 us of autozero is not enough. The output common mode is then still up to 1.1 V from vcm when az opens, the comparators store their offsets at that common mode, and the fold levels move by tens of millivolts or a comparator never trips. These figures come from `make power-up` on the bench of commit 6b1223f, with the OTA, CMFB and modulator extracted and the comparator as its schematic. It runs that power-up on 30 mismatch samples at each corner and reads the input-referred offset after each hold of az_in, and the datasheet gives its results. The packet, drift, re-centre and live-input autozero benches hold autozero for 3 us. The gain, ramp, sine and overload benches still hold autozero for 2.0 to 2.4 us after their operating point, the comparator bench 0.62 us and the long fold run 1 us, so their figures come from a shorter autozero than this minimum. They report gain, folds, the window, overload and power rather than the offset or the match, and moving them needs a CI run of its own.
 
 | Port of colfold_channel | Direction | Level | Use |
 |---|---|---|---|
